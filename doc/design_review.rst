@@ -1,0 +1,170 @@
+Design review
+=============
+
+The plan for the register macros was reviewed before any layout was drawn.
+The review was given only the statement of work and the plan.
+Concrete cases were worked through the plan with the PDK's rule values, model card and Liberty, and only faults that a failing case shows were kept.
+Each fault was fixed in the plan, and no requirement was eased.
+
+Each row gives the failing case, its severity, the fix, and what covers the fix in the build today.
+Three kinds of check are named.
+``signoff run signoff/devices.toml`` runs DRC, LVS and extraction on the five test cells (``uctile_ndev_finger``, ``uctile_ndev_tiled``, ``uctile_pdev_finger``, ``uctile_pdev_tiled`` and ``uctile_halo_test``).
+``make test`` runs the tcltest suites in ``tests/``.
+The unit-device study, ``tclsh study/unit_device.tcl``, writes ``reports/unit_device.md`` with the predicted area, AD and PD of each test device beside Magic's extraction.
+Where the covering part is not built yet, the row gives the key of its entry in ``signoff/pending``, so you can follow it there.
+If you change the architecture, review the change in the same way and add its cases here as a new table.
+
+First plan
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - In one 3.78 um row the NMOS Activ is confined to about 1.07 um (y 0.36 to 1.43), but two unit rows with a ptap island between them need at least 1.32 um.
+       The tiled device could then hold only one unit row and would be the finger device under another name.
+     - high
+     - A macro is two rows mirrored about a shared VSS rail.
+       The clock driver is a double-height slice whose NMOS units stand in a band on each side of the middle rail, with ptap islands under the rail between the unit columns.
+       The finger style keeps its taps outside the device, in a strip under the rail beside it.
+       Each band edge is placed 0.48 um from the rail centre because an nFET gate must keep pSD.j (0.30 um) from the ptap implant, which ends 0.18 um from the rail centre.
+       A tap island is 0.64 um wide with two contacts.
+       Its pSD extends 0.03 um beyond the Activ and is 0.36 um high, so at this width it meets pSD.k (0.25 um\ :sup:`2`).
+       A narrower island failed pSD.k in the PDK's KLayout DRC, run through signoff.
+     - DRC and LVS of ``uctile_ndev_tiled`` and ``uctile_pdev_tiled`` pass in ``signoff run signoff/devices.toml``.
+       The study compares the predicted area of each test device with the one Magic draws.
+       The driver slices of both styles are not built yet (``plan:cell:uctile_ckdrv_finger_x1``, ``plan:cell:uctile_ckdrv_finger_x2``, ``plan:cell:uctile_ckdrv_tiled_x1``, ``plan:cell:uctile_ckdrv_tiled_x2``).
+   * - DR2
+     - At d = 0.11 um a 1.48 um device has about 0.30 fF of junction but 0.6 to 1.0 fF of gate overlap and fringe.
+       A junction-only formula then predicts a third to a quarter of the measured drain capacitance.
+     - high
+     - The prediction is a sum of named device terms, each averaged over the 0 to 1.2 V ramp and printed.
+       The junction term comes from AD and PD with the bottom, STI-edge and gate-edge coefficients of the model card, and the gate overlap and fringe are taken per um of W.
+       Wiring is left out of both sides (SR4).
+     - The AD and PD formulas are held to a hand calculation in ``tests/formulas.test``, and the study compares them with Magic's extraction.
+       The drain-capacitance terms and their bench are not built yet (``plan:bench:drain_cap``).
+   * - DR3
+     - When AS is 0, the sg13_lv model wrapper of the PDK recomputes AS, AD, PS and PD with AD = w x 0.34 um, which is 1.8 times the tiled drain area per um of width.
+       An extraction that writes a zero is then simulated with the wrong drain.
+     - high
+     - A test fails if any extracted device has AS or AD of zero.
+     - ``tests/extracted.test`` fails if any extracted device of the five test cells has AS or AD of zero.
+       The netlist reader it relies on is tested in ``tests/extraction.test``, where a missing file and a garbled line must fail.
+   * - DR4
+     - A plain CK to CKN to CKP chain lets CKP lag by one fully loaded stage.
+       For the x2 driver with 8 bits this is about 100 ps at typ and 160 ps at slow, 2.5 times the 40 to 65 ps of the kit flip-flop.
+       Both transmission gates are then open together, and in a scan chain at fast the new Q of bit i reaches the still-open master of bit i+1.
+     - high
+     - The phase paths of the driver are matched, with a skew bound in the template set from the race margin of the flip-flop at each corner.
+       Benches on the extracted reg4 and reg8 at three corners complement D right after capture, also with the CKP load doubled.
+       A scan bench shifts a pattern one place per clock.
+     - Not built yet (``plan:bench:phase_overlap_reg4``, ``plan:bench:phase_overlap_reg8``, ``plan:bench:phase_overlap_reg8r``, ``plan:bench:scan_shift``).
+   * - DR5
+     - Tables of the kit size (7 x 7, and 4 x 4 with eight bisection steps) need about 43,000 runs over three corners.
+       That is about 590 minutes on 2 cores, against the specification's CI limit of 60 minutes.
+     - high
+     - Delay and slew tables are 5 x 5 and constraint tables 3 x 3, and a setup or hold search is a bracketed bisection of at most six steps.
+       One ngspice process runs a whole table, and a macro is characterised in one deck.
+       CI is planned at 45 minutes on 2 cores and is measured with ``taskset -c 0,1``.
+     - Not built yet (``plan:view:liberty_typ_1p20V_25C``, ``plan:view:liberty_slow_1p08V_125C``, ``plan:view:liberty_fast_1p32V_m40C``).
+       No CI time has been recorded yet.
+   * - DR6
+     - Kind cells treats every cell as a row cell by default, and row cells need a routed block that places each of them.
+       The block holds only the macro, so the routed check could never pass.
+     - high
+     - Every slice is listed with ``row = false``, and each macro is listed as the abutment array of its slices.
+     - Not built yet (``plan:config:uctile``).
+   * - DR7
+     - Magic wrote its LEF straight into ``lef/`` and CI rebuilt it there, so a stale committed LEF was overwritten before anything compared it.
+     - medium
+     - The build writes to ``build/lef`` and ``build/lib``, and ``make views`` copies the results.
+       The configurations read the committed files, and ``[[rebuilt]]`` compares the two.
+     - Not built yet (``plan:view:rebuilt``).
+   * - DR8
+     - A D pin starting at y 0.30 lies 0.08 um from a via-stack pad on the VSS rail, where Mn.b asks for 0.21 um.
+       A spine track at y 0.42 lies 0.10 um from a 2.2 um wide pad, where Mn.e asks for 0.24 um.
+     - medium
+     - No Metal2 or Metal3 of a slice comes within 0.46 um of a rail centre, and the spine tracks lie within y 0.84 to 2.94.
+       The LEF gives the halo as OBS.
+     - DRC of ``uctile_halo_test`` passes in ``signoff run signoff/devices.toml``.
+       The cell holds a finger NMOS at the narrowest finger (0.30 um), whose Metal2 drain bus then lies nearest the rail.
+       Its VSS rail carries the Metal1-to-TopMetal1 via stack of the 2.2 um TopMetal1 stripe of the PDK's OpenROAD platform, and Metal2 and Metal3 lines have their edges 0.46 um from the rail centre.
+       The bit slice under a via stack (``plan:cell:uctile_halo_test``), the halo OBS (``plan:view:lef``) and block DRC (``plan:block``) are not built yet.
+   * - DR9
+     - Kind analog needs typ and two extremes, but the comparison had two corners.
+       The reference row has no LEF to give its area, so signoff refuses the configuration.
+     - medium
+     - The comparison runs at typ, slow and fast, and both sides take their area from the ``CELL.area_um2`` figure of signoff.
+     - Not built yet (``plan:config:compare``).
+       ``signoff/devices.toml`` already runs the same corners: typ, slow (ss, 1.08 V, 125 C, wcs) and fast (ff, 1.32 V, -40 C, bcs).
+   * - DR10
+     - The 45 fJ per bit of the reference is 5.3 times C V\ :sup:`2` of its CK net alone, because the inner clock nets of the kit flip-flop toggle too.
+       A cross-check window on the CK net alone rejects a correct reference.
+     - medium
+     - C sums every net that toggles with CK, inside the kit cells too, and energy over C V\ :sup:`2` must lie between 0.95 and 1.85.
+       Tests plant a doubled and a halved energy on both sides.
+     - Not built yet (``plan:compare:cv2_check``).
+   * - DR11
+     - W = 1 um in three units gives 0.33 um fingers, at the edge of the 0.30 um contact width of the generator.
+       Narrower fingers get dogbone contacts, and Magic's AD comes out 1.8 times the formula.
+     - medium
+     - ``uctile::unit_device`` refuses a finger narrower than 0.30 um or off the 5 nm grid, d below Cnt.f (0.11 um), a unit count below 1, and an unknown type or style, and then draws nothing.
+       It also refuses a finger, L or d off the 10 nm grid, because the kit's Magic generator rounds these up to 10 nm and drew a 0.305 um finger 0.31 um wide.
+       The drain Via1 of each unit has a Metal1 pad 0.30 um wide, so that 0.30 um fingers fit, and the Metal2 drain bus of a single unit is lengthened to meet M2.d.
+     - ``tests/unit_device.test`` tries each refusal just past its limit and checks that nothing is drawn, and it accepts the value at each limit with no Magic DRC error and the bounding box that ``cell_size`` predicts.
+       DRC and LVS of ``uctile_halo_test``, whose fingers are 0.30 um, pass in ``signoff run signoff/devices.toml``.
+
+Second review
+-------------
+
+The revised plan was read again, and four more cases were found.
+They were found by reading alone, and nothing was simulated for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - The template left no metal to join the two rows across the shared VSS rail.
+       Metal1 is the rail itself, Metal2 and Metal3 keep 0.46 um from a rail centre, and Metal4 and above are left free.
+       The clock phases, reset, scan enable and the two VDD rails could not cross, and a Metal2 strap that broke the halo could be shorted by a via stack of the block.
+     - high
+     - The template reserves crossing columns, each one 0.48 um site wide (``crossing_width`` 0.48 and ``crossing_strap`` 0.26).
+       These columns are the only places where Metal2 may cross a rail.
+       The LEF marks them as OBS, and the block keeps its via stacks out of them.
+     - Fixed in the template and used by ``uctile_ndev_tiled``, whose Metal2 gate and drain straps cross the middle VSS rail in its two crossing columns.
+       DRC and LVS of this cell pass in ``signoff run signoff/devices.toml``.
+       The LEF OBS comes with the driver slices (``plan:view:crossing_obs``), and the keep-out of the block is not built yet (``plan:block``).
+   * - SR2
+     - ``uctile_reg8r`` had no clock-race bench, although its reset flip-flop has other latch delays and fills a spine track.
+     - high
+     - The race bench runs on every extracted macro, ``uctile_reg8r`` included with reset inactive.
+       It has its own skew bound, set from the race margin of the reset flip-flop.
+     - Not built yet (``plan:bench:phase_overlap_reg8r``).
+   * - SR3
+     - The race bench set no CK transition time, but the Liberty tables permit slow CK edges, which add skew between the two phase paths.
+       A 1 ns ramp with 50 mV between the thresholds of the first gates adds about 42 ps.
+     - high
+     - The race bench runs at the smallest and the largest CK transition of the Liberty tables, with both data values, at every corner.
+       ``max_transition`` on CK is set to the largest transition that the benches pass.
+     - Not built yet (``plan:bench:phase_overlap_reg4``, ``plan:bench:phase_overlap_reg8``, ``plan:view:max_transition_ck``).
+   * - SR4
+     - The drain-capacitance prediction included Magic's wiring capacitance, which the measurement also contains.
+       A wrong device formula could hide inside the shared term, and the prediction could not run without Magic.
+     - medium
+     - Wiring is left out of both sides, and the bench removes the extracted wiring capacitors on the drain net before it measures the charge.
+       The device terms are predicted from formulas that run without Magic.
+       AD, PD and drain capacitance are each judged separately against the specification's 10 % limit.
+     - The study compares AD and PD with Magic's extraction now.
+       Drain capacitance comes with the driver slices (``plan:bench:drain_cap``).

@@ -1,0 +1,63 @@
+# Uctile cell build
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root magic unit_device.tcl]
+source [file join $root magic halo_test.tcl]
+source [file join $root magic cells.tcl]
+
+if {[info exists ::env(UCTILE_CELLS)] && $::env(UCTILE_CELLS) ne ""} {
+    set wanted $::env(UCTILE_CELLS)
+} else {
+    set wanted [concat [dict keys $uctile_device_cells] $uctile_other_cells]
+}
+foreach folder {mag gds size} {
+    file mkdir [file join $root build $folder]
+}
+cd [file join $root build mag]
+
+# Draw, check and write each cell
+set failed 0
+foreach name $wanted {
+    puts "build: drawing $name"
+    file delete -force $name.mag
+    load $name -silent
+    if {[dict exists $uctile_device_cells $name]} {
+        set prediction [uctile::unit_device {*}[dict get $uctile_device_cells $name] {labels 1}]
+    } elseif {$name eq "uctile_halo_test"} {
+        set prediction [uctile::halo_test]
+    } else {
+        puts "build: no procedure draws $name"
+        exit 1
+    }
+    puts "build: $name predicted $prediction"
+
+    # Record the drawn bounding box for the study
+    select top cell
+    set previous [units]
+    units microns
+    lassign [box values] x1 y1 x2 y2
+    units {*}$previous
+    set channel [open [file join $root build size $name.size] w]
+    puts $channel [format "width_um %.4f height_um %.4f" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    close $channel
+
+    # Run Magic's DRC before writing
+    drc check
+    drc catchup
+    set errors [drc listall count total]
+    puts "build: $name Magic DRC errors $errors"
+    if {$errors != 0} {
+        foreach {rule boxes} [drc listall why] {
+            puts "build:   $rule ([llength $boxes])"
+        }
+        incr failed
+    }
+    save $name
+    gds write [file join $root build gds $name.gds]
+}
+if {$failed} {
+    puts "build: $failed cell(s) with Magic DRC errors"
+    exit 1
+}
+puts "build: done"
+exit 0

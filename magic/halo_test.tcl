@@ -1,0 +1,80 @@
+# Rail-halo test cell (design review DR8)
+#
+# A finger NMOS drawn by uctile::unit_device at the narrowest finger it
+# accepts, whose Metal2 drain bus then lies nearest the rail, has on its
+# VSS rail the via stack that the block's power grid drops where a 2.2 um
+# TopMetal1 stripe crosses: Metal2 to Metal5 pads as wide as the stripe and
+# as high as the rail (Metal5 higher, for TopVia1), and a TopMetal1 piece.
+# A Metal3 line runs over the device and Metal2 and Metal3 lines run on the
+# far side of the rail, each with its edge at the template's rail halo, as a
+# slice's pins and spine may. The kit's DRC then judges the halo.
+
+namespace eval uctile {
+    variable here [file dirname [file normalize [info script]]]
+}
+source [file join $uctile::here unit_device.tcl]
+source [file join $uctile::here cells.tcl]
+
+namespace eval uctile::halo {
+    # Block power grid of the kit's OpenROAD platform
+    variable stripe_width 2.20
+    # Via areas are drawn inside the pads; Magic puts its cuts 0.005 um
+    # inside a Via1 to Via4 area and 0.10 um inside a TopVia1 area.
+    variable via_end 0.05
+    variable via_half 0.17
+    variable topvia_pad_half 0.31
+    variable topvia_inset 0.32
+    variable topmetal_half 0.82
+    variable line_width 0.20
+
+    proc box_um {layer x1 y1 x2 y2} {
+        box values ${x1}um ${y1}um ${x2}um ${y2}um
+        paint $layer
+    }
+
+    proc port_um {name layer x1 y1 x2 y2} {
+        box values ${x1}um ${y1}um ${x2}um ${y2}um
+        label $name c $layer
+        port make
+    }
+}
+
+# Draw the test cell into the edit cell
+proc uctile::halo_test {} {
+    namespace upvar halo stripe_width stripe_width via_end via_end \
+        via_half via_half topvia_pad_half topvia_pad_half \
+        topvia_inset topvia_inset topmetal_half topmetal_half \
+        line_width line_width
+    set prediction [unit_device {*}$::uctile_halo_device {labels 1}]
+    set length [dict get $prediction rail_um]
+    set rail_half [expr {[template::get rail_width] / 2.0}]
+    set halo [template::get rail_halo]
+
+    # Stack the vias from Metal1 to TopMetal1 in the middle of the rail
+    set x1 [expr {($length - $stripe_width) / 2.0}]
+    set x2 [expr {$x1 + $stripe_width}]
+    foreach metal {metal2 metal3 metal4} {
+        halo::box_um $metal $x1 -$rail_half $x2 $rail_half
+    }
+    halo::box_um metal5 $x1 -$topvia_pad_half $x2 $topvia_pad_half
+    foreach via {via1 via2 via3 via4} {
+        halo::box_um $via [expr {$x1 + $via_end}] -$via_half [expr {$x2 - $via_end}] $via_half
+    }
+    halo::box_um via5 [expr {$x1 + $topvia_inset}] -$topvia_pad_half \
+        [expr {$x2 - $topvia_inset}] $topvia_pad_half
+    halo::box_um metal6 $x1 -$topmetal_half $x2 $topmetal_half
+
+    # Run the lines at the halo
+    set pins {}
+    foreach {name layer side} {UP3 metal3 1 DN2 metal2 -1 DN3 metal3 -1} {
+        set near [expr {$side * $halo}]
+        set far [expr {$side * ($halo + $line_width)}]
+        set shape [list $layer 0 [expr {min($near, $far)}] $length [expr {max($near, $far)}]]
+        halo::box_um {*}$shape
+        lappend pins $name $shape
+    }
+    dict for {name shape} $pins {
+        halo::port_um $name {*}$shape
+    }
+    return $prediction
+}

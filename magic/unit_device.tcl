@@ -1,0 +1,343 @@
+# Unit device drawing
+
+namespace eval uctile {
+    variable here [file dirname [file normalize [info script]]]
+}
+source [file join $uctile::here template.tcl]
+source [file join $uctile::here formulas.tcl]
+
+namespace eval uctile {
+
+    # Kit rule values and generator geometry the drawing relies on (um)
+    variable contact 0.16            ;# Cnt.a
+    variable contact_enclosure 0.07  ;# Cnt.c, Activ around a contact
+    variable min_d 0.11              ;# Cnt.f, contact to gate
+    variable min_finger 0.30         ;# narrower, the generator dogbones its contacts
+    variable generator_grid 0.01     ;# the generator rounds w, l and contact distance up to it
+    variable poly_end_cap 0.18       ;# generator poly beyond Activ on the rail side
+    variable gate_contact_reach 0.37 ;# generator gate contacts beyond Activ
+    variable well_enclosure 0.31     ;# NWell the PMOS generator draws around Activ
+    variable strip_metal 0.26        ;# generator Metal1 on each contact strip
+    variable via 0.20                ;# a Via1 area in which Magic puts one 0.19 cut (V1.a)
+    variable via_end 0.05            ;# V1.c1, Metal end cap on Via1
+    variable via_edge 0.01           ;# V1.c, Metal1 around Via1
+    variable metal_space 0.18        ;# M1.b
+    variable activ_space 0.21        ;# Act.b
+    variable min_metal_area 0.09     ;# M1.d
+    variable min_metal2_area 0.144   ;# M2.d
+    variable bus_height 0.30         ;# Metal2 drain bus
+    variable gate_bar_gap 0.14       ;# generator gate bar beyond Activ
+    variable gate_bar_width 0.16     ;# generator gate bar
+
+    # Round up to the manufacturing grid
+    proc snap_up {value} {
+        set grid [template::get grid]
+        return [expr {$grid * ceil($value / $grid - 1e-6)}]
+    }
+
+    proc on_grid {value {grid {}}} {
+        if {$grid eq ""} {
+            set grid [template::get grid]
+        }
+        set steps [expr {$value / $grid}]
+        return [expr {abs($steps - round($steps)) < 1e-6}]
+    }
+
+    # Check the request before anything is drawn
+    proc check_request {type W L units d style} {
+        variable min_d
+        variable min_finger
+        variable generator_grid
+        if {$type ni {nmos pmos}} {
+            error "unit_device: unknown type '$type', expected nmos or pmos"
+        }
+        if {$style ni {finger tiled}} {
+            error "unit_device: unknown style '$style', expected finger or tiled"
+        }
+        foreach {name value} [list W $W L $L d $d] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "unit_device: $name must be a positive number in um, got '$value'"
+            }
+        }
+        if {![string is integer -strict $units] || $units < 1} {
+            error "unit_device: unit count must be an integer of at least 1, got '$units'"
+        }
+        set finger [formulas::finger_width $W $units]
+        set fingers "(W $W over [expr {2 * $units}] fingers)"
+        foreach {name value least reason} [list \
+                L $L 0.13 "the kit's least L" \
+                d $d $min_d "Cnt.f" \
+                "finger width" $finger $min_finger "where the generator dogbones its contacts"] {
+            if {$value < $least - 1e-9} {
+                error "unit_device: $name $value is under $least um, $reason"
+            }
+            set where [expr {$name eq "finger width" ? " $fingers" : ""}]
+            if {![on_grid $value]} {
+                error "unit_device: $name $value$where is off the 5 nm grid"
+            }
+            if {![on_grid $value $generator_grid]} {
+                error "unit_device: $name $value$where is off the generator's 10 nm grid, which would round it up"
+            }
+        }
+        return $finger
+    }
+
+    # Paint one rectangle given in um
+    proc paint_box {layer x1 y1 x2 y2} {
+        box values ${x1}um ${y1}um ${x2}um ${y2}um
+        paint $layer
+    }
+
+    # Paint a rectangle given by its distances from the rail on one side
+    proc paint_side {side layer x1 low x2 high} {
+        if {$side > 0} {
+            paint_box $layer $x1 $low $x2 $high
+        } else {
+            paint_box $layer $x1 [expr {-$high}] $x2 [expr {-$low}]
+        }
+    }
+
+    proc label_box {text layer x1 y1 x2 y2} {
+        box values ${x1}um ${y1}um ${x2}um ${y2}um
+        label $text c $layer
+        port make
+    }
+
+    # Place one generator device with its rail-side Activ edge at edge_y
+    proc place_band {instance type finger L fingers d x0 edge_y side} {
+        variable contact
+        variable poly_end_cap
+        variable gate_contact_reach
+        variable well_enclosure
+        set outer [expr {$side > 0 ? {topc 1 botc 0} : {topc 0 botc 1}}]
+        set parameters [dict create w $finger l $L nf $fingers m 1 \
+            guard 0 conn_gates 1 full_metal 1 doports 0 \
+            viasrc 0 viadrn 0 viagate 0 \
+            gate_to_diffcont [expr {$d + $contact / 2.0}] {*}$outer]
+        # The PMOS generator wraps its Activ in its own NWell, which sets
+        # the corner of the cell it draws.
+        set well [expr {$type eq "pmos" ? $well_enclosure : 0.0}]
+        set rail_end [expr {max($poly_end_cap, $well)}]
+        if {$side > 0} {
+            set y0 [expr {$edge_y - $rail_end}]
+        } else {
+            set y0 [expr {$edge_y - $finger - $gate_contact_reach}]
+        }
+        set xc [expr {$x0 - $well}]
+        box values ${xc}um ${y0}um ${xc}um ${y0}um
+        magic::gencell sg13g2::sg13_lv_$type $instance {*}$parameters
+
+        # Hold the generator to the geometry the formulas assume
+        select cell $instance
+        set previous [units]
+        units microns
+        set placed [box values]
+        units {*}$previous
+        select clear
+        set height [expr {[lindex $placed 3] - [lindex $placed 1]}]
+        set expected [expr {$finger + $rail_end + $gate_contact_reach}]
+        if {abs($height - $expected) > 1e-6} {
+            error "unit_device: generator drew a device $height um high, expected $expected"
+        }
+    }
+}
+
+# Draw a finger or tiled device into the edit cell
+proc uctile::unit_device {type W L units d style {options {}}} {
+    variable contact
+    variable contact_enclosure
+    variable strip_metal
+    variable via
+    variable via_end
+    variable metal_space
+    variable bus_height
+    variable via_edge
+    variable min_metal_area
+    variable min_metal2_area
+    variable activ_space
+    variable gate_bar_gap
+    variable gate_bar_width
+    set finger [check_request $type $W $L $units $d $style]
+
+    set pitch [expr {$L + 2 * $d + $contact}]
+    set strip_x0 [expr {$contact_enclosure + $contact / 2.0}]
+    set band_edge [template::get band_from_rail]
+    set rail_half [expr {[template::get rail_width] / 2.0}]
+    set tap_half [template::get tap_half_height]
+    set halo [template::get rail_halo]
+    set site [template::get site]
+    set margin [template::get device_end_margin]
+    set crossing [template::get crossing_width]
+    set strap [template::get crossing_strap]
+    set tapdiff [expr {$type eq "nmos" ? "psd" : "nsd"}]
+    set tapcontact [expr {$type eq "nmos" ? "psc" : "nsc"}]
+
+    # Split the units into bands
+    if {$style eq "tiled" && $type eq "nmos"} {
+        set upper [expr {($units + 1) / 2}]
+        set bands [list [list 1 $upper]]
+        if {$units - $upper > 0} {
+            lappend bands [list -1 [expr {$units - $upper}]]
+        }
+    } elseif {$type eq "nmos"} {
+        set bands [list [list 1 $units]]
+    } else {
+        set bands [list [list -1 $units]]
+    }
+
+    # Size the cell on whole sites
+    set widest 0
+    foreach band $bands {
+        set widest [expr {max($widest, [lindex $band 1])}]
+    }
+    set activ_length [expr {2 * $widest * $pitch + $contact + 2 * $contact_enclosure}]
+    set core [expr {$site * ceil(($activ_length + 2 * $margin) / $site - 1e-9)}]
+    set crossings [expr {[llength $bands] > 1 ? 1 : 0}]
+    set left [expr {$crossings * $crossing}]
+    set right [expr {$left + $core + $crossings * $crossing}]
+    set x0 [expr {$left + ($core - $activ_length) / 2.0}]
+    set x0 [expr {[template::get grid] * round($x0 / [template::get grid])}]
+
+    # Draw the rail
+    paint_box metal1 0 -$rail_half $right $rail_half
+
+    # Draw each band with its straps and drain bus
+    set gate_ends {}
+    set bus_ends {}
+    foreach band $bands {
+        lassign $band side count
+        set fingers [expr {2 * $count}]
+        place_band [expr {$side > 0 ? "upper" : "lower"}] $type $finger $L $fingers $d $x0 [expr {$side * $band_edge}] $side
+        set near [expr {$side * $band_edge}]
+        set far [expr {$side * ($band_edge + $finger)}]
+        set strip_near [expr {$near + $side * $contact_enclosure}]
+        set strip_far [expr {$far - $side * $contact_enclosure}]
+
+        # Strap every source strip to the rail
+        for {set strip 0} {$strip <= $fingers} {incr strip 2} {
+            set x [expr {$x0 + $strip_x0 + $strip * $pitch}]
+            paint_box metal1 [expr {$x - $strip_metal / 2}] 0 [expr {$x + $strip_metal / 2}] $strip_near
+        }
+
+        # Join the drain strips on Metal2 outside the rail halo
+        set middle [expr {$side * (($near + $far) / 2.0)}]
+        set bus_low [expr {max($halo, $middle - $bus_height / 2)}]
+        set via_low [expr {$bus_low + ($bus_height - $via) / 2}]
+        set via_high [expr {$via_low + $via}]
+
+        # Each drain gets a Metal1 pad as wide as Via1 with its end caps,
+        # at least M1.d in area, kept M1.b from the rail and the gate bar.
+        set pad_half [expr {$via / 2 + $via_end}]
+        set pad_floor [expr {$rail_half + $metal_space}]
+        set pad_ceiling [expr {abs($far) + $gate_bar_gap - $metal_space}]
+        set pad_low [expr {$via_low - $via_edge}]
+        set pad_high [expr {$via_high + $via_edge}]
+        set pad_height [expr {$min_metal_area / (2 * $pad_half)}]
+        if {$pad_high - $pad_low < $pad_height} {
+            set pad_low [expr {max($pad_floor, $pad_high - $pad_height)}]
+            set pad_high [expr {max($pad_high, $pad_low + $pad_height)}]
+        }
+        set pad_low [snap_up $pad_low]
+        set pad_high [snap_up $pad_high]
+        if {$pad_low < $pad_floor - 1e-9 || $pad_high > $pad_ceiling + 1e-9} {
+            error "unit_device: finger $finger leaves no room for a drain Via1"
+        }
+        set first_drain [expr {$x0 + $strip_x0 + $pitch}]
+        set last_drain [expr {$x0 + $strip_x0 + ($fingers - 1) * $pitch}]
+        for {set strip 1} {$strip < $fingers} {incr strip 2} {
+            set x [expr {$x0 + $strip_x0 + $strip * $pitch}]
+            paint_side $side metal1 [expr {$x - $pad_half}] $pad_low [expr {$x + $pad_half}] $pad_high
+            paint_side $side metal2 [expr {$x - $pad_half}] $bus_low [expr {$x + $pad_half}] [expr {$bus_low + $bus_height}]
+            paint_side $side via1 [expr {$x - $via / 2}] $via_low [expr {$x + $via / 2}] $via_high
+        }
+        set bus_left [expr {$first_drain - $pad_half}]
+        set bus_right [expr {$crossings ? $right - ($crossing - $strap) / 2.0 : $last_drain + $pad_half}]
+        set bus_right [snap_up [expr {max($bus_right, $bus_left + $min_metal2_area / $bus_height)}]]
+        paint_side $side metal2 $bus_left $bus_low $bus_right [expr {$bus_low + $bus_height}]
+        lappend bus_ends [lsort -real [list [expr {$side * $bus_low}] [expr {$side * ($bus_low + $bus_height)}]]]
+
+        # Find the gate bar the generator drew
+        set bar_inner [expr {$far + $side * $gate_bar_gap}]
+        set bar_outer [expr {$far + $side * ($gate_bar_gap + $gate_bar_width)}]
+        lappend gate_ends [list [expr {min($bar_inner, $bar_outer)}] [expr {max($bar_inner, $bar_outer)}]]
+
+        # Cover the PMOS and its taps with NWell
+        if {$type eq "pmos"} {
+            set well_side [template::get nwell_side]
+            set well_cap [expr {[template::get nwell_top] - [template::get vdd_y]}]
+            paint_box nwell -$well_side [expr {$far - 0.31}] [expr {$right + $well_side}] $well_cap
+        }
+
+        # Lay the taps under the rail
+        if {$style eq "finger"} {
+            set tap_left [expr {$x0}]
+            set tap_right [expr {$x0 + $activ_length}]
+            paint_box $tapdiff $tap_left -$tap_half $tap_right $tap_half
+            paint_box $tapcontact [expr {$tap_left + $contact_enclosure}] [expr {-$contact / 2}] \
+                [expr {$tap_right - $contact_enclosure}] [expr {$contact / 2}]
+        } else {
+            # Keep the end islands over the device and join any that
+            # come closer than Act.b.
+            set island [template::get tap_island_width]
+            set islands {}
+            for {set strip 0} {$strip <= $fingers} {incr strip 2} {
+                set x [expr {$x0 + $strip_x0 + $strip * $pitch}]
+                set x [expr {min(max($x, $x0 + $island / 2), $x0 + $activ_length - $island / 2)}]
+                set piece [list [expr {$x - $island / 2}] [expr {$x + $island / 2}]]
+                if {[llength $islands] && [lindex $piece 0] - [lindex $islands end 1] < $activ_space - 1e-9} {
+                    lset islands end 1 [lindex $piece 1]
+                } else {
+                    lappend islands $piece
+                }
+            }
+            foreach piece $islands {
+                lassign $piece low high
+                paint_box $tapdiff $low -$tap_half $high $tap_half
+                foreach x [list [expr {$low + $contact_enclosure}] [expr {$high - $contact_enclosure - $contact}]] {
+                    paint_box $tapcontact $x [expr {-$contact / 2}] [expr {$x + $contact}] [expr {$contact / 2}]
+                }
+            }
+        }
+    }
+
+    # Cross the rail with gate and drain straps
+    set pins {}
+    if {$crossings} {
+        set gate_x [expr {$crossing / 2.0}]
+        set drain_x [expr {$right - $crossing / 2.0}]
+        set side 1
+        foreach ends $gate_ends {
+            set inner [expr {$side > 0 ? [lindex $ends 0] : -[lindex $ends 1]}]
+            paint_side $side metal1 [expr {$gate_x - $strap / 2}] $inner [expr {$x0 + $strip_x0 + $pitch}] [expr {$inner + $gate_bar_width}]
+            paint_side $side metal1 [expr {$gate_x - $strap / 2}] $inner [expr {$gate_x + $strap / 2}] [expr {$inner + $via + 2 * $via_end}]
+            paint_side $side via1 [expr {$gate_x - $via / 2}] [expr {$inner + $via_end}] [expr {$gate_x + $via / 2}] [expr {$inner + $via_end + $via}]
+            set side -1
+        }
+        set gate_top [expr {[lindex $gate_ends 0 0] + $via + 2 * $via_end}]
+        set gate_bottom [expr {[lindex $gate_ends 1 1] - $via - 2 * $via_end}]
+        paint_box metal2 [expr {$gate_x - $strap / 2}] $gate_bottom [expr {$gate_x + $strap / 2}] $gate_top
+        set drain_top [lindex $bus_ends 0 1]
+        set drain_bottom [lindex $bus_ends 1 0]
+        paint_box metal2 [expr {$drain_x - $strap / 2}] $drain_bottom [expr {$drain_x + $strap / 2}] $drain_top
+        dict set pins G [list metal2 [expr {$gate_x - $strap / 2}] $gate_bottom [expr {$gate_x + $strap / 2}] $gate_top]
+        dict set pins D [list metal2 [expr {$drain_x - $strap / 2}] $drain_bottom [expr {$drain_x + $strap / 2}] $drain_top]
+    } else {
+        lassign [lindex $gate_ends 0] low high
+        dict set pins G [list metal1 [expr {$x0 + $strip_x0 + $pitch}] $low [expr {$x0 + $strip_x0 + 2 * $pitch}] $high]
+        lassign [lindex $bus_ends 0] low high
+        dict set pins D [list metal2 [expr {$x0 + $strip_x0 + $pitch}] $low [expr {$x0 + $strip_x0 + 2 * $pitch}] $high]
+    }
+    dict set pins [expr {$type eq "nmos" ? "VSS" : "VDD"}] [list metal1 0 -$rail_half $right $rail_half]
+
+    # Label the ports
+    if {[dict exists $options labels] && [dict get $options labels]} {
+        dict for {name shape} $pins {
+            label_box $name {*}$shape
+        }
+    }
+
+    set prediction [formulas::predict $type $W $L $units $d $style]
+    dict set prediction finger_um $finger
+    dict set prediction rail_um $right
+    return $prediction
+}

@@ -1,0 +1,28 @@
+# Report helpers
+
+namespace eval uctile::report {}
+
+# Name the commit, leaving out the report itself because every run rewrites it
+proc uctile::report::commit_label {root reportPath} {
+    if {[catch {exec git -C $root rev-parse --short HEAD 2>@1} commit]} {
+        set commit uncommitted
+    }
+    if {[catch {exec git -C $root status --porcelain 2>@1} status]} {
+        return "$commit (working tree state unknown: git status failed)"
+    }
+    set report [file join reports [file tail $reportPath]]
+    foreach line [split $status \n] {
+        if {[string trim $line] ne "" && ![string match "*$report" $line]} {
+            return "$commit + changes"
+        }
+    }
+    return $commit
+}
+
+# Write a generated report
+proc uctile::report::write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}

@@ -1,0 +1,219 @@
+# Unit-device study
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root magic formulas.tcl]
+source [file join $root magic cells.tcl]
+source [file join $root study extraction.tcl]
+source [file join $root study report.tcl]
+
+namespace eval uctile::study {
+    namespace export read_size miss_percent misses pending_keys unlisted compare
+    # Largest miss that the statement of work allows, in percent
+    variable limit 10.0
+    variable figures {area_um2 ad_um2 pd_um}
+}
+
+# Read the bounding box that the build wrote for a cell
+proc uctile::study::read_size {path} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read cell size $path: $channel"
+    }
+    set text [string trim [read $channel]]
+    close $channel
+    if {[llength $text] != 4 || [lindex $text 0] ne "width_um" || [lindex $text 2] ne "height_um"} {
+        error "$path: expected 'width_um W height_um H', got '$text'"
+    }
+    set size [dict create]
+    foreach key {width_um height_um} {
+        set value [dict get $text $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$path: $key is not a positive number: '$value'"
+        }
+        dict set size $key $value
+    }
+    return $size
+}
+
+# Signed miss of a prediction, in percent of the measurement
+proc uctile::study::miss_percent {predicted measured} {
+    foreach value [list $predicted $measured] {
+        if {![string is double -strict $value]} {
+            error "miss_percent: '$value' is not a number"
+        }
+    }
+    if {$measured <= 0} {
+        error "miss_percent: measured value $measured is not positive"
+    }
+    return [expr {100.0 * ($predicted - $measured) / $measured}]
+}
+
+# Print a miss below half a hundredth as zero, without a sign
+proc uctile::study::Shown {miss} {
+    expr {abs($miss) < 0.005 ? 0.0 : $miss}
+}
+
+# Keep the rows whose miss is beyond the limit, worst first
+proc uctile::study::misses {rows limit} {
+    set found {}
+    foreach row $rows {
+        if {abs([dict get $row miss]) > $limit + 1e-9} {
+            lappend found $row
+        }
+    }
+    return [lsort -real -decreasing -command [list apply {{a b} {
+        set x [expr {abs([dict get $a miss])}]
+        set y [expr {abs([dict get $b miss])}]
+        expr {$x < $y ? -1 : ($x > $y ? 1 : 0)}
+    }}] $found]
+}
+
+# Read the keys of the pending list
+proc uctile::study::pending_keys {path} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read pending list $path: $channel"
+    }
+    set keys {}
+    foreach line [split [read $channel] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S+)\s{2,}\S} $line -> key]} {
+            close $channel
+            error "$path: row without a key and a reason: '$line'"
+        }
+        lappend keys $key
+    }
+    close $channel
+    return $keys
+}
+
+# Return the misses that have no study row on the pending list
+proc uctile::study::unlisted {misses keys} {
+    set missing {}
+    foreach row $misses {
+        set key "study:[dict get $row cell]:[dict get $row figure]"
+        if {$key ni $keys} {
+            lappend missing $key
+        }
+    }
+    return $missing
+}
+
+# Compare one cell's prediction with its extraction and drawn size
+proc uctile::study::compare {cell prediction devices size} {
+    set sums [uctile::extraction::drain_sums $devices D]
+    set measured [dict create \
+        ad_um2 [dict get $sums ad_um2] \
+        pd_um [dict get $sums pd_um]]
+    if {$size ne ""} {
+        dict set measured area_um2 [expr {[dict get $size width_um] * [dict get $size height_um]}]
+    }
+    set rows {}
+    foreach figure $uctile::study::figures {
+        if {![dict exists $measured $figure]} {
+            continue
+        }
+        set predicted [dict get $prediction $figure]
+        set value [dict get $measured $figure]
+        lappend rows [dict create cell $cell figure $figure predicted $predicted \
+            measured $value miss [miss_percent $predicted $value]]
+    }
+    return $rows
+}
+
+# Run the study and write its report
+proc uctile::study::main {root} {
+    variable limit
+    set reportPath [file join $root reports unit_device.md]
+    set cells [dict merge $::uctile_device_cells \
+        [dict create uctile_halo_test $::uctile_halo_device]]
+    set names [dict keys $cells]
+
+    puts "unit_device: extracting [join $names {, }]"
+    set extract [list signoff extract signoff/devices.toml {*}$names]
+    cd $root
+    if {[catch {exec {*}$extract 2>@1} output]} {
+        error "unit_device: '[join $extract]' failed:\n$output"
+    }
+
+    # Compare each cell
+    set rows {}
+    set zero {}
+    foreach name $names {
+        set devices [uctile::extraction::read_netlist [file join $root build extracted $name.spice]]
+        set prediction [uctile::formulas::predict {*}[dict get $cells $name]]
+        if {$name eq "uctile_halo_test"} {
+            set size ""
+        } else {
+            set size [read_size [file join $root build size $name.size]]
+        }
+        lappend rows {*}[compare $name $prediction $devices $size]
+        lappend zero {*}[lmap device [uctile::extraction::zero_area $devices] {
+            string cat $name/$device
+        }]
+        puts "unit_device: compared $name, [llength $devices] devices"
+    }
+    if {[llength $zero]} {
+        error "unit_device: devices with AS or AD of zero: [join $zero {, }]"
+    }
+    set found [misses $rows $limit]
+    set missing [unlisted $found [pending_keys [file join $root signoff pending]]]
+
+    # Tabulate
+    set table {}
+    foreach row $rows {
+        lappend table [format "| %s | %s | %.4f | %.4f | %+.2f |" \
+            [dict get $row cell] [dict get $row figure] [dict get $row predicted] \
+            [dict get $row measured] [Shown [dict get $row miss]]]
+    }
+    if {[llength $found]} {
+        set missText [join [lmap row $found {
+            format "- %s %s: %+.2f %%" [dict get $row cell] [dict get $row figure] [dict get $row miss]
+        }] \n]
+    } else {
+        set missText "None of the [llength $rows] figures misses by more than $limit %."
+    }
+    set ad [dict create]
+    set pd [dict create]
+    foreach row $rows {
+        switch -- [dict get $row figure] {
+            ad_um2 { dict set ad [dict get $row cell] [dict get $row measured] }
+            pd_um { dict set pd [dict get $row cell] [dict get $row measured] }
+        }
+    }
+    set commit [uctile::report::commit_label $root $reportPath]
+    set text [subst {# Unit device: prediction against extraction
+
+Made by `tclsh study/unit_device.tcl` (or `make study`) from the project root at commit $commit. It ran `[join $extract]`, read each `build/extracted/CELL.spice`, and summed AD and PD over every device terminal on net D. The area is the bounding box that `make` recorded from Magic in `build/size/CELL.size`, the figure that signoff reports as CELL.area_um2. The prediction is `uctile::formulas::predict` with the cell's own arguments. The halo test cell adds a via stack and lines beside its device, so only its AD and PD are compared.
+
+| cell | figure | predicted | extracted | miss (%) |
+|---|---|---|---|---|
+[join $table \n]
+
+## Misses beyond $limit %
+
+$missText
+
+## Styles compared
+
+For the same W and d, the finger and tiled NMOS have extracted drain areas of [format %.4f [dict get $ad uctile_ndev_finger]] and [format %.4f [dict get $ad uctile_ndev_tiled]] um2, and drain perimeters of [format %.2f [dict get $pd uctile_ndev_finger]] and [format %.2f [dict get $pd uctile_ndev_tiled]] um. The PMOS pair has [format %.4f [dict get $ad uctile_pdev_finger]] and [format %.4f [dict get $ad uctile_pdev_tiled]] um2, and [format %.2f [dict get $pd uctile_pdev_finger]] and [format %.2f [dict get $pd uctile_pdev_tiled]] um. A rectangular unit puts each drain strip between two fingers, as the finger style does, so the drain area depends only on W, d and c, and the tiled style adds the strip ends of its extra fingers to the perimeter.
+}]
+    uctile::report::write $reportPath $text
+    puts $text
+    puts "unit_device: wrote reports/unit_device.md"
+
+    foreach row $found {
+        puts [format "unit_device: MISS %s %s %+.2f %%" [dict get $row cell] [dict get $row figure] [dict get $row miss]]
+    }
+    if {[llength $missing]} {
+        error "unit_device: misses without a row in signoff/pending: [join $missing {, }]"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {uctile::study::main $root} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,4 @@
+* case_no_equals, a parameter without a value
+.subckt case_no_equals Y A VDD VSS
+X0 Y A VSS VSS sg13_lv_nmos ad=0.2516p pd=2.16u as=0.1406p ps=1.12u w 0.74u l=0.13u pre_layout=0
+.ends case_no_equals

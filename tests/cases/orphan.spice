@@ -1,0 +1,5 @@
++ ad=0.2516p pd=2.16u
+* case_orphan, a continuation line before any card
+.subckt case_orphan Y A VDD VSS
+X0 Y A VSS VSS sg13_lv_nmos as=0.1406p ps=1.12u w=0.74u l=0.13u pre_layout=0
+.ends case_orphan

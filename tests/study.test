@@ -1,0 +1,102 @@
+# Unit-device study tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root study unit_device.tcl]
+namespace import uctile::study::*
+
+set scratch [makeDirectory study_scratch]
+
+proc write {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc row {cell figure miss} {
+    dict create cell $cell figure $figure predicted 1.0 measured 1.0 miss $miss
+}
+
+puts "study.test: miss arithmetic"
+test study-1.1 {a prediction above the measurement gives a positive miss} -body {
+    miss_percent 1.1 1.0
+} -match glob -result {10.0000*}
+
+test study-1.2 {a prediction below gives a negative miss} -body {
+    format %.3f [miss_percent 0.5 1.0]
+} -result -50.000
+
+test study-1.3 {a measurement of zero fails} -body {
+    miss_percent 1.0 0
+} -returnCodes error -match glob -result {*not positive*}
+
+test study-1.4 {a garbled value fails} -body {
+    miss_percent 1.0 x1
+} -returnCodes error -match glob -result {*not a number*}
+
+puts "study.test: misses at and past the limit"
+test study-2.1 {a miss at the limit is not listed, one just past is} -body {
+    lmap row [misses [list [row a ad_um2 10.0] [row b ad_um2 10.01] [row c pd_um -10.01]] 10.0] {
+        dict get $row cell
+    }
+} -result {b c}
+
+test study-2.2 {misses come worst first, in either input order} -body {
+    set one [misses [list [row a pd_um 12.0] [row b pd_um -30.0]] 10.0]
+    set two [misses [list [row b pd_um -30.0] [row a pd_um 12.0]] 10.0]
+    list [lmap row $one {dict get $row cell}] [lmap row $two {dict get $row cell}]
+} -result {{b a} {b a}}
+
+puts "study.test: pending rows"
+test study-3.1 {a miss without its study row is reported} -body {
+    set path [write pending "# open items\nstudy:a:pd_um  12 % over\nplan:x  not built yet\n"]
+    unlisted [list [row a pd_um 12.0] [row b ad_um2 15.0]] [pending_keys $path]
+} -result {study:b:ad_um2}
+
+test study-3.2 {a row with no reason fails} -body {
+    pending_keys [write garbled "study:a:pd_um\n"]
+} -returnCodes error -match glob -result {*row without a key and a reason*}
+
+test study-3.3 {a missing pending list fails} -body {
+    pending_keys [file join $scratch absent]
+} -returnCodes error -match glob -result {cannot read pending list*}
+
+puts "study.test: cell sizes"
+test study-4.1 {a size file is read} -body {
+    read_size [write good.size "width_um 2.88 height_um 2.03\n"]
+} -result {width_um 2.88 height_um 2.03}
+
+test study-4.2 {a missing size file fails} -body {
+    read_size [file join $scratch absent.size]
+} -returnCodes error -match glob -result {cannot read cell size*}
+
+test study-4.3 {a garbled size file fails} -body {
+    read_size [write garbled.size "width_um 2.88 height 2.03\n"]
+} -returnCodes error -match glob -result {*expected 'width_um W height_um H'*}
+
+test study-4.4 {a size of zero fails} -body {
+    read_size [write zero.size "width_um 0 height_um 2.03\n"]
+} -returnCodes error -match glob -result {*not a positive number*}
+
+puts "study.test: one cell against a hand calculation"
+# Two fingers of w 0.5 at d 0.11: the drain strip is 0.38 wide, so
+# AD = 0.5 x 0.19 x 2 = 0.19 um2 and PD = 2 x (0.5 + 0.38) = 1.76 um.
+test study-5.1 {compare sums the drain net and forms the area} -body {
+    set path [write one.spice [join {
+        "* one unit"
+        ".subckt one G D VSS"
+        "X0 D G VSS VSS sg13_lv_nmos ad=95f pd=0.88u as=0.1p ps=1.2u w=0.5u l=0.13u"
+        "X1 VSS G D VSS sg13_lv_nmos ad=0.1p pd=1.2u as=95f ps=0.88u w=0.5u l=0.13u"
+        ".ends one"
+    } \n]]
+    set prediction {area_um2 4.0 ad_um2 0.19 pd_um 1.6}
+    set rows [compare one $prediction [uctile::extraction::read_netlist $path] {width_um 2.0 height_um 2.0}]
+    lmap row $rows {format "%s %.3f %.2f" [dict get $row figure] [dict get $row measured] [expr {round(100 * [dict get $row miss]) / 100.0}]}
+} -result {{area_um2 4.000 0.00} {ad_um2 0.190 0.00} {pd_um 1.760 -9.09}}
+
+removeDirectory study_scratch
+cleanupTests

@@ -1,0 +1,71 @@
+# Unit-device request cases, run in Magic by tests/unit_device.test
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root magic unit_device.tcl]
+
+# Each case: name, arguments of uctile::unit_device
+set cases {
+    finger_under_limit    {nmos 1.18 0.13 2 0.11 finger}
+    finger_at_limit       {nmos 1.2 0.13 2 0.11 finger}
+    finger_off_grid       {nmos 1.21 0.13 2 0.11 finger}
+    finger_off_generator  {nmos 1.22 0.13 2 0.11 finger}
+    finger_on_generator   {nmos 1.24 0.13 2 0.11 finger}
+    d_under_limit         {nmos 1.2 0.13 2 0.105 finger}
+    d_off_grid            {nmos 1.2 0.13 2 0.112 finger}
+    d_off_generator       {nmos 1.2 0.13 2 0.115 finger}
+    d_on_generator        {nmos 1.2 0.13 2 0.12 finger}
+    units_under_limit     {nmos 0.6 0.13 0 0.11 finger}
+    units_at_limit        {nmos 0.6 0.13 1 0.11 finger}
+    units_not_whole       {nmos 0.6 0.13 1.5 0.11 finger}
+    length_under_limit    {nmos 1.2 0.125 2 0.11 finger}
+    length_off_generator  {nmos 1.2 0.135 2 0.11 finger}
+    length_on_generator   {nmos 1.2 0.14 2 0.11 finger}
+    unknown_type          {nfet 1.2 0.13 2 0.11 finger}
+    unknown_style         {nmos 1.2 0.13 2 0.11 ring}
+    garbled_width         {nmos abc 0.13 2 0.11 finger}
+    pmos_tiled_at_limit   {pmos 1.2 0.13 2 0.11 tiled}
+    nmos_tiled_at_limit   {nmos 1.2 0.13 2 0.11 tiled}
+    pmos_under_limit      {pmos 1.18 0.13 2 0.11 tiled}
+    islands_at_cell_edge  {pmos 0.6 0.14 1 0.2 tiled}
+    nmos_tiled_one_unit   {nmos 0.6 0.13 1 0.11 tiled}
+}
+
+# Run each case in a fresh cell and report what was drawn
+foreach {name arguments} $cases {
+    load case_$name -silent
+    set refused [catch {uctile::unit_device {*}$arguments} message]
+    box values -100um -100um 100um 100um
+    select area
+    lassign [what -list] layers labels instances
+    select clear
+    set children [llength [cellname list children case_$name]]
+    set drawn [expr {[llength $layers] || $children ? 1 : 0}]
+
+    # Check what was drawn with Magic's DRC and against the predicted size
+    set errors 0
+    set size none
+    if {$drawn} {
+        select top cell
+        drc check
+        drc catchup
+        set errors [drc listall count total]
+        set previous [units]
+        units microns
+        lassign [box values] x1 y1 x2 y2
+        units {*}$previous
+        set size [format %.3fx%.3f [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+        if {!$refused} {
+            set predicted [uctile::formulas::cell_size {*}$arguments]
+            set expected [format %.3fx%.3f [dict get $predicted width_um] [dict get $predicted height_um]]
+            if {$size eq $expected} {
+                set size predicted
+            } else {
+                append size "(predicted_$expected)"
+            }
+        }
+    }
+    set status [expr {$refused ? "refused" : "drawn"}]
+    puts "CASE $name $status drawn=$drawn instances=$children drc=$errors size=$size [list [string map {\n { }} $message]]"
+}
+puts "CASES done"
+exit 0
