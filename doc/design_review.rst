@@ -44,11 +44,12 @@ First plan
      - At d = 0.11 um a 1.48 um device has about 0.30 fF of junction but 0.6 to 1.0 fF of gate overlap and fringe.
        A junction-only formula then predicts a third to a quarter of the measured drain capacitance.
      - high
-     - The prediction is a sum of named device terms, each averaged over the 0 to 1.2 V ramp and printed.
-       The junction term comes from AD and PD with the bottom, STI-edge and gate-edge coefficients of the model card, and the gate overlap and fringe are taken per um of W.
+     - The prediction is a sum of three named device terms, each averaged over the drain ramp from 0 to VDD and printed: per um of W (gate overlap, fringe and gate-edge junction), per um\ :sup:`2` of AD and per um of PD.
+       The coefficients are measured on single kit devices of one finger in the same run, and the bottom-junction coefficient is held to the model card's JUNCAP values by a hand calculation.
        Wiring is left out of both sides (SR4).
      - The AD and PD formulas are held to a hand calculation in ``tests/formulas.test``, and the study compares them with Magic's extraction.
-       The drain-capacitance terms and their bench are not built yet (``plan:bench:drain_cap``).
+       The bench ``benches/drain_cap.tcl`` holds the device drain capacitance of the four test devices to the formula within 10 % at typ, slow and fast (``[[spec]]`` rows of ``signoff/devices.toml``), and ``tests/drain_cap.test`` tests the bench.
+       The same rows for the driver slices come with them (``plan:bench:drain_cap``).
    * - DR3
      - When AS is 0, the sg13_lv model wrapper of the PDK recomputes AS, AD, PS and PD with AD = w x 0.34 um, which is 1.8 times the tiled drain area per um of width.
        An extraction that writes a zero is then simulated with the wrong drain.
@@ -123,8 +124,8 @@ First plan
 Second review
 -------------
 
-The revised plan was read again, and four more cases were found.
-They were found by reading alone, and nothing was simulated for them.
+The revised plan was read again, and four more cases were found by reading alone.
+Only SR4 has been simulated since, on the four test devices.
 
 .. list-table::
    :header-rows: 1
@@ -166,5 +167,7 @@ They were found by reading alone, and nothing was simulated for them.
      - Wiring is left out of both sides, and the bench removes the extracted wiring capacitors on the drain net before it measures the charge.
        The device terms are predicted from formulas that run without Magic.
        AD, PD and drain capacitance are each judged separately against the specification's 10 % limit.
-     - The study compares AD and PD with Magic's extraction now.
-       Drain capacitance comes with the driver slices (``plan:bench:drain_cap``).
+     - Fixed for the test devices.
+       The study compares AD and PD with Magic's extraction, and the ``[[spec]]`` rows ``*_cdrain`` of ``signoff/devices.toml`` hold the device drain capacitance, with the drain wiring removed, within 10 % of the formula at every corner.
+       At typ the removed wiring is 0.84 to 2.49 fF against 2.48 to 3.97 fF of device capacitance, so a shared wiring term would have hidden a large formula error.
+       The driver slices get the same rows when they are built (``plan:bench:drain_cap``).

@@ -10,15 +10,17 @@ The formulas live in ``magic/formulas.tcl`` in the namespace ``uctile::formulas`
 They are pure Tcl, so you can call them from ``tclsh`` without Magic.
 ``uctile::unit_device`` returns the result of ``predict`` for the device it has just drawn.
 
-=================== =========================== ==============================================
-Procedure           Arguments                   Returns
-=================== =========================== ==============================================
-``finger_width``    W, units                    *w* (um)
-``drain_area``      W, d, optional c            AD (um²)
-``drain_perimeter`` W, w, d, optional c         PD (um)
-``cell_size``       type, W, L, units, d, style dict of ``width_um`` and ``height_um``
-``predict``         type, W, L, units, d, style dict of ``area_um2``, ``ad_um2`` and ``pd_um``
-=================== =========================== ==============================================
+==================== =========================== ==============================================
+Procedure            Arguments                   Returns
+==================== =========================== ==============================================
+``finger_width``     W, units                    *w* (um)
+``drain_area``       W, d, optional c            AD (um²)
+``drain_perimeter``  W, w, d, optional c         PD (um)
+``cell_size``        type, W, L, units, d, style dict of ``width_um`` and ``height_um``
+``predict``          type, W, L, units, d, style dict of ``area_um2``, ``ad_um2`` and ``pd_um``
+``junction_average`` C0, VBI, P, V               average junction capacitance from 0 to V
+``drain_cap``        W, AD, PD, coefficients     dict of the three terms and ``total_ff`` (fF)
+==================== =========================== ==============================================
 
 The type is ``nmos`` or ``pmos`` and the style is ``finger`` or ``tiled``.
 Lengths are in um.
@@ -155,9 +157,25 @@ Drain capacitance
 -----------------
 
 Eq. (3) gives the octagon's drain capacitance as C\ :sub:`J`·AD + C\ :sub:`JGATE`·W, and eq. (A.4) adds C\ :sub:`JSW`·(PD − W) for the strip ends of the finger style.
-``magic/formulas.tcl`` does not hold a drain-capacitance formula yet, and it comes with the clock driver slices.
-The prediction will hold device terms only, and wiring is left out of both the prediction and the measurement.
-AD, PD and drain capacitance are each judged on their own against the 10 % limit of the statement of work.
+``drain_cap`` keeps this form with three terms, one per um of W, one per um² of AD and one per um of PD:
+
+.. math:: C_D = k_W\,W + k_A\,AD + k_P\,PD
+
+Here AD and PD are the formulas above, so no Magic output enters the prediction.
+The width term holds the gate overlap, the gate fringe and the gate-edge junction.
+The kit's model card divides the gate fringe by ng, and Magic writes every finger as a device of ng 1, so the coefficient is taken from a device of one finger.
+PD is used whole, gate edge included, as the kit's model takes it.
+
+The coefficients are the average capacitance over the drain ramp from 0 to VDD with the gate held off.
+The bench ``benches/drain_cap.tcl`` measures them on single kit devices of the cell's finger width in the same ngspice run as the extracted cell, at each corner of ``signoff/devices.toml``.
+``junction_average`` gives the same average for one junction from its zero-bias capacitance C0, built-in voltage VBI and grading P:
+
+.. math:: \bar C = \frac{C_0\,V_{BI}}{(1 - P)\,V}\left[\left(1 + \frac{V}{V_{BI}}\right)^{1-P} - 1\right]
+
+With the card's bottom junction of the NMOS (0.97636 fF/um², 0.70829 V, 0.31309) it gives 0.818 fF/um² at 1.2 V, and ``tests/drain_cap.test`` holds the simulated k\ :sub:`A` to it within 3 %.
+
+The bench removes every wiring capacitor on the drain net before it measures, so wiring is left out of both sides.
+AD, PD and the drain capacitance are each judged on their own against the 10 % limit of the statement of work: AD and PD by the study, the drain capacitance by a ``[[spec]]`` row of ``signoff/devices.toml`` at every corner.
 
 Papers' example
 ---------------

@@ -147,7 +147,7 @@ proc uctile::formulas::paper_octagon_array {cells L d S c S1} {
 # Cell drawn by uctile::unit_device
 
 namespace eval uctile::formulas {
-    namespace export predict cell_size
+    namespace export predict cell_size junction_average drain_cap
 
     # SG13G2 rule values and generator geometry that the drawn cell follows (um)
     variable sg13 {
@@ -218,4 +218,31 @@ proc uctile::formulas::predict {type W L units d style} {
         area_um2 [expr {[dict get $size width_um] * [dict get $size height_um]}] \
         ad_um2 [drain_area $W $d $c] \
         pd_um [drain_perimeter $W $w $d $c]]
+}
+
+# Drain capacitance
+
+# Average junction capacitance over a reverse bias from 0 to V, from the
+# depletion charge C0 VBI / (1 - P) ((1 + V/VBI)^(1 - P) - 1) of a
+# junction with zero-bias capacitance C0, built-in voltage VBI and grading P
+proc uctile::formulas::junction_average {C0 VBI P V} {
+    Require junction_average positive {C0 VBI V}
+    Require junction_average nonnegative P
+    if {$P >= 1} {
+        error "junction_average: grading P must be under 1, got $P"
+    }
+    return [expr {$C0 * $VBI / ((1.0 - $P) * $V) * (pow(1.0 + $V / $VBI, 1.0 - $P) - 1.0)}]
+}
+
+# Device drain capacitance (fF) from W, AD and PD and the capacitance per um
+# of W, per um2 of AD and per um of PD of the kit's device at the same corner
+proc uctile::formulas::drain_cap {W ad pd coefficients} {
+    Require drain_cap positive W
+    Require drain_cap nonnegative {ad pd}
+    set terms [dict create \
+        width_ff [expr {$W * [dict get $coefficients width_ff_per_um]}] \
+        area_ff [expr {$ad * [dict get $coefficients area_ff_per_um2]}] \
+        perimeter_ff [expr {$pd * [dict get $coefficients perimeter_ff_per_um]}]]
+    dict set terms total_ff [tcl::mathop::+ {*}[dict values $terms]]
+    return $terms
 }

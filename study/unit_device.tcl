@@ -7,7 +7,7 @@ source [file join $root study extraction.tcl]
 source [file join $root study report.tcl]
 
 namespace eval uctile::study {
-    namespace export read_size miss_percent misses pending_keys unlisted compare
+    namespace export read_size miss_percent misses pending_keys unlisted compare read_figures
     # Largest miss that the statement of work allows, in percent
     variable limit 10.0
     variable figures {area_um2 ad_um2 pd_um}
@@ -100,6 +100,23 @@ proc uctile::study::unlisted {misses keys} {
     return $missing
 }
 
+# Read the "name = value" figures that a bench printed
+proc uctile::study::read_figures {path names} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read bench output $path: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    set figures [dict create]
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+            error "$path: no figure $name"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
 # Compare one cell's prediction with its extraction and drawn size
 proc uctile::study::compare {cell prediction devices size} {
     set sums [uctile::extraction::drain_sums $devices D]
@@ -129,6 +146,7 @@ proc uctile::study::main {root} {
     set cells [dict merge $::uctile_device_cells \
         [dict create uctile_halo_test $::uctile_halo_device]]
     set names [dict keys $cells]
+    set corner typ
 
     puts "unit_device: extracting [join $names {, }]"
     set extract [list signoff extract signoff/devices.toml {*}$names]
@@ -156,6 +174,29 @@ proc uctile::study::main {root} {
     }
     if {[llength $zero]} {
         error "unit_device: devices with AS or AD of zero: [join $zero {, }]"
+    }
+
+    # Measure the drain capacitance of each device cell at the typical corner
+    set terms {cdrain_ff predicted_ff cwire_ff width_term_ff area_term_ff perimeter_term_ff}
+    set capacitance {}
+    set drainTotal [dict create]
+    foreach name [dict keys $::uctile_device_cells] {
+        set bench drain_cap_[string range $name 7 end]
+        set simulate [list signoff sim signoff/devices.toml $bench --corner $corner]
+        puts "unit_device: [join $simulate]"
+        if {[catch {exec {*}$simulate 2>@1} output]} {
+            error "unit_device: '[join $simulate]' failed:\n$output"
+        }
+        set log [file join $root build signoff devices.sim.$bench spec $bench $corner command.log]
+        set figures [read_figures $log $terms]
+        lappend rows [dict create cell $name figure cdrain_ff \
+            predicted [dict get $figures predicted_ff] measured [dict get $figures cdrain_ff] \
+            miss [miss_percent [dict get $figures predicted_ff] [dict get $figures cdrain_ff]]]
+        dict set drainTotal $name [expr {[dict get $figures cdrain_ff] + [dict get $figures cwire_ff]}]
+        lappend capacitance [format "| %s | %.3f | %.3f | %.3f | %.3f | %.3f | %.3f |" $name \
+            {*}[lmap term {width_term_ff area_term_ff perimeter_term_ff predicted_ff cdrain_ff cwire_ff} {
+                dict get $figures $term
+            }]]
     }
     set found [misses $rows $limit]
     set missing [unlisted $found [pending_keys [file join $root signoff pending]]]
@@ -185,11 +226,19 @@ proc uctile::study::main {root} {
     set commit [uctile::report::commit_label $root $reportPath]
     set text [subst {# Unit device: prediction against extraction
 
-Made by `tclsh study/unit_device.tcl` (or `make study`) from the project root at commit $commit. It ran `[join $extract]`, read each `build/extracted/CELL.spice`, and summed AD and PD over every device terminal on net D. The area is the bounding box that `make` recorded from Magic in `build/size/CELL.size`, the figure that signoff reports as CELL.area_um2. The prediction is `uctile::formulas::predict` with the cell's own arguments. The halo test cell adds a via stack and lines beside its device, so only its AD and PD are compared.
+Made by `tclsh study/unit_device.tcl` (or `make study`) from the project root at commit $commit. It ran `[join $extract]`, read each `build/extracted/CELL.spice`, and summed AD and PD over every device terminal on net D. The area is the bounding box that `make` recorded from Magic in `build/size/CELL.size`, the figure that signoff reports as CELL.area_um2. The prediction is `uctile::formulas::predict` with the cell's own arguments. The halo test cell adds a via stack and lines beside its device, so only its AD and PD are compared. The drain capacitance (cdrain_ff) is the device part that the bench `benches/drain_cap.tcl` measured at the $corner corner through `signoff sim signoff/devices.toml drain_cap_CELL --corner $corner`, with every wiring capacitor on the drain net left out, against `uctile::formulas::drain_cap`.
 
 | cell | figure | predicted | extracted | miss (%) |
 |---|---|---|---|---|
 [join $table \n]
+
+## Drain capacitance at the $corner corner
+
+The prediction is the sum of a width term, an area term (AD) and a perimeter term (PD). Their coefficients are the drain charge per um of W, per um2 of AD and per um of PD of single kit devices of the cell's finger width, simulated in the same run. AD and PD are the formulas' own. The wiring on the drain net, left out of both sides, is shown for scale. All values are in fF.
+
+| cell | width term | area term | perimeter term | predicted | extracted devices | drain wiring |
+|---|---|---|---|---|---|---|
+[join $capacitance \n]
 
 ## Misses beyond $limit %
 
@@ -197,7 +246,7 @@ $missText
 
 ## Styles compared
 
-For the same W and d, the finger and tiled NMOS have extracted drain areas of [format %.4f [dict get $ad uctile_ndev_finger]] and [format %.4f [dict get $ad uctile_ndev_tiled]] um2, and drain perimeters of [format %.2f [dict get $pd uctile_ndev_finger]] and [format %.2f [dict get $pd uctile_ndev_tiled]] um. The PMOS pair has [format %.4f [dict get $ad uctile_pdev_finger]] and [format %.4f [dict get $ad uctile_pdev_tiled]] um2, and [format %.2f [dict get $pd uctile_pdev_finger]] and [format %.2f [dict get $pd uctile_pdev_tiled]] um. A rectangular unit puts each drain strip between two fingers, as the finger style does, so the drain area depends only on W, d and c, and the tiled style adds the strip ends of its extra fingers to the perimeter.
+For the same W and d, the finger and tiled NMOS have extracted drain areas of [format %.4f [dict get $ad uctile_ndev_finger]] and [format %.4f [dict get $ad uctile_ndev_tiled]] um2, and drain perimeters of [format %.2f [dict get $pd uctile_ndev_finger]] and [format %.2f [dict get $pd uctile_ndev_tiled]] um. The PMOS pair has [format %.4f [dict get $ad uctile_pdev_finger]] and [format %.4f [dict get $ad uctile_pdev_tiled]] um2, and [format %.2f [dict get $pd uctile_pdev_finger]] and [format %.2f [dict get $pd uctile_pdev_tiled]] um. A rectangular unit puts each drain strip between two fingers, as the finger style does, so the drain area depends only on W, d and c, and the tiled style adds the strip ends of its extra fingers to the perimeter. With the wiring on the drain net, the drain carries [format %.2f [dict get $drainTotal uctile_ndev_tiled]] fF in the tiled NMOS against [format %.2f [dict get $drainTotal uctile_ndev_finger]] fF in the finger NMOS, and [format %.2f [dict get $drainTotal uctile_pdev_tiled]] against [format %.2f [dict get $drainTotal uctile_pdev_finger]] fF for the PMOS, at the $corner corner.
 }]
     uctile::report::write $reportPath $text
     puts $text

@@ -324,4 +324,34 @@ test fingers-two {W/w of 2, the least even count, is accepted} -body {
     drain_perimeter 1.92 0.96 0.11
 } -match close -result [expr {1.92 + 2 * (2 * 0.11 + 0.16)}]
 
+puts "formulas.test: drain capacitance"
+
+# A junction with no grading is linear, so its average is C0
+test formulas-9.1 {junction_average of an ungraded junction is C0} -body {
+    format %.6f [junction_average 1.0 0.7 0.0 1.2]
+} -result 1.000000
+
+# P = 0.5: C0 VBI / (0.5 V) (sqrt(1 + V/VBI) - 1) = 1 x 0.8 / 0.6 x (sqrt(2.5) - 1) = 0.774852
+test formulas-9.2 {junction_average against a hand calculation at P = 0.5} -body {
+    format %.6f [junction_average 1.0 0.8 0.5 1.2]
+} -result 0.774852
+
+test formulas-9.3 {a grading of 1 is refused, one just under is accepted} -body {
+    list [catch {junction_average 1.0 0.7 1.0 1.2}] [catch {junction_average 1.0 0.7 0.99 1.2}]
+} -result {1 0}
+
+test formulas-9.4 {a garbled capacitance is refused} -body {
+    junction_average abc 0.7 0.3 1.2
+} -returnCodes error -match glob -result {*must be a finite number*}
+
+# 3.84 x 0.5 + 0.73 x 0.8 + 5.36 x 0.02 = 1.92 + 0.584 + 0.1072 = 2.6112
+test formulas-9.5 {drain_cap sums its three terms} -body {
+    set terms [drain_cap 3.84 0.73 5.36 {width_ff_per_um 0.5 area_ff_per_um2 0.8 perimeter_ff_per_um 0.02}]
+    lmap key {width_ff area_ff perimeter_ff total_ff} {format %.4f [dict get $terms $key]}
+} -result {1.9200 0.5840 0.1072 2.6112}
+
+test formulas-9.6 {drain_cap fails without a coefficient} -body {
+    drain_cap 3.84 0.73 5.36 {width_ff_per_um 0.5 area_ff_per_um2 0.8}
+} -returnCodes error -match glob -result {*perimeter_ff_per_um*}
+
 cleanupTests

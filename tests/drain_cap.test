@@ -1,0 +1,115 @@
+# Drain capacitance bench tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches drain_cap.tcl]
+
+set scratch [makeDirectory drain_cap_scratch]
+
+proc write {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+puts "drain_cap.test: drain wiring"
+set netlist [join {
+    ".subckt cell G D VSS"
+    "X0 D G VSS VSS sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=0.13u"
+    "Cw0 D G 1.5e-16"
+    "Cw1 VSS D__2 2f"
+    "Cw2 DN2 VSS 3f"
+    "Cw3 G VSS 4f"
+    ".ends cell"
+    ".subckt other D VSS"
+    "Cw9 D VSS 5f"
+    ".ends other"
+} \n]
+
+test drain_cap-1.1 {wiring on D and its pieces is left out, other nets and cells are kept} -body {
+    lassign [uctile::drain_bench::strip_drain_wiring $netlist cell] kept wiring
+    list [format %.3f $wiring] [regexp -all -line {^Cw} $kept] [string match "*Cw9*" $kept]
+} -result {2.150 3 1}
+
+test drain_cap-1.2 {a continuation of a dropped capacitor fails} -body {
+    uctile::drain_bench::strip_drain_wiring ".subckt cell G D VSS\nCw0 D G 1f\n+ m=2\n.ends cell" cell
+} -returnCodes error -match glob -result {*continuation line*}
+
+test drain_cap-1.3 {a capacitor line of the wrong length fails} -body {
+    uctile::drain_bench::strip_drain_wiring ".subckt cell G D VSS\nCw0 D G 1f extra\n.ends cell" cell
+} -returnCodes error -match glob -result {capacitor line not read*}
+
+test drain_cap-1.4 {a garbled capacitance fails} -body {
+    uctile::drain_bench::strip_drain_wiring ".subckt cell G D VSS\nCw0 D G 1x5\n.ends cell" cell
+} -returnCodes error -match glob -result {*not a number*}
+
+puts "drain_cap.test: charges"
+test drain_cap-2.1 {charges are read by name} -body {
+    uctile::drain_bench::read_charges "q_a = -1.5e-15 from= 0\nq_b = 2e-16" {q_a q_b}
+} -result {q_a -1.5e-15 q_b 2e-16}
+
+test drain_cap-2.2 {a missing charge fails} -body {
+    uctile::drain_bench::read_charges "q_a = -1.5e-15" {q_a q_b}
+} -returnCodes error -result {ngspice gave no charge q_b}
+
+test drain_cap-2.3 {a garbled charge fails} -body {
+    uctile::drain_bench::read_charges "q_a = failed" {q_a}
+} -returnCodes error -result {ngspice gave no charge q_a}
+
+test drain_cap-2.4 {the bench refuses to run without signoff's settings} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] { unset ::env($name) }
+} -body {
+    uctile::drain_bench::run $root uctile_ndev_finger
+} -cleanup {
+    array set ::env $saved
+} -returnCodes error -result {drain_cap: SIGNOFF_HEADER is not set}
+
+# Simulate a one-device cell with 2 fF planted on its drain and compare
+# the area coefficient with the junction formula and the model card's
+# bottom junction (CJORBOT 0.97636 fF/um2, VBIRBOT 0.70829 V, PBOT 0.31309)
+puts "drain_cap.test: one device at the typical corner in ngspice"
+set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+write .spiceinit "set num_threads=1\nosdi [file join $models osdi psp103.osdi]"
+set header [write header.spice ".lib [file join $models models cornerMOSlv.lib] mos_tt\n.temp 25"]
+set full [write full.spice [join {
+    ".subckt tcell G D VSS"
+    "X0 D G VSS VSS sg13_lv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.13u pre_layout=0"
+    "Cw0 D VSS 2f"
+    ".ends tcell"
+} \n]]
+set devices [write devices.spice [join {
+    ".subckt tcell_devices G D VSS"
+    "X0 D G VSS VSS sg13_lv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.13u pre_layout=0"
+    ".ends tcell_devices"
+} \n]]
+set deck [write deck.spice [uctile::drain_bench::deck tcell nmos 1.0 0.13 $header $full $devices 1.2]]
+set here [pwd]
+cd $scratch
+catch {exec ngspice -b $deck 2>@1} output
+cd $here
+if {[catch {uctile::drain_bench::read_charges $output {q_total q_devices q_bare q_area}} charges]} {
+    set charges {}
+}
+
+test drain_cap-3.1 {ngspice gave every charge} -body {
+    llength [dict keys $charges]
+} -result 4
+
+test drain_cap-3.2 {the total less the devices is the planted 2 fF, to 1 %} -body {
+    set wiring [expr {-([dict get $charges q_total] - [dict get $charges q_devices]) / 1.2 * 1e15}]
+    expr {abs($wiring - 2.0) < 0.02}
+} -result 1
+
+test drain_cap-3.3 {the area coefficient matches the model card's bottom junction, to 3 %} -body {
+    set measured [expr {-([dict get $charges q_area] - [dict get $charges q_bare]) / 1.2 * 1e15}]
+    set hand [uctile::formulas::junction_average 0.97636 0.70829 0.31309 1.2]
+    list [format %.3f $hand] [expr {abs($measured / $hand - 1.0) < 0.03}]
+} -result {0.818 1}
+
+removeDirectory drain_cap_scratch
+cleanupTests

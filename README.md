@@ -50,7 +50,7 @@ These are wall-clock times on this machine from a clean clone at commit COMMIT.
 
 ## Sign-off
 
-`signoff run signoff/devices.toml` holds the test cells to the PDK's KLayout DRC, to LVS against their CDL, and to extraction, and checks the template heights of the test devices. It writes its report to `build/signoff/devices/report.json`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, and a release is not made while that list holds a row. The test devices are open today only because no bench measures them yet (the row `devices:spec`).
+`signoff run signoff/devices.toml` holds the test cells to the PDK's KLayout DRC, to LVS against their CDL, and to extraction. It also checks the template heights of the test devices, and runs the bench `benches/drain_cap.tcl`, which holds each test device's drain capacitance, with its drain wiring removed, within 10 % of the formula at typ, slow and fast. It writes its report to `build/signoff/devices/report.json`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, and a release is not made while that list holds a row, as it does while the slices and macros are not built.
 
 Each row of `signoff/pending` is a key, two or more spaces and the reason. Keys of the form `NAME:CHECK[:ITEM]` are judged by signoff, where NAME is the configuration (`devices` for `signoff/devices.toml`) and CHECK one of its checks. Keys starting with `plan:` name parts not built yet, and keys starting with `study:` name misses of the unit-device study beyond 10 %. Signoff ignores both kinds, and `.ci/run` prints them.
 
@@ -69,7 +69,8 @@ Each report names the command and the commit that made it.
 |---|---|
 | `magic/` | template numbers (`template.tcl`), the papers' formulas in pure Tcl (`formulas.tcl`), `uctile::unit_device`, the halo test cell, the list of test cells (`cells.tcl`) and the build entry point |
 | `cells/` | CDL schematic of every cell |
-| `study/` | prediction against extraction for the unit device, and the papers' own example |
+| `study/` | prediction against extraction for the unit device, the netlist reader, and the papers' own example |
+| `benches/` | the drain-capacitance bench that signoff runs |
 | `reports/` | short generated reports, each naming the command that made it |
 | `doc/` | the design review table (`design_review.rst`) and the derivation of the formulas (`formulas.rst`) |
 | `signoff/` | signoff configurations and the pending list |
