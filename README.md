@@ -43,10 +43,10 @@ The whole check is `.ci/run`. It installs the Debian packages it needs that are 
 
 | run | 8 cores | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
-| `make` | TIME_MAKE_8 | TIME_MAKE_2 |
-| `.ci/run` | TIME_CI_8 | TIME_CI_2 |
+| `make` | 0.7 s | 0.6 s |
+| `.ci/run` | 14 s | 21 s |
 
-These are wall-clock times on this machine from a clean clone at commit COMMIT.
+These are wall-clock times on this machine from a clean clone at commit 5153062, with `time make` and `time .ci/run` (the 2-core runs under `taskset -c 0,1`).
 
 ## Sign-off
 
