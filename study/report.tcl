@@ -2,7 +2,7 @@
 
 namespace eval uctile::report {}
 
-# Name the commit, leaving out the report itself because every run rewrites it
+# Name the commit, leaving out the generated reports because every run rewrites them
 proc uctile::report::commit_label {root reportPath} {
     if {[catch {exec git -C $root rev-parse --short HEAD 2>@1} commit]} {
         set commit uncommitted
@@ -10,9 +10,9 @@ proc uctile::report::commit_label {root reportPath} {
     if {[catch {exec git -C $root status --porcelain 2>@1} status]} {
         return "$commit (working tree state unknown: git status failed)"
     }
-    set report [file join reports [file tail $reportPath]]
+    set reports [file join reports *.md]
     foreach line [split $status \n] {
-        if {[string trim $line] ne "" && ![string match "*$report" $line]} {
+        if {[string trim $line] ne "" && ![string match "* $reports" $line]} {
             return "$commit + changes"
         }
     }
