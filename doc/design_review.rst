@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan for the register macros was reviewed before any layout was drawn.
+A design review of the plan for the register macros came before any layout was drawn.
 The review was given only the statement of work and the plan.
 Concrete cases were worked through the plan with the PDK's rule values, model card and Liberty, and only faults that a failing case shows were kept.
 Each fault was fixed in the plan, and no requirement was eased.

@@ -172,17 +172,12 @@ proc uctile::unit_device {type W L units d style {options {}}} {
     set tapdiff [expr {$type eq "nmos" ? "psd" : "nsd"}]
     set tapcontact [expr {$type eq "nmos" ? "psc" : "nsc"}]
 
-    # Split the units into bands
-    if {$style eq "tiled" && $type eq "nmos"} {
-        set upper [expr {($units + 1) / 2}]
-        set bands [list [list 1 $upper]]
-        if {$units - $upper > 0} {
-            lappend bands [list -1 [expr {$units - $upper}]]
+    # Split the units into bands, NMOS above the rail first
+    set bands {}
+    foreach count [formulas::bands $type $units $style] side {1 -1} {
+        if {$count ne ""} {
+            lappend bands [list [expr {$type eq "nmos" ? $side : -1}] $count]
         }
-    } elseif {$type eq "nmos"} {
-        set bands [list [list 1 $units]]
-    } else {
-        set bands [list [list -1 $units]]
     }
 
     # Size the cell on whole sites
