@@ -174,6 +174,7 @@ The bench ``benches/drain_cap.tcl`` measures them on single kit devices of the c
 
 With the card's bottom junction of the NMOS (0.97636 fF/um², 0.70829 V, 0.31309) it gives 0.818 fF/um² at 1.2 V, and ``tests/drain_cap.test`` holds the simulated k\ :sub:`A` to it within 3 %.
 
+Because the width coefficient needs the kit's device model, ``uctile::unit_device`` returns no drain capacitance when it draws, and you get it from the bench.
 The bench removes every wiring capacitor on the drain net before it measures, so wiring is left out of both sides.
 AD, PD and the drain capacitance are each judged on their own against the 10 % limit of the statement of work: AD and PD by the study, the drain capacitance by a ``[[spec]]`` row of ``signoff/devices.toml`` at every corner.
 
