@@ -13,6 +13,7 @@ all: $(GDS)
 $(GDS) &: magic/*.tcl
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
 	mkdir -p build
+	rm -f $(GDS)
 	$(MAGIC) magic/build.tcl < /dev/null > build/magic.log 2>&1 || { tail -40 build/magic.log; exit 1; }
 	grep '^build:' build/magic.log
 	@for gds in $(GDS); do test -s $$gds || { echo "make: $$gds was not written"; exit 1; }; done

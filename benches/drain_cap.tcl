@@ -1,12 +1,4 @@
 # Drain capacitance bench
-#
-# Run by signoff once for each corner with the cell's name as argument.
-# The drain charge over a 0 to VDD ramp, divided by VDD, is measured with
-# the gate held off and source and bulk at their rail, once on the
-# extracted cell and once with every wiring capacitor on the drain net
-# removed. The device part is set beside uctile::formulas::drain_cap,
-# whose coefficients come from single kit devices of the cell's finger
-# width simulated in the same run, with no Magic in between.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root magic formulas.tcl]
@@ -116,7 +108,12 @@ proc uctile::drain_bench::deck {cell type finger L header full devices vdd} {
     return [join $lines \n]
 }
 
-# Measure one cell at the corner that signoff set
+# Measure one cell at the corner that signoff set. Signoff runs this once
+# for each corner. The charge into the drain over a 0 to VDD ramp, over
+# VDD, is measured with the gate held off and source and bulk at their
+# rail, on the extracted cell and on a copy without its drain wiring, and
+# the device part is set beside the formula, whose coefficients come from
+# single kit devices of the cell's finger width in the same run.
 proc uctile::drain_bench::run {root cell} {
     variable area_um2
     variable perimeter_um
@@ -170,7 +167,7 @@ proc uctile::drain_bench::run {root cell} {
     set coefficients [dict create \
         width_ff_per_um [expr {$bare / $finger}] \
         area_ff_per_um2 [expr {([dict get $cap area] - $bare) / ($area_um2 - $bare_area_um2)}] \
-        perimeter_ff_per_um [expr {([dict get $cap perimeter] - $bare) / ($perimeter_um - $bare_perimeter_um)}]]
+        perimeter_ff_per_um [expr {([dict get $cap perimeter] - $bare) / ($perimeter_um - $finger)}]]
     set ad [uctile::formulas::drain_area $W $d]
     set pd [uctile::formulas::drain_perimeter $W $finger $d]
     set predicted [uctile::formulas::drain_cap $W $ad $pd $coefficients]

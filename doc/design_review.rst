@@ -34,9 +34,8 @@ First plan
        The clock driver is a double-height slice whose NMOS units stand in a band on each side of the middle rail, with ptap islands under the rail between the unit columns.
        The finger style keeps its taps outside the device, in a strip under the rail beside it.
        Each band edge is placed 0.48 um from the rail centre because an nFET gate must keep pSD.j (0.30 um) from the ptap implant, which ends 0.18 um from the rail centre.
-       A tap island is 0.64 um wide with two contacts.
-       Its pSD extends 0.03 um beyond the Activ and is 0.36 um high, so at this width it meets pSD.k (0.25 um\ :sup:`2`).
-       A narrower island failed pSD.k in the PDK's KLayout DRC, run through signoff.
+       A tap island is 0.64 um wide and holds two contacts.
+       Islands of 0.42 um with one contact failed pSD.k (0.25 um\ :sup:`2`) in the PDK's KLayout DRC, run through signoff, and at 0.64 um the islands' pSD is written as one strip under the rail.
      - DRC and LVS of ``uctile_ndev_tiled`` and ``uctile_pdev_tiled`` pass in ``signoff run signoff/devices.toml``.
        The study compares the predicted area of each test device with the one Magic draws.
        The driver slices of both styles are not built yet (``plan:cell:uctile_ckdrv_finger_x1``, ``plan:cell:uctile_ckdrv_finger_x2``, ``plan:cell:uctile_ckdrv_tiled_x1``, ``plan:cell:uctile_ckdrv_tiled_x2``).
@@ -44,8 +43,8 @@ First plan
      - At d = 0.11 um a 1.48 um device has about 0.30 fF of junction but 0.6 to 1.0 fF of gate overlap and fringe.
        A junction-only formula then predicts a third to a quarter of the measured drain capacitance.
      - high
-     - The prediction is a sum of three named device terms, each averaged over the drain ramp from 0 to VDD and printed: per um of W (gate overlap, fringe and gate-edge junction), per um\ :sup:`2` of AD and per um of PD.
-       The coefficients are measured on single kit devices of one finger in the same run, and the bottom-junction coefficient is held to the model card's JUNCAP values by a hand calculation.
+     - The prediction is a sum of three named device terms, each averaged over the drain ramp from 0 to VDD and printed: per um of W (gate overlap, fringe and gate-edge junction), per um\ :sup:`2` of AD and per um of STI edge (PD less W).
+       The coefficients are measured on single kit devices of one finger in the same run, and the bottom and STI-edge coefficients are held to the model card's junction values by a hand calculation.
        Wiring is left out of both sides (SR4).
      - The AD and PD formulas are held to a hand calculation in ``tests/formulas.test``, and the study compares them with Magic's extraction.
        The bench ``benches/drain_cap.tcl`` holds the device drain capacitance of the four test devices to the formula within 10 % at typ, slow and fast (``[[spec]]`` rows of ``signoff/devices.toml``), and ``tests/drain_cap.test`` tests the bench.

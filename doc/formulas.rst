@@ -157,14 +157,14 @@ Drain capacitance
 -----------------
 
 Eq. (3) gives the octagon's drain capacitance as C\ :sub:`J`·AD + C\ :sub:`JGATE`·W, and eq. (A.4) adds C\ :sub:`JSW`·(PD − W) for the strip ends of the finger style.
-``drain_cap`` keeps this form with three terms, one per um of W, one per um² of AD and one per um of PD:
+``drain_cap`` keeps this form with three terms, one per um of W, one per um² of AD and one per um of STI edge, PD − W:
 
-.. math:: C_D = k_W\,W + k_A\,AD + k_P\,PD
+.. math:: C_D = k_W\,W + k_A\,AD + k_P\,(PD - W)
 
 Here AD and PD are the formulas above, so no Magic output enters the prediction.
 The width term holds the gate overlap, the gate fringe and the gate-edge junction.
 The kit's model card divides the gate fringe by ng, and Magic writes every finger as a device of ng 1, so the coefficient is taken from a device of one finger.
-PD is used whole, gate edge included, as the kit's model takes it.
+The kit's model takes the STI edge of a drain as PD less its gate edge, so PD − W is the sidewall of eq. (A.4).
 
 The coefficients are the average capacitance over the drain ramp from 0 to VDD with the gate held off.
 The bench ``benches/drain_cap.tcl`` measures them on single kit devices of the cell's finger width in the same ngspice run as the extracted cell, at each corner of ``signoff/devices.toml``.
@@ -172,7 +172,8 @@ The bench ``benches/drain_cap.tcl`` measures them on single kit devices of the c
 
 .. math:: \bar C = \frac{C_0\,V_{BI}}{(1 - P)\,V}\left[\left(1 + \frac{V}{V_{BI}}\right)^{1-P} - 1\right]
 
-With the card's bottom junction of the NMOS (0.97636 fF/um², 0.70829 V, 0.31309) it gives 0.818 fF/um² at 1.2 V, and ``tests/drain_cap.test`` holds the simulated k\ :sub:`A` to it within 3 %.
+With the card's bottom junction of the NMOS (0.97636 fF/um², 0.70829 V, 0.31309) it gives 0.818 fF/um² at 1.2 V, and with its STI-edge junction (0.025279 fF/um, 0.79368 V, 0.27362) 0.0219 fF/um.
+``tests/drain_cap.test`` holds the simulated k\ :sub:`A` and k\ :sub:`P` to these within 3 %.
 
 Because the width coefficient needs the kit's device model, ``uctile::unit_device`` returns no drain capacitance when it draws, and you get it from the bench.
 The bench removes every wiring capacitor on the drain net before it measures, so wiring is left out of both sides.

@@ -10,14 +10,15 @@ if {[info exists ::env(UCTILE_CELLS)] && $::env(UCTILE_CELLS) ne ""} {
 } else {
     set wanted [concat [dict keys $uctile_device_cells] $uctile_other_cells]
 }
+file delete -force [file join $root build mag]
 foreach folder {mag gds size} {
     file mkdir [file join $root build $folder]
 }
 cd [file join $root build mag]
 
-# Draw, check and write each cell
-set failed 0
-foreach name $wanted {
+# Draw, check and write one cell
+proc build_cell {root name} {
+    global uctile_device_cells
     puts "build: drawing $name"
     file delete -force $name.mag
     load $name -silent
@@ -26,8 +27,7 @@ foreach name $wanted {
     } elseif {$name eq "uctile_halo_test"} {
         set prediction [uctile::halo_test]
     } else {
-        puts "build: no procedure draws $name"
-        exit 1
+        error "no procedure draws $name"
     }
     puts "build: $name predicted $prediction"
 
@@ -50,10 +50,23 @@ foreach name $wanted {
         foreach {rule boxes} [drc listall why] {
             puts "build:   $rule ([llength $boxes])"
         }
+    }
+    writeall force
+    gds write [file join $root build gds $name.gds]
+    return $errors
+}
+
+# Build every cell, stopping at the first Tcl error because Magic itself
+# exits with status 0 after one
+set failed 0
+foreach name $wanted {
+    if {[catch {build_cell $root $name} errors]} {
+        puts "build: $name failed: $errors"
+        exit 1
+    }
+    if {$errors != 0} {
         incr failed
     }
-    save $name
-    gds write [file join $root build gds $name.gds]
 }
 if {$failed} {
     puts "build: $failed cell(s) with Magic DRC errors"

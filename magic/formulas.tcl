@@ -235,14 +235,19 @@ proc uctile::formulas::junction_average {C0 VBI P V} {
 }
 
 # Device drain capacitance (fF) from W, AD and PD and the capacitance per um
-# of W, per um2 of AD and per um of PD of the kit's device at the same corner
+# of W, per um2 of AD and per um of STI edge of the kit's device at the same
+# corner. The STI edge is PD less the gate edges, as eq. (A.4) and the kit's
+# model take it.
 proc uctile::formulas::drain_cap {W ad pd coefficients} {
     Require drain_cap positive W
     Require drain_cap nonnegative {ad pd}
+    if {$pd < $W - 1e-9} {
+        error "drain_cap: PD $pd is shorter than the gate edges W $W"
+    }
     set terms [dict create \
         width_ff [expr {$W * [dict get $coefficients width_ff_per_um]}] \
         area_ff [expr {$ad * [dict get $coefficients area_ff_per_um2]}] \
-        perimeter_ff [expr {$pd * [dict get $coefficients perimeter_ff_per_um]}]]
+        perimeter_ff [expr {($pd - $W) * [dict get $coefficients perimeter_ff_per_um]}]]
     dict set terms total_ff [tcl::mathop::+ {*}[dict values $terms]]
     return $terms
 }

@@ -1,13 +1,4 @@
-# Rail-halo test cell (design review DR8)
-#
-# A finger NMOS drawn by uctile::unit_device at the narrowest finger it
-# accepts, whose Metal2 drain bus then lies nearest the rail, has on its
-# VSS rail the via stack that the block's power grid drops where a 2.2 um
-# TopMetal1 stripe crosses: Metal2 to Metal5 pads as wide as the stripe and
-# as high as the rail (Metal5 higher, for TopVia1), and a TopMetal1 piece.
-# A Metal3 line runs over the device and Metal2 and Metal3 lines run on the
-# far side of the rail, each with its edge at the template's rail halo, as a
-# slice's pins and spine may. The kit's DRC then judges the halo.
+# Rail-halo test cell
 
 namespace eval uctile {
     variable here [file dirname [file normalize [info script]]]
@@ -39,7 +30,11 @@ namespace eval uctile::halo {
     }
 }
 
-# Draw the test cell into the edit cell
+# Draw the test cell into the edit cell. The device's drain bus lies
+# nearest the rail at its 0.30 um fingers, the rail carries the via stack
+# that the block's power grid drops where a 2.2 um TopMetal1 stripe
+# crosses, and Metal2 and Metal3 lines run at the rail halo, so the kit's
+# DRC sees every slice metal against the stack's pads.
 proc uctile::halo_test {} {
     namespace upvar halo stripe_width stripe_width via_end via_end \
         via_half via_half topvia_pad_half topvia_pad_half \

@@ -57,7 +57,7 @@ namespace eval uctile::template {
 
     # Taps under the rails
     define tap_half_height     0.15 "kit tap Activ under each rail"
-    define tap_island_width    0.64 "two contacts; its pSD, 0.03 um beyond the Activ, then meets pSD.k (0.25 um2) at the 0.36 um implant height"
+    define tap_island_width    0.64 "two contacts (Cnt.a, Cnt.b, Cnt.c); one-contact islands of 0.42 um failed pSD.k in the kit's DRC"
     define taps_per_slice      1    "every single-height slice holds one ntap under VDD and one ptap under VSS; the driver holds at least one of each besides its islands"
 
     # Device bands; the edge nearest a rail sits 0.48 from its centre, not the

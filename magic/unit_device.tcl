@@ -104,7 +104,7 @@ namespace eval uctile {
     }
 
     # Place one generator device with its rail-side Activ edge at edge_y
-    proc place_band {instance type finger L fingers d x0 edge_y side} {
+    proc place_band {owner instance type finger L fingers d x0 edge_y side} {
         variable contact
         variable poly_end_cap
         variable gate_contact_reach
@@ -126,6 +126,11 @@ namespace eval uctile {
         set xc [expr {$x0 - $well}]
         box values ${xc}um ${y0}um ${xc}um ${y0}um
         magic::gencell sg13g2::sg13_lv_$type $instance {*}$parameters
+
+        # Rename the generated cell after its owner. The generator names a
+        # cell by a short hash of its parameters and reuses any cell of that
+        # name, so two sizes that share a hash would otherwise share a cell.
+        cellname rename [instance list celldef $instance] ${owner}_$instance
 
         # Hold the generator to the geometry the formulas assume
         select cell $instance
@@ -158,6 +163,7 @@ proc uctile::unit_device {type W L units d style {options {}}} {
     variable gate_bar_gap
     variable gate_bar_width
     set finger [check_request $type $W $L $units $d $style]
+    set owner [cellname list window]
 
     set pitch [expr {$L + 2 * $d + $contact}]
     set strip_x0 [expr {$contact_enclosure + $contact / 2.0}]
@@ -202,7 +208,7 @@ proc uctile::unit_device {type W L units d style {options {}}} {
     foreach band $bands {
         lassign $band side count
         set fingers [expr {2 * $count}]
-        place_band [expr {$side > 0 ? "upper" : "lower"}] $type $finger $L $fingers $d $x0 [expr {$side * $band_edge}] $side
+        place_band $owner [expr {$side > 0 ? "upper" : "lower"}] $type $finger $L $fingers $d $x0 [expr {$side * $band_edge}] $side
         set near [expr {$side * $band_edge}]
         set far [expr {$side * ($band_edge + $finger)}]
         set strip_near [expr {$near + $side * $contact_enclosure}]

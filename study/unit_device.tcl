@@ -47,7 +47,7 @@ proc uctile::study::miss_percent {predicted measured} {
     return [expr {100.0 * ($predicted - $measured) / $measured}]
 }
 
-# Print a miss below half a hundredth as zero, without a sign
+# Print a miss below half a hundredth as zero
 proc uctile::study::Shown {miss} {
     expr {abs($miss) < 0.005 ? 0.0 : $miss}
 }
@@ -234,7 +234,7 @@ Made by `tclsh study/unit_device.tcl` (or `make study`) from the project root at
 
 ## Drain capacitance at the $corner corner
 
-The prediction is the sum of a width term, an area term (AD) and a perimeter term (PD). Their coefficients are the drain charge per um of W, per um2 of AD and per um of PD of single kit devices of the cell's finger width, simulated in the same run. AD and PD are the formulas' own. The wiring on the drain net, left out of both sides, is shown for scale. All values are in fF.
+The prediction is the sum of a width term, an area term (AD) and a perimeter term (the STI edge, PD less W). Their coefficients are the drain charge per um of W, per um2 of AD and per um of STI edge of single kit devices of the cell's finger width, simulated in the same run. AD and PD are the formulas' own. The wiring on the drain net, left out of both sides, is shown for scale. All values are in fF.
 
 | cell | width term | area term | perimeter term | predicted | extracted devices | drain wiring |
 |---|---|---|---|---|---|---|

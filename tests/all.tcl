@@ -9,8 +9,13 @@ set broken {}
 foreach suite [lsort [glob -directory $here *.test]] {
     set name [file tail $suite]
     puts "all: running $name"
-    catch {exec [info nameofexecutable] $suite 2>@1} output
-    puts $output
+    set channel [open |[list [info nameofexecutable] $suite 2>@1] r]
+    set output ""
+    while {[gets $channel line] >= 0} {
+        puts $line
+        append output $line \n
+    }
+    catch {close $channel}
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
         lappend broken $name
         continue

@@ -70,8 +70,10 @@ test drain_cap-2.4 {the bench refuses to run without signoff's settings} -setup 
 } -returnCodes error -result {drain_cap: SIGNOFF_HEADER is not set}
 
 # Simulate a one-device cell with 2 fF planted on its drain and compare
-# the area coefficient with the junction formula and the model card's
-# bottom junction (CJORBOT 0.97636 fF/um2, VBIRBOT 0.70829 V, PBOT 0.31309)
+# the area and STI-edge coefficients with the junction formula and the
+# model card's bottom junction (CJORBOT 0.97636 fF/um2, VBIRBOT 0.70829 V,
+# PBOT 0.31309) and STI-edge junction (CJORSTI 0.025279 fF/um, VBIRSTI
+# 0.79368 V, PSTI 0.27362)
 puts "drain_cap.test: one device at the typical corner in ngspice"
 set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
 write .spiceinit "set num_threads=1\nosdi [file join $models osdi psp103.osdi]"
@@ -92,13 +94,13 @@ set here [pwd]
 cd $scratch
 catch {exec ngspice -b $deck 2>@1} output
 cd $here
-if {[catch {uctile::drain_bench::read_charges $output {q_total q_devices q_bare q_area}} charges]} {
+if {[catch {uctile::drain_bench::read_charges $output {q_total q_devices q_bare q_area q_perimeter}} charges]} {
     set charges {}
 }
 
 test drain_cap-3.1 {ngspice gave every charge} -body {
     llength [dict keys $charges]
-} -result 4
+} -result 5
 
 test drain_cap-3.2 {the total less the devices is the planted 2 fF, to 1 %} -body {
     set wiring [expr {-([dict get $charges q_total] - [dict get $charges q_devices]) / 1.2 * 1e15}]
@@ -110,6 +112,13 @@ test drain_cap-3.3 {the area coefficient matches the model card's bottom junctio
     set hand [uctile::formulas::junction_average 0.97636 0.70829 0.31309 1.2]
     list [format %.3f $hand] [expr {abs($measured / $hand - 1.0) < 0.03}]
 } -result {0.818 1}
+
+test drain_cap-3.4 {the STI-edge coefficient over PD less w matches the model card, to 3 %} -body {
+    set measured [expr {-([dict get $charges q_perimeter] - [dict get $charges q_bare]) / 1.2 * 1e15
+                        / ($uctile::drain_bench::perimeter_um - 1.0)}]
+    set hand [uctile::formulas::junction_average 0.025279 0.79368 0.27362 1.2]
+    list [format %.4f $hand] [expr {abs($measured / $hand - 1.0) < 0.03}]
+} -result {0.0219 1}
 
 removeDirectory drain_cap_scratch
 cleanupTests

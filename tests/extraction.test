@@ -39,6 +39,7 @@ proc nearMatch {expected actual} {
 customMatch near nearMatch
 
 # read devices and parasitics
+puts "extraction.test: reading devices and parasitics"
 test extraction-1.1 {terminals and values in signoff's form} -body {
     device inverter X0 {name model d g s b w l ad pd as ps}
 } -match near -result {X0 sg13_lv_nmos Y A VSS VSS 0.74 0.13 0.2516 2.16 0.1406 1.12}
@@ -76,6 +77,7 @@ test extraction-1.8 {suffixes f, k and meg on parasitics} -body {
 } -match near -result {0.5 1500 2e6}
 
 # sum drain area and perimeter on a net
+puts "extraction.test: summing the drain net"
 test extraction-2.1 {net on one drain and one source} -body {
     dict values [drain_sums [read_netlist [case exchanged]] Z]
 } -match near -result {0.7 5.3 2}
@@ -109,6 +111,7 @@ test extraction-2.8 {a drain on the net with no AD} -body {
 } -returnCodes error -result {device X3 has no ad on net Y}
 
 # find zero, negative and missing areas
+puts "extraction.test: devices with no drawn area"
 test extraction-3.1 {AS of 0, AD below 0, AD missing; a small AS passes} -body {
     zero_area [read_netlist [case zero_area]]
 } -result {X1 X2 X3}
@@ -118,6 +121,7 @@ test extraction-3.2 {nothing to report} -body {
 } -result {}
 
 # refuse what cannot be read
+puts "extraction.test: refusing missing and garbled input"
 test extraction-4.1 {missing file} -body {
     read_netlist [case nothing]
 } -returnCodes error -match glob -result {cannot read netlist */nothing.spice: *}

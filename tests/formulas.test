@@ -79,7 +79,7 @@ test finger-area {A.1 with 16 fingers of 50 um} -body {
     paper_finger_area 0.8 800 50 5 1 0.8 10.3 6
 } -match close -result [expr {((0.8 + 5 + 1 + 0.8) * 16 + 2 * 10.3) * (50 + 2 * (10.3 + 6))}]
 
-# Least-area choices, with the best candidate first, last and in between
+# Least-area choices, with the best candidate in different places
 puts "formulas.test: least-area choices"
 
 test finger-count-low {A.7 gives 8.2, below the 16 to 32 allowed} -body {
@@ -344,11 +344,16 @@ test formulas-9.4 {a garbled capacitance is refused} -body {
     junction_average abc 0.7 0.3 1.2
 } -returnCodes error -match glob -result {*must be a finite number*}
 
-# 3.84 x 0.5 + 0.73 x 0.8 + 5.36 x 0.02 = 1.92 + 0.584 + 0.1072 = 2.6112
-test formulas-9.5 {drain_cap sums its three terms} -body {
+# 3.84 x 0.5 + 0.73 x 0.8 + (5.36 - 3.84) x 0.02 = 1.92 + 0.584 + 0.0304 = 2.5344
+test formulas-9.5 {drain_cap sums its three terms, the last over PD less W} -body {
     set terms [drain_cap 3.84 0.73 5.36 {width_ff_per_um 0.5 area_ff_per_um2 0.8 perimeter_ff_per_um 0.02}]
     lmap key {width_ff area_ff perimeter_ff total_ff} {format %.4f [dict get $terms $key]}
-} -result {1.9200 0.5840 0.1072 2.6112}
+} -result {1.9200 0.5840 0.0304 2.5344}
+
+test formulas-9.7 {drain_cap refuses a PD under W, and takes PD equal to W} -body {
+    set coefficients {width_ff_per_um 0.5 area_ff_per_um2 0.8 perimeter_ff_per_um 0.02}
+    list [catch {drain_cap 3.84 0.73 3.83 $coefficients}] [dict get [drain_cap 3.84 0.73 3.84 $coefficients] perimeter_ff]
+} -result {1 0.0}
 
 test formulas-9.6 {drain_cap fails without a coefficient} -body {
     drain_cap 3.84 0.73 5.36 {width_ff_per_um 0.5 area_ff_per_um2 0.8}
