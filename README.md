@@ -43,10 +43,10 @@ The whole check is `.ci/run`. It installs the Debian packages it needs that are 
 
 | run | 8 cores | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
-| `make` | 0.7 s | 0.6 s |
-| `.ci/run` | 14 s | 21 s |
+| `make` | 0.7 s | 1.0 s |
+| `.ci/run` | 16 s | 23 s |
 
-These are wall-clock times on this machine from a clean clone at commit 5153062, with `time make` and `time .ci/run` (the 2-core runs under `taskset -c 0,1`).
+These are wall-clock times on this machine from a clean clone at commit bcbb5ae, with `time make` and `time .ci/run` (the 2-core runs under `taskset -c 0,1`).
 
 ## Sign-off
 
