@@ -42,16 +42,13 @@ proc build_cell {root name} {
     close $channel
 
     # Run Magic's DRC before writing
-    drc check
-    drc catchup
-    set errors [drc listall count total]
+    set rules [uctile::flat_drc $name]
+    set errors [tcl::mathop::+ 0 {*}[dict values $rules]]
     puts "build: $name Magic DRC errors $errors"
-    if {$errors != 0} {
-        foreach {rule boxes} [drc listall why] {
-            puts "build:   $rule ([llength $boxes])"
-        }
+    dict for {rule count} $rules {
+        puts "build:   $rule ($count)"
     }
-    writeall force
+    writeall force $name {*}[cellname list children $name]
     gds write [file join $root build gds $name.gds]
     return $errors
 }

@@ -342,3 +342,22 @@ proc uctile::unit_device {type W L units d style {options {}}} {
     dict set prediction rail_um $right
     return $prediction
 }
+
+# Run Magic's DRC on a flattened copy of a cell, so that a generated
+# device is judged with the paint around it and not alone, and return
+# the count of each rule's errors
+proc uctile::flat_drc {name} {
+    load $name
+    flatten ${name}_flat
+    load ${name}_flat
+    select top cell
+    drc check
+    drc catchup
+    set errors [dict create]
+    foreach {rule boxes} [drc listall why] {
+        dict set errors $rule [llength $boxes]
+    }
+    load $name
+    cellname delete ${name}_flat
+    return $errors
+}

@@ -45,10 +45,8 @@ foreach {name arguments} $cases {
     set errors 0
     set size none
     if {$drawn} {
+        set errors [tcl::mathop::+ 0 {*}[dict values [uctile::flat_drc case_$name]]]
         select top cell
-        drc check
-        drc catchup
-        set errors [drc listall count total]
         set previous [units]
         units microns
         lassign [box values] x1 y1 x2 y2

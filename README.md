@@ -50,7 +50,7 @@ These are wall-clock times on this machine from a clean clone at commit bcbb5ae,
 
 ## Sign-off
 
-`signoff run signoff/devices.toml` holds the test cells to the PDK's KLayout DRC, to LVS against their CDL, and to extraction. It also checks the template heights of the test devices, and runs the bench `benches/drain_cap.tcl`, which holds each test device's drain capacitance, with its drain wiring removed, within 10 % of the formula at typ, slow and fast. It writes its report to `build/signoff/devices/report.json`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, and a release is not made while that list holds a row, as it does while the slices and macros are not built.
+`signoff run signoff/devices.toml` holds the test cells to the PDK's KLayout DRC, to LVS against their CDL, and to extraction. It also checks the template heights of the test devices, and runs the bench `benches/drain_cap.tcl`, which holds each test device's drain capacitance, with its drain wiring removed, within 10 % of the formula at typ, slow and fast. It plants the statement of work's fault of one unit device's gate left unconnected (`tests/faults/unit_gate_open.patch`) in a copy and requires LVS of `uctile_ndev_tiled` to fail on it. It writes its report to `build/signoff/devices/report.json`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, and a release is not made while that list holds a row, as it does while the slices and macros are not built.
 
 Each row of `signoff/pending` is a key, two or more spaces and the reason. Keys of the form `NAME:CHECK[:ITEM]` are judged by signoff, where NAME is the configuration (`devices` for `signoff/devices.toml`) and CHECK one of its checks. Keys starting with `plan:` name parts not built yet, and keys starting with `study:` name misses of the unit-device study beyond 10 %. Signoff ignores both kinds, and `.ci/run` prints them.
 
