@@ -73,7 +73,7 @@ First plan
        One ngspice process runs a whole table, and a macro is characterised in one deck.
        CI is planned at 45 minutes on 2 cores and is measured with ``taskset -c 0,1``.
      - Not built yet (``plan:view:liberty_typ_1p20V_25C``, ``plan:view:liberty_slow_1p08V_125C``, ``plan:view:liberty_fast_1p32V_m40C``).
-       The README records the CI time on 8 and on 2 cores, 16 s and 23 s with the five test cells.
+       The README records the CI time on 8 and on 2 cores, 18 s and 25 s with the five test cells.
    * - DR6
      - Kind cells treats every cell as a row cell by default, and row cells need a routed block that places each of them.
        The block holds only the macro, so the routed check could never pass.

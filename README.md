@@ -43,10 +43,10 @@ The whole check is `.ci/run`. It installs the Debian packages it needs that are 
 
 | run | 8 cores | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
-| `make` | 0.7 s | 1.0 s |
-| `.ci/run` | 16 s | 23 s |
+| `make` | 1.0 s | 0.8 s |
+| `.ci/run` | 18 s | 25 s |
 
-These are wall-clock times on this machine from a clean clone at commit bcbb5ae, with `time make` and `time .ci/run` (the 2-core runs under `taskset -c 0,1`).
+These are wall-clock times on this machine from a clean clone at commit 56f732f, with `time make` and `time .ci/run` (the 2-core runs under `taskset -c 0,1`).
 
 ## Sign-off
 
