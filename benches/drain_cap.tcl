@@ -39,8 +39,8 @@ proc uctile::drain_bench::strip_drain_wiring {text cell} {
                 error "capacitor line not read: $line"
             }
             lassign $words name a b value
-            if {[uctile::extraction::OnNet $a D] || [uctile::extraction::OnNet $b D]} {
-                set wiring [expr {$wiring + [uctile::extraction::Number $value] * 1e15}]
+            if {[uctile::extraction::on_net $a D] || [uctile::extraction::on_net $b D]} {
+                set wiring [expr {$wiring + [uctile::extraction::number $value] * 1e15}]
                 set dropped 1
                 continue
             }

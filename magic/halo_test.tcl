@@ -1,9 +1,6 @@
 # Rail-halo test cell
 
-namespace eval uctile {
-    variable here [file dirname [file normalize [info script]]]
-}
-source [file join $uctile::here unit_device.tcl]
+source [file join [file dirname [file normalize [info script]]] unit_device.tcl]
 source [file join $uctile::here cells.tcl]
 
 namespace eval uctile::halo {
@@ -17,17 +14,6 @@ namespace eval uctile::halo {
     variable topvia_inset 0.32
     variable topmetal_half 0.82
     variable line_width 0.20
-
-    proc box_um {layer x1 y1 x2 y2} {
-        box values ${x1}um ${y1}um ${x2}um ${y2}um
-        paint $layer
-    }
-
-    proc port_um {name layer x1 y1 x2 y2} {
-        box values ${x1}um ${y1}um ${x2}um ${y2}um
-        label $name c $layer
-        port make
-    }
 }
 
 # Draw the test cell into the edit cell. The device's drain bus lies
@@ -49,15 +35,15 @@ proc uctile::halo_test {} {
     set x1 [expr {($length - $stripe_width) / 2.0}]
     set x2 [expr {$x1 + $stripe_width}]
     foreach metal {metal2 metal3 metal4} {
-        halo::box_um $metal $x1 -$rail_half $x2 $rail_half
+        paint_box $metal $x1 -$rail_half $x2 $rail_half
     }
-    halo::box_um metal5 $x1 -$topvia_pad_half $x2 $topvia_pad_half
+    paint_box metal5 $x1 -$topvia_pad_half $x2 $topvia_pad_half
     foreach via {via1 via2 via3 via4} {
-        halo::box_um $via [expr {$x1 + $via_end}] -$via_half [expr {$x2 - $via_end}] $via_half
+        paint_box $via [expr {$x1 + $via_end}] -$via_half [expr {$x2 - $via_end}] $via_half
     }
-    halo::box_um via5 [expr {$x1 + $topvia_inset}] -$topvia_pad_half \
+    paint_box via5 [expr {$x1 + $topvia_inset}] -$topvia_pad_half \
         [expr {$x2 - $topvia_inset}] $topvia_pad_half
-    halo::box_um metal6 $x1 -$topmetal_half $x2 $topmetal_half
+    paint_box metal6 $x1 -$topmetal_half $x2 $topmetal_half
 
     # Run the lines at the halo
     set pins {}
@@ -65,11 +51,11 @@ proc uctile::halo_test {} {
         set near [expr {$side * $halo}]
         set far [expr {$side * ($halo + $line_width)}]
         set shape [list $layer 0 [expr {min($near, $far)}] $length [expr {max($near, $far)}]]
-        halo::box_um {*}$shape
+        paint_box {*}$shape
         lappend pins $name $shape
     }
     dict for {name shape} $pins {
-        halo::port_um $name {*}$shape
+        label_box $name {*}$shape
     }
     return $prediction
 }

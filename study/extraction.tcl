@@ -1,7 +1,7 @@
 # Extracted netlist reader
 
 namespace eval uctile::extraction {
-    namespace export read_netlist read_parasitics drain_sums zero_area
+    namespace export read_netlist read_parasitics drain_sums zero_area on_net number
 
     variable models {sg13_lv_nmos sg13_lv_pmos}
     variable multipliers {meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
@@ -109,7 +109,7 @@ proc uctile::extraction::Device {words} {
         if {![regexp {^([^=]+)=(.+)$} $word -> key text]} {
             error "device $name: parameter $word is not KEY=VALUE"
         }
-        if {[catch {Number $text} value]} {
+        if {[catch {number $text} value]} {
             error "device $name: $value"
         }
         switch -- [string tolower $key] {
@@ -132,10 +132,10 @@ proc uctile::extraction::Parasitic {words unit factor} {
         error "[lindex $words 0] needs two nets and a value"
     }
     lassign $words name a b text
-    dict create name $name a $a b $b $unit [expr {[Number $text] * $factor}]
+    dict create name $name a $a b $b $unit [expr {[number $text] * $factor}]
 }
 
-proc uctile::extraction::Number {text} {
+proc uctile::extraction::number {text} {
     variable multipliers
     set pattern {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)(meg|[kmunpf])?$}
     if {![regexp -nocase $pattern $text -> mantissa suffix]} {
@@ -151,7 +151,7 @@ proc uctile::extraction::Number {text} {
 }
 
 # Under rc extraction a net's other pieces are named NET__*.
-proc uctile::extraction::OnNet {terminal net} {
+proc uctile::extraction::on_net {terminal net} {
     expr {$terminal eq $net || [string first ${net}__ $terminal] == 0}
 }
 
@@ -168,7 +168,7 @@ proc uctile::extraction::drain_sums {devices net} {
         # take each diffusion terminal on the net
         set touched 0
         foreach {terminal areaKey perimeterKey} {d ad pd s as ps} {
-            if {![OnNet [dict get $device $terminal] $net]} {
+            if {![on_net [dict get $device $terminal] $net]} {
                 continue
             }
             foreach key [list $areaKey $perimeterKey] {

@@ -98,5 +98,22 @@ test study-5.1 {compare sums the drain net and forms the area} -body {
     lmap row $rows {format "%s %.3f %.2f" [dict get $row figure] [dict get $row measured] [expr {round(100 * [dict get $row miss]) / 100.0}]}
 } -result {{area_um2 4.000 0.00} {ad_um2 0.190 0.00} {pd_um 1.760 -9.09}}
 
+puts "study.test: bench figures"
+test study-6.1 {figures are read by name} -body {
+    read_figures [write bench.log "drain_cap: simulating\ncdrain_ff = 2.48\nmiss_pct = -0.35\n"] {miss_pct cdrain_ff}
+} -result {miss_pct -0.35 cdrain_ff 2.48}
+
+test study-6.2 {a missing figure fails} -body {
+    read_figures [write short.log "cdrain_ff = 2.48\n"] {cdrain_ff cwire_ff}
+} -returnCodes error -match glob -result {*no figure cwire_ff}
+
+test study-6.3 {a garbled figure fails} -body {
+    read_figures [write garbled.log "cdrain_ff = nan(x)\n"] {cdrain_ff}
+} -returnCodes error -match glob -result {*no figure cdrain_ff}
+
+test study-6.4 {a missing bench output fails} -body {
+    read_figures [file join $scratch absent.log] {cdrain_ff}
+} -returnCodes error -match glob -result {cannot read bench output*}
+
 removeDirectory study_scratch
 cleanupTests
