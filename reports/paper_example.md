@@ -1,6 +1,6 @@
 # Papers' example, W/L = 800/0.8 um at d = 5 um
 
-Made by `tclsh study/paper_example.tcl` from the project root at commit d88f64e.
+Made by `tclsh study/paper_example.tcl` from the project root at commit 0735a1c.
 
 This report recomputes the example of section III-C of "Area-Efficient Layout Design for CMOS Output Transistors" with its eq. (1) (octagon type) and eq. (A.1) (finger type) and sets the result beside the published areas of 8676 and 10842 um2. It is a comparison only and has no pass mark.
 
