@@ -117,7 +117,9 @@ First plan
      - ``uctile::unit_device`` refuses a finger narrower than 0.30 um or off the 5 nm grid, d below Cnt.f (0.11 um), a unit count below 1, and an unknown type or style, and then draws nothing.
        It also refuses a finger, L or d off the 10 nm grid, because the kit's Magic generator rounds these up to 10 nm and drew a 0.305 um finger 0.31 um wide.
        The drain Via1 of each unit has a Metal1 pad 0.30 um wide, so that 0.30 um fingers fit, and the Metal2 drain bus of a single unit is lengthened to meet M2.d.
+       A finger longer than the template's band for its type (0.96 um NMOS, 1.24 um PMOS) is refused too, because no slice can hold it and a very large W otherwise crashed Magic.
      - ``tests/unit_device.test`` tries each refusal just past its limit and checks that nothing is drawn, and it accepts the value at each limit with no Magic DRC error and the bounding box that ``cell_size`` predicts.
+       It also asks for W = 1e9 um, which must be refused rather than reach Magic.
        DRC and LVS of ``uctile_halo_test``, whose fingers are 0.30 um, pass in ``signoff run signoff/devices.toml``.
 
 Second review

@@ -25,7 +25,7 @@ Procedure            Arguments                   Returns
 The type is ``nmos`` or ``pmos`` and the style is ``finger`` or ``tiled``.
 Lengths are in um.
 A number that is not finite, a unit count below 1, an unknown type or style, and a finger count that is odd or not whole are refused with an error.
-``uctile::unit_device`` adds the drawing limits on top of these (a finger of at least 0.30 um, L of at least 0.13 um, d of at least Cnt.f, and finger, L and d on the 10 nm grid to which the kit's Magic generator rounds them up).
+``uctile::unit_device`` adds the drawing limits on top of these (a finger of at least 0.30 um and no longer than the device band it is drawn in, L of at least 0.13 um, d of at least Cnt.f, and finger, L and d on the 10 nm grid to which the kit's Magic generator rounds them up).
 
 Symbols and SG13G2 values
 -------------------------

@@ -64,6 +64,15 @@ namespace eval uctile {
         }
         set finger [formulas::finger_width $W $units]
         set fingers "(W $W over [expr {2 * $units}] fingers)"
+
+        # Refuse a finger that no slice band can hold. This also keeps a
+        # huge W from reaching Magic, which crashes past its coordinate
+        # limit.
+        set band [expr {[template::get ${type}_band_top] - [template::get ${type}_band_bottom]}]
+        if {$finger > $band + 1e-9} {
+            set name [string toupper $type]
+            error "unit_device: finger width $finger $fingers is longer than the $name band of [format %g $band] um (${type}_band_bottom to ${type}_band_top of the template)"
+        }
         foreach {name value least reason} [list \
                 L $L 0.13 "the kit's least L" \
                 d $d $min_d "Cnt.f" \

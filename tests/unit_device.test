@@ -52,6 +52,15 @@ foreach {name pattern} {
     unknown_style        {*unknown style 'ring'*}
     garbled_width        {*W must be a positive number*'abc'*}
     pmos_under_limit     {*finger width 0.295 is under 0.30 um*}
+    nmos_past_band       {*finger width 0.965 *longer than the NMOS band of 0.96 um*}
+    pmos_past_band       {*finger width 1.245 *longer than the PMOS band of 1.24 um*}
+    nmos_tiled_past_band {*finger width 0.965 *longer than the NMOS band of 0.96 um*}
+    pmos_tiled_past_band {*finger width 1.245 *longer than the PMOS band of 1.24 um*}
+    finger_of_1p2        {*finger width 1.2 *longer than the NMOS band of 0.96 um*}
+    finger_of_100        {*finger width 100.0 *longer than the NMOS band of 0.96 um*}
+    width_of_1e5         {*finger width 25000.0 *longer than the NMOS band of 0.96 um*}
+    width_of_1e9         {*longer than the NMOS band of 0.96 um*}
+    infinite_width       {*W must be a finite number, got "Inf"*}
 } {
     test unit_device-1.$name "refuse $name with nothing drawn" -body {
         lassign [outcome $name] status key drawn message
@@ -70,6 +79,10 @@ foreach {name instances} {
     nmos_tiled_at_limit  2
     islands_at_cell_edge 1
     nmos_tiled_one_unit  1
+    nmos_at_band         1
+    pmos_at_band         1
+    nmos_tiled_at_band   2
+    pmos_tiled_at_band   1
 } {
     test unit_device-2.$name "accept $name" -body {
         outcome $name

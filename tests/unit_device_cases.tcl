@@ -28,6 +28,19 @@ set cases {
     pmos_under_limit      {pmos 1.18 0.13 2 0.11 tiled}
     islands_at_cell_edge  {pmos 0.6 0.14 1 0.2 tiled}
     nmos_tiled_one_unit   {nmos 0.6 0.13 1 0.11 tiled}
+    nmos_at_band          {nmos 1.92 0.13 1 0.11 finger}
+    nmos_past_band        {nmos 1.93 0.13 1 0.11 finger}
+    pmos_at_band          {pmos 2.48 0.13 1 0.11 finger}
+    pmos_past_band        {pmos 2.49 0.13 1 0.11 finger}
+    nmos_tiled_at_band    {nmos 3.84 0.13 2 0.11 tiled}
+    nmos_tiled_past_band  {nmos 3.86 0.13 2 0.11 tiled}
+    pmos_tiled_at_band    {pmos 4.96 0.13 2 0.11 tiled}
+    pmos_tiled_past_band  {pmos 4.98 0.13 2 0.11 tiled}
+    finger_of_1p2         {nmos 2.4 0.13 1 0.11 finger}
+    finger_of_100         {nmos 200 0.13 1 0.11 finger}
+    width_of_1e5          {nmos 1e5 0.13 2 0.11 finger}
+    width_of_1e9          {nmos 1e9 0.13 2 0.11 finger}
+    infinite_width        {nmos Inf 0.13 2 0.11 finger}
 }
 
 # Run each case in a fresh cell and report what was drawn
