@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root magic formulas.tcl]
 source [file join $root magic cells.tcl]
 source [file join $root study extraction.tcl]
+source [file join $root benches ngspice.tcl]
 
 namespace eval uctile::drain_bench {
     variable ramp_ns 10
@@ -48,19 +49,6 @@ proc uctile::drain_bench::strip_drain_wiring {text cell} {
         lappend kept $line
     }
     return [list [join $kept \n] $wiring]
-}
-
-# Read the charges that ngspice measured
-proc uctile::drain_bench::read_charges {output names} {
-    set charges [dict create]
-    foreach name $names {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value]
-                || ![string is double -strict $value]} {
-            error "ngspice gave no charge $name"
-        }
-        dict set charges $name $value
-    }
-    return $charges
 }
 
 # Write the deck for one cell
@@ -129,7 +117,7 @@ proc uctile::drain_bench::run {root cell} {
     }
     lassign [dict get $::uctile_device_cells $cell] type W L units d style
     set vdd $::env(SIGNOFF_VDD)
-    set dir $::env(SIGNOFF_DIR)
+    set dir [file normalize $::env(SIGNOFF_DIR)]
 
     # Copy the cell without its drain wiring
     set channel [open $::env(SIGNOFF_NETLIST) r]
@@ -147,16 +135,10 @@ proc uctile::drain_bench::run {root cell} {
 
     # Simulate
     set finger [uctile::formulas::finger_width $W $units]
-    set deckPath [file join $dir drain_cap.spice]
-    set channel [open $deckPath w]
-    puts $channel [deck $cell $type $finger $L $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $devices $vdd]
-    close $channel
+    set text [deck $cell $type $finger $L $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $devices $vdd]
     puts "drain_cap: simulating $cell"
-    cd $dir
-    if {[catch {exec ngspice -b $deckPath 2>@1} output]} {
-        error "drain_cap: ngspice failed:\n$output"
-    }
-    set charges [read_charges $output {q_total q_devices q_bare q_area q_perimeter}]
+    set output [uctile::ngspice::run $dir drain_cap $text]
+    set charges [uctile::ngspice::measures $output {q_total q_devices q_bare q_area q_perimeter}]
 
     # Turn charge into capacitance (fF); the source current is negative
     set cap [dict create]

@@ -8,7 +8,7 @@ Each fault was fixed in the plan, and no requirement was eased.
 
 Each row gives the failing case, its severity, the fix, and what covers the fix in the build today.
 Three kinds of check are named.
-``signoff run signoff/devices.toml`` runs DRC, LVS and extraction on the five test cells (``uctile_ndev_finger``, ``uctile_ndev_tiled``, ``uctile_pdev_finger``, ``uctile_pdev_tiled`` and ``uctile_halo_test``).
+``signoff run signoff/devices.toml`` runs DRC, LVS and extraction on the test cells (``uctile_ndev_finger``, ``uctile_ndev_tiled``, ``uctile_pdev_finger``, ``uctile_pdev_tiled``, ``uctile_halo_test`` and ``uctile_dff_array``), and ``signoff run signoff/uctile.toml`` signs off the slices.
 ``make test`` runs the tcltest suites in ``tests/``.
 The unit-device study, ``tclsh study/unit_device.tcl``, writes ``reports/unit_device.md`` with the predicted area, AD and PD of each test device beside Magic's extraction.
 Where the covering part is not built yet, the row gives the key of its entry in ``signoff/pending``, so you can follow it there.
@@ -54,7 +54,7 @@ First plan
        An extraction that writes a zero is then simulated with the wrong drain.
      - high
      - A test fails if any extracted device has AS or AD of zero.
-     - ``tests/extracted.test`` fails if any extracted device of the five test cells has AS or AD of zero.
+     - ``tests/extracted.test`` fails if any extracted device of the test cells, the bit slice or its test array has AS or AD of zero.
        The netlist reader it relies on is tested in ``tests/extraction.test``, where a missing file and a garbled line must fail.
    * - DR4
      - A plain CK to CKN to CKP chain lets CKP lag by one fully loaded stage.
@@ -64,7 +64,8 @@ First plan
      - The phase paths of the driver are matched, with a skew bound in the template set from the race margin of the flip-flop at each corner.
        Benches on the extracted reg4 and reg8 at three corners complement D right after capture, also with the CKP load doubled.
        A scan bench shifts a pattern one place per clock.
-     - Not built yet (``plan:bench:phase_overlap_reg4``, ``plan:bench:phase_overlap_reg8``, ``plan:bench:phase_overlap_reg8r``, ``plan:bench:scan_shift``).
+     - The bit slice's part is built: its race bench sets the skew bound ``race_skew_bound_ps`` (60 ps) of ``magic/template.tcl``, and binding ``[[spec]]`` rows of ``signoff/uctile.toml`` hold its race margin to twice the bound at every corner.
+       The driver and macro benches are not built yet (``plan:bench:phase_overlap_reg4``, ``plan:bench:phase_overlap_reg8``, ``plan:bench:phase_overlap_reg8r``, ``plan:bench:scan_shift``).
    * - DR5
      - Tables of the kit size (7 x 7, and 4 x 4 with eight bisection steps) need about 43,000 runs over three corners.
        That is about 590 minutes on 2 cores, against the specification's CI limit of 60 minutes.
@@ -79,13 +80,15 @@ First plan
        The block holds only the macro, so the routed check could never pass.
      - high
      - Every slice is listed with ``row = false``, and each macro is listed as the abutment array of its slices.
-     - Not built yet (``plan:config:uctile``).
+     - ``uctile_dff`` is listed with ``row = false`` in ``signoff/uctile.toml``, so the routed check has nothing to judge.
+       The macros are not built yet (``plan:config:uctile``).
    * - DR7
      - Magic wrote its LEF straight into ``lef/`` and CI rebuilt it there, so a stale committed LEF was overwritten before anything compared it.
      - medium
      - The build writes to ``build/lef`` and ``build/lib``, and ``make views`` copies the results.
        The configurations read the committed files, and ``[[rebuilt]]`` compares the two.
-     - Not built yet (``plan:view:rebuilt``).
+     - ``make abstracts`` writes ``build/lef`` and ``make views`` copies it to ``lef/``; CI runs only ``make abstracts``, and the ``[[rebuilt]]`` entry of ``signoff/uctile.toml`` compares ``lef/`` with ``build/lef``.
+       Liberty joins it with the characteriser (``plan:view:rebuilt``).
    * - DR8
      - A D pin starting at y 0.30 lies 0.08 um from a via-stack pad on the VSS rail, where Mn.b asks for 0.21 um.
        A spine track at y 0.42 lies 0.10 um from a 2.2 um wide pad, where Mn.e asks for 0.24 um.
@@ -95,7 +98,9 @@ First plan
      - DRC of ``uctile_halo_test`` passes in ``signoff run signoff/devices.toml``.
        The cell holds a finger NMOS at the narrowest finger (0.30 um), whose Metal2 drain bus then lies nearest the rail.
        Its VSS rail carries the Metal1-to-TopMetal1 via stack of the 2.2 um TopMetal1 stripe of the PDK's OpenROAD platform, and Metal2 and Metal3 lines have their edges 0.46 um from the rail centre.
-       The bit slice under a via stack (``plan:cell:uctile_halo_test``), the halo OBS (``plan:view:lef``) and block DRC (``plan:block``) are not built yet.
+       The cell also holds a bit slice with such a via stack on each of its rails, one site along the same VSS rail, and passes DRC and LVS.
+       ``lef/uctile_dff.lef`` gives the halo as OBS on Metal2 and Metal3, and signoff's lef check holds it to the layout.
+       Block DRC is not built yet (``plan:block``).
    * - DR9
      - Kind analog needs typ and two extremes, but the comparison had two corners.
        The reference row has no LEF to give its area, so signoff refuses the configuration.
@@ -172,3 +177,41 @@ Only SR4 has been simulated since, on the four test devices.
        The study compares AD and PD with Magic's extraction, and the ``[[spec]]`` rows ``*_cdrain`` of ``signoff/devices.toml`` hold the device drain capacitance, with the drain wiring removed, within 10 % of the formula at every corner.
        At typ the removed wiring is 0.84 to 2.49 fF against 2.48 to 3.97 fF of device capacitance, so a shared wiring term would have hidden a large formula error.
        The driver slices get the same rows when they are built (``plan:bench:drain_cap``).
+
+Review of the bit slice, characteriser and driver steps
+--------------------------------------------------------
+
+Before the bit slice, the characteriser and the clock drivers were built, the three steps were read together with the landed unit-device step.
+Small schematic benches of a flip-flop and a draft configuration were run, and three faults between the steps were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR12
+     - The charge that CKP draws on an edge depends on whether the slave node swings (1.05 fF with Q rising, 1.58 fF quiet and 1.86 fF with Q falling, typ, schematic).
+       signoff's arcs check accepts a pin capacitance from the least charge over 1.35 to 1.35 times the largest, so a halved 1.58 fF (0.79 fF) still passes against 0.78 fF.
+     - high
+     - The characteriser prints CKP's charge for each kind of edge beside the value it writes.
+       If the planted copy still passes, the miss stays on ``signoff/pending`` with those charges, and the fault is planted again on the driver's CK pin, whose charge does not depend on data.
+     - Not built yet (``plan:fault:ck_cap_halved``).
+   * - DR13
+     - The race bench's bisection had no closing bracket in some cases: at fast with 30 ps edges, Q held at every skew from -1500 to +1500 ps, and at slow some cases failed only at 400 to 800 ps, where eight steps give 2 to 4 ps.
+     - medium
+     - Each case has a stated range, from zero skew to half the period less one full edge.
+       A case that holds over its range is reported as at least the range end, and a case that fails at zero skew fails the bench.
+       The search steps up through the range at 16 points before it bisects to 1 ps, because a late rising-edge case was found to hold again near the end of its range, which a bracket from zero to the range end would have taken for a pass.
+       The case of least margin is confirmed by plain transients at its margin less 2 ps (Q holds) and plus 2 ps (Q flips).
+     - The ``[[spec]]`` rows ``race_margin``, ``race_failing_cases``, ``race_confirm_hold`` and ``race_confirm_flip`` of ``signoff/uctile.toml`` at every corner.
+       ``tests/race.test`` covers the search with a case just past each limit, a probe that fails at zero, a garbled probe and a probe that holds again past its first failure.
+   * - DR14
+     - ``tests/faults/unit_gate_open.patch`` cuts a gate bar only where a band holds more than one unit, so it acts only on tiled NMOS of three or more units.
+       An x1 driver sized for energy (two units of 0.30 um fingers) would build unchanged, and raising its unit count to suit the patch would weaken the design.
+     - high
+     - The patch is rewritten to open one unit's gate in any tiled device of two or more units, and no driver is sized to suit it.
+     - Not built yet (``plan:fault:unit_gate_open_two_units``), planted on ``uctile_ckdrv_tiled_x1`` with the driver slices.

@@ -3,12 +3,14 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root magic unit_device.tcl]
 source [file join $root magic halo_test.tcl]
+source [file join $root magic dff.tcl]
+source [file join $root magic macro.tcl]
 source [file join $root magic cells.tcl]
 
 if {[info exists ::env(UCTILE_CELLS)] && $::env(UCTILE_CELLS) ne ""} {
     set wanted $::env(UCTILE_CELLS)
 } else {
-    set wanted [concat [dict keys $uctile_device_cells] $uctile_other_cells]
+    set wanted [concat [dict keys $uctile_device_cells] [dict keys $uctile_slice_cells] $uctile_other_cells]
 }
 file delete -force [file join $root build mag]
 foreach folder {mag gds size} {
@@ -18,7 +20,7 @@ cd [file join $root build mag]
 
 # Draw, check and write one cell
 proc build_cell {root name} {
-    global uctile_device_cells
+    global uctile_device_cells uctile_slice_cells
     puts "build: drawing $name"
     file delete -force $name.mag
     load $name -silent
@@ -26,6 +28,8 @@ proc build_cell {root name} {
         set prediction [uctile::unit_device {*}[dict get $uctile_device_cells $name] {labels 1}]
     } elseif {$name eq "uctile_halo_test"} {
         set prediction [uctile::halo_test]
+    } elseif {[dict exists $uctile_slice_cells $name]} {
+        set prediction [[dict get $uctile_slice_cells $name]]
     } else {
         error "no procedure draws $name"
     }

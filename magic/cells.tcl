@@ -12,3 +12,9 @@ set uctile_device_cells {
 # whose 0.30 um fingers bring its drain bus nearest the rail
 set uctile_other_cells {uctile_halo_test}
 set uctile_halo_device {nmos 2.4 0.13 4 0.11 finger}
+
+# Slices and test arrays, each drawn by its own procedure, in build order
+set uctile_slice_cells {
+    uctile_dff       uctile::dff
+    uctile_dff_array uctile::dff_array
+}

@@ -1,6 +1,7 @@
 # Rail-halo test cell
 
 source [file join [file dirname [file normalize [info script]]] unit_device.tcl]
+source [file join $uctile::here dff.tcl]
 source [file join $uctile::here cells.tcl]
 
 namespace eval uctile::halo {
@@ -32,18 +33,7 @@ proc uctile::halo_test {} {
     set halo [template::get rail_halo]
 
     # Stack the vias from Metal1 to TopMetal1 in the middle of the rail
-    set x1 [expr {($length - $stripe_width) / 2.0}]
-    set x2 [expr {$x1 + $stripe_width}]
-    foreach metal {metal2 metal3 metal4} {
-        paint_box $metal $x1 -$rail_half $x2 $rail_half
-    }
-    paint_box metal5 $x1 -$topvia_pad_half $x2 $topvia_pad_half
-    foreach via {via1 via2 via3 via4} {
-        paint_box $via [expr {$x1 + $via_end}] -$via_half [expr {$x2 - $via_end}] $via_half
-    }
-    paint_box via5 [expr {$x1 + $topvia_inset}] -$topvia_pad_half \
-        [expr {$x2 - $topvia_inset}] $topvia_pad_half
-    paint_box metal6 $x1 -$topmetal_half $x2 $topmetal_half
+    halo::via_stack [expr {($length - $stripe_width) / 2.0}] 0
 
     # Run the lines at the halo
     set pins {}
@@ -57,5 +47,40 @@ proc uctile::halo_test {} {
     dict for {name shape} $pins {
         label_box $name {*}$shape
     }
+
+    # Place a bit slice one site further along the rail, joined to it, with
+    # a via stack on each of its rails
+    set x [expr {$length + [template::get site]}]
+    paint_box metal1 $length -$rail_half $x $rail_half
+    getcell uctile_dff child 0 0 parent ${x}um 0um
+    set slice [expr {[template::get bit_pitch_sites] * [template::get site]}]
+    set middle [expr {$x + ($slice - $stripe_width) / 2.0}]
+    halo::via_stack $middle 0
+    halo::via_stack $middle [template::get vdd_y]
+    lassign [dict get $::uctile::dff::pins VDD] layer x1 y1 x2 y2
+    set shape [list $layer [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2]
+    paint_box {*}$shape
+    label_box VDD {*}$shape
     return $prediction
+}
+
+# Stack the vias from Metal1 to TopMetal1 on a rail centred on y, over the
+# width of a power stripe from x1
+proc uctile::halo::via_stack {x1 y} {
+    namespace upvar ::uctile::halo stripe_width stripe_width via_end via_end \
+        via_half via_half topvia_pad_half topvia_pad_half \
+        topvia_inset topvia_inset topmetal_half topmetal_half
+    set rail_half [expr {[::uctile::template::get rail_width] / 2.0}]
+    set x2 [expr {$x1 + $stripe_width}]
+    foreach metal {metal2 metal3 metal4} {
+        ::uctile::paint_box $metal $x1 [expr {$y - $rail_half}] $x2 [expr {$y + $rail_half}]
+    }
+    ::uctile::paint_box metal5 $x1 [expr {$y - $topvia_pad_half}] $x2 [expr {$y + $topvia_pad_half}]
+    foreach via {via1 via2 via3 via4} {
+        ::uctile::paint_box $via [expr {$x1 + $via_end}] [expr {$y - $via_half}] \
+            [expr {$x2 - $via_end}] [expr {$y + $via_half}]
+    }
+    ::uctile::paint_box via5 [expr {$x1 + $topvia_inset}] [expr {$y - $topvia_pad_half}] \
+        [expr {$x2 - $topvia_inset}] [expr {$y + $topvia_pad_half}]
+    ::uctile::paint_box metal6 $x1 [expr {$y - $topmetal_half}] $x2 [expr {$y + $topmetal_half}]
 }

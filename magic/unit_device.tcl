@@ -1,47 +1,9 @@
 # Unit device drawing
 
-namespace eval uctile {
-    variable here [file dirname [file normalize [info script]]]
-}
-source [file join $uctile::here template.tcl]
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 source [file join $uctile::here formulas.tcl]
 
 namespace eval uctile {
-
-    # Kit rule values and generator geometry the drawing relies on (um)
-    variable contact 0.16            ;# Cnt.a
-    variable contact_enclosure 0.07  ;# Cnt.c, Activ around a contact
-    variable min_d 0.11              ;# Cnt.f, contact to gate
-    variable min_finger 0.30         ;# narrower, the generator dogbones its contacts
-    variable generator_grid 0.01     ;# the generator rounds w, l and contact distance up to it
-    variable poly_end_cap 0.18       ;# generator poly beyond Activ on the rail side
-    variable gate_contact_reach 0.37 ;# generator gate contacts beyond Activ
-    variable well_enclosure 0.31     ;# NWell the PMOS generator draws around Activ
-    variable strip_metal 0.26        ;# generator Metal1 on each contact strip
-    variable via 0.20                ;# a Via1 area in which Magic puts one 0.19 cut (V1.a)
-    variable via_end 0.05            ;# V1.c1, Metal end cap on Via1
-    variable via_edge 0.01           ;# V1.c, Metal1 around Via1
-    variable metal_space 0.18        ;# M1.b
-    variable activ_space 0.21        ;# Act.b
-    variable min_metal_area 0.09     ;# M1.d
-    variable min_metal2_area 0.144   ;# M2.d
-    variable bus_height 0.30         ;# Metal2 drain bus
-    variable gate_bar_gap 0.14       ;# generator gate bar beyond Activ
-    variable gate_bar_width 0.16     ;# generator gate bar
-
-    # Round up to the manufacturing grid
-    proc snap_up {value} {
-        set grid [template::get grid]
-        return [expr {$grid * ceil($value / $grid - 1e-6)}]
-    }
-
-    proc on_grid {value {grid {}}} {
-        if {$grid eq ""} {
-            set grid [template::get grid]
-        }
-        set steps [expr {$value / $grid}]
-        return [expr {abs($steps - round($steps)) < 1e-6}]
-    }
 
     # Check the request before anything is drawn
     proc check_request {type W L units d style} {
@@ -91,27 +53,6 @@ namespace eval uctile {
         return $finger
     }
 
-    # Paint one rectangle given in um
-    proc paint_box {layer x1 y1 x2 y2} {
-        box values ${x1}um ${y1}um ${x2}um ${y2}um
-        paint $layer
-    }
-
-    # Paint a rectangle given by its distances from the rail on one side
-    proc paint_side {side layer x1 low x2 high} {
-        if {$side > 0} {
-            paint_box $layer $x1 $low $x2 $high
-        } else {
-            paint_box $layer $x1 [expr {-$high}] $x2 [expr {-$low}]
-        }
-    }
-
-    proc label_box {text layer x1 y1 x2 y2} {
-        box values ${x1}um ${y1}um ${x2}um ${y2}um
-        label $text c $layer
-        port make
-    }
-
     # Place one generator device with its rail-side Activ edge at edge_y
     proc place_band {owner instance type finger L fingers d x0 edge_y side} {
         variable contact
@@ -132,22 +73,9 @@ namespace eval uctile {
         } else {
             set y0 [expr {$edge_y - $finger - $gate_contact_reach}]
         }
-        set xc [expr {$x0 - $well}]
-        box values ${xc}um ${y0}um ${xc}um ${y0}um
-        magic::gencell sg13g2::sg13_lv_$type $instance {*}$parameters
-
-        # Rename the generated cell after its owner. The generator names a
-        # cell by a short hash of its parameters and reuses any cell of that
-        # name, so two sizes that share a hash would otherwise share a cell.
-        cellname rename [instance list celldef $instance] ${owner}_$instance
+        set placed [place_device $owner $instance $type [expr {$x0 - $well}] $y0 $parameters]
 
         # Hold the generator to the geometry the formulas assume
-        select cell $instance
-        set previous [units]
-        units microns
-        set placed [box values]
-        units {*}$previous
-        select clear
         set height [expr {[lindex $placed 3] - [lindex $placed 1]}]
         set expected [expr {$finger + $rail_end + $gate_contact_reach}]
         if {abs($height - $expected) > 1e-6} {

@@ -47,20 +47,8 @@ test drain_cap-1.4 {a garbled capacitance fails} -body {
     uctile::drain_bench::strip_drain_wiring ".subckt cell G D VSS\nCw0 D G 1x5\n.ends cell" cell
 } -returnCodes error -match glob -result {*not a number*}
 
-puts "drain_cap.test: charges"
-test drain_cap-2.1 {charges are read by name} -body {
-    uctile::drain_bench::read_charges "q_a = -1.5e-15 from= 0\nq_b = 2e-16" {q_a q_b}
-} -result {q_a -1.5e-15 q_b 2e-16}
-
-test drain_cap-2.2 {a missing charge fails} -body {
-    uctile::drain_bench::read_charges "q_a = -1.5e-15" {q_a q_b}
-} -returnCodes error -result {ngspice gave no charge q_b}
-
-test drain_cap-2.3 {a garbled charge fails} -body {
-    uctile::drain_bench::read_charges "q_a = failed" {q_a}
-} -returnCodes error -result {ngspice gave no charge q_a}
-
-test drain_cap-2.4 {the bench refuses to run without signoff's settings} -setup {
+puts "drain_cap.test: signoff's settings"
+test drain_cap-2.1 {the bench refuses to run without signoff's settings} -setup {
     set saved [array get ::env SIGNOFF_*]
     foreach name [array names ::env SIGNOFF_*] { unset ::env($name) }
 } -body {
@@ -75,9 +63,7 @@ test drain_cap-2.4 {the bench refuses to run without signoff's settings} -setup 
 # PBOT 0.31309) and STI-edge junction (CJORSTI 0.025279 fF/um, VBIRSTI
 # 0.79368 V, PSTI 0.27362)
 puts "drain_cap.test: one device at the typical corner in ngspice"
-set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
-write .spiceinit "set num_threads=1\nosdi [file join $models osdi psp103.osdi]"
-set header [write header.spice ".lib [file join $models models cornerMOSlv.lib] mos_tt\n.temp 25"]
+set header [write header.spice [uctile::ngspice::header typ_1p20V_25C]]
 set full [write full.spice [join {
     ".subckt tcell G D VSS"
     "X0 D G VSS VSS sg13_lv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.13u pre_layout=0"
@@ -89,12 +75,12 @@ set devices [write devices.spice [join {
     "X0 D G VSS VSS sg13_lv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.13u pre_layout=0"
     ".ends tcell_devices"
 } \n]]
-set deck [write deck.spice [uctile::drain_bench::deck tcell nmos 1.0 0.13 $header $full $devices 1.2]]
-set here [pwd]
-cd $scratch
-catch {exec ngspice -b $deck 2>@1} output
-cd $here
-if {[catch {uctile::drain_bench::read_charges $output {q_total q_devices q_bare q_area q_perimeter}} charges]} {
+set deck [uctile::drain_bench::deck tcell nmos 1.0 0.13 $header $full $devices 1.2]
+if {[catch {
+    set output [uctile::ngspice::run [file join $scratch one_device] deck $deck]
+    uctile::ngspice::measures $output {q_total q_devices q_bare q_area q_perimeter}
+} charges]} {
+    puts "drain_cap.test: $charges"
     set charges {}
 }
 
@@ -119,6 +105,35 @@ test drain_cap-3.4 {the STI-edge coefficient over PD less w matches the model ca
     set hand [uctile::formulas::junction_average 0.025279 0.79368 0.27362 1.2]
     list [format %.4f $hand] [expr {abs($measured / $hand - 1.0) < 0.03}]
 } -result {0.0219 1}
+
+# Run the bench as signoff does, on the extracted finger NMOS at the
+# typical corner. The drain wiring is linear, so the total must be the
+# device part plus the wiring left out.
+puts "drain_cap.test: the bench on build/extracted/uctile_ndev_finger.spice"
+set bench [file join $scratch bench]
+file mkdir $bench
+set status [catch {
+    exec env SIGNOFF_HEADER=$header SIGNOFF_VDD=1.2 SIGNOFF_DIR=$bench \
+        SIGNOFF_NETLIST=[file join $root build extracted uctile_ndev_finger.spice] \
+        [info nameofexecutable] [file join $root benches drain_cap.tcl] uctile_ndev_finger 2>@1
+} printed]
+puts $printed
+
+test drain_cap-4.1 {the bench ran its deck through the runner} -body {
+    list $status [lmap name {.spiceinit drain_cap.spice drain_cap.out} {file exists [file join $bench $name]}]
+} -result {0 {1 1 1}}
+
+test drain_cap-4.2 {the bench printed every figure, with a miss within 10 %} -body {
+    set figures [uctile::ngspice::measures $printed {cdrain_ff predicted_ff miss_pct ctotal_ff cwire_ff
+        width_term_ff area_term_ff perimeter_term_ff}]
+    expr {abs([dict get $figures miss_pct]) <= 10.0}
+} -result 1
+
+test drain_cap-4.3 {the total is the devices plus the wiring left out, to 0.1 %} -body {
+    set figures [uctile::ngspice::measures $printed {cdrain_ff ctotal_ff cwire_ff}]
+    dict with figures {}
+    expr {abs($cdrain_ff + $cwire_ff - $ctotal_ff) < 1e-3 * $ctotal_ff}
+} -result 1
 
 removeDirectory drain_cap_scratch
 cleanupTests

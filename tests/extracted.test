@@ -23,4 +23,15 @@ foreach cell [concat [dict keys $uctile_device_cells] $uctile_other_cells] {
     } -match regexp -result {^[1-9][0-9]*$}
 }
 
+# Check the slices and test arrays the same way for drawn AS and AD
+foreach cell [dict keys $uctile_slice_cells] {
+    puts "extracted.test: reading build/extracted/$cell.spice"
+    set path [file join $root build extracted $cell.spice]
+
+    test extracted-3.$cell "$cell has devices, each with AS and AD above zero" -body {
+        set devices [read_netlist $path]
+        list [expr {[llength $devices] > 0}] [zero_area $devices]
+    } -result {1 {}}
+}
+
 cleanupTests

@@ -1,0 +1,142 @@
+# Ngspice runner
+
+namespace eval uctile::ngspice {
+    namespace export run measures header corner cdl_to_spice
+
+    variable kit_init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    variable models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+
+    # The corners of the signoff configurations: process, vdd, temperature,
+    # and the resistor, capacitor, bipolar and diode model sections
+    variable corners {
+        typ_1p20V_25C   {process tt vdd 1.2  temp 25  extreme typ}
+        slow_1p08V_125C {process ss vdd 1.08 temp 125 extreme wcs}
+        fast_1p32V_m40C {process ff vdd 1.32 temp -40 extreme bcs}
+    }
+
+    # MOS devices that the kit's ngspice models define as subcircuits
+    variable subcircuit_devices {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
+}
+
+# Return a corner's settings by name
+proc uctile::ngspice::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "ngspice: unknown corner '$name', expected one of [join [dict keys $corners] {, }]"
+    }
+    return [dict get $corners $name]
+}
+
+# Model lines for one corner, as signoff writes them for its own runs
+proc uctile::ngspice::header {name} {
+    variable models
+    set settings [corner $name]
+    dict with settings {}
+    set lines [list "* corner $name" \
+        ".lib [file join $models cornerMOSlv.lib] mos_$process" \
+        ".lib [file join $models cornerMOShv.lib] mos_$process" \
+        ".lib [file join $models cornerRES.lib] res_$extreme" \
+        ".lib [file join $models cornerCAP.lib] cap_$extreme" \
+        ".lib [file join $models cornerHBT.lib] hbt_$extreme" \
+        ".lib [file join $models cornerDIO.lib] dio_$process" \
+        ".temp $temp" \
+        ".param vdd=$vdd"]
+    return [join $lines \n]
+}
+
+# Write a deck and the kit's start-up file into a run folder, run ngspice
+# there in batch on one thread, and return what it printed. The kit's
+# start-up file builds its model path from PDK, which the shell may set to
+# another kit, so PDK is set for the run.
+proc uctile::ngspice::run {folder name deck} {
+    variable kit_init
+    file mkdir $folder
+    if {[catch {open $kit_init r} channel]} {
+        error "ngspice: cannot read the kit's start-up file: $channel"
+    }
+    set init [read $channel]
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel $init
+    puts $channel "set num_threads=1"
+    close $channel
+
+    set path [file join $folder $name.spice]
+    set channel [open $path w]
+    puts $channel $deck
+    close $channel
+
+    set here [pwd]
+    cd $folder
+    set status [catch {
+        exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $name.spice < /dev/null 2>@1
+    } output]
+    cd $here
+    set channel [open [file join $folder $name.out] w]
+    puts -nonewline $channel $output
+    close $channel
+    if {$status} {
+        error "ngspice: $path failed:\n[Tail $output]"
+    }
+    foreach pattern {{^\s*Error.*$} {(?i)simulation\s+interrupted.*$} {doAnalyses: .*$} {(?i)timestep too small.*$}} {
+        if {[regexp -line -- $pattern $output line]} {
+            error "ngspice: $path reported '[string trim $line]':\n[Tail $output]"
+        }
+    }
+    return $output
+}
+
+proc uctile::ngspice::Tail {text} {
+    join [lrange [split $text \n] end-20 end] \n
+}
+
+# Read "name = number" lines that meas, print or echo wrote. A missing
+# name, a name printed twice, or a value that is no number fails.
+proc uctile::ngspice::measures {output names} {
+    set values [dict create]
+    foreach name $names {
+        set found [regexp -all -inline -line -- "^\[ \t\]*[Quote $name]\[ \t\]*=\[ \t\]*(\\S+)" $output]
+        if {[llength $found] == 0} {
+            error "ngspice: no value for $name"
+        }
+        if {[llength $found] > 2} {
+            error "ngspice: $name was printed [expr {[llength $found] / 2}] times"
+        }
+        set value [lindex $found 1]
+        if {![string is double -strict $value]
+                || [string match -nocase *nan* $value]
+                || [string match -nocase *inf* $value]} {
+            error "ngspice: $name is not a number: '$value'"
+        }
+        dict set values $name [expr {double($value)}]
+    }
+    return $values
+}
+
+proc uctile::ngspice::Quote {text} {
+    regsub -all {[][\\.*+?(){}|^$]} $text {\\&}
+}
+
+# Turn a CDL schematic into a netlist ngspice can read. The kit's MOS
+# devices are subcircuits in its ngspice models, so each M card of one
+# becomes an X card of the same name with an X put in front. An M card of
+# any other model fails, because nothing here can check that it exists.
+proc uctile::ngspice::cdl_to_spice {text} {
+    variable subcircuit_devices
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match -nocase m* $line]} {
+            set words [regexp -all -inline {\S+} $line]
+            if {[llength $words] < 6} {
+                error "ngspice: a MOS card needs a name, four nets and a model: '$line'"
+            }
+            set model [lindex $words 5]
+            if {[string tolower $model] ni $subcircuit_devices} {
+                error "ngspice: '$model' is not one of the kit's MOS devices ([join $subcircuit_devices {, }])"
+            }
+            set line X$line
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}

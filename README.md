@@ -4,7 +4,15 @@ Uctile is a library of tiled register macros for IHP SG13G2 at 1.2 V, built for 
 
 The clock driver draws its wide devices as many small rectangular units with a shared central drain and ptap islands between them. This adapts the octagonal cells of "Area-Efficient Layout Design for CMOS Output Transistors" (sections III-A and III-B), because the PDK forbids bent and ring gates (Gat.f). The procedure `uctile::unit_device` draws such a device, in finger or tiled style, and returns its predicted area, drain area and drain perimeter (`area_um2`, `ad_um2`, `pd_um`) from the paper's formulas rewritten for rectangular units.
 
-The library is at its first step. The unit-device procedure and its five test cells exist. The bit slice, the clock drivers, the tap slice, the 4-bit and 8-bit macros, their views and the comparison with the PDK's flip-flops are not built yet, and each stands as a row of `signoff/pending`.
+The library is at its second step. The unit-device procedure with its test cells and the bit slice `uctile_dff` exist. The bit slice has its CDL, layout procedure, LEF and functional Verilog; its Liberty, the clock drivers, the tap slice, the 4-bit and 8-bit macros and the comparison with the PDK's flip-flops are not built yet, and each stands as a row of `signoff/pending`.
+
+## Slices
+
+| cell | contents | size |
+|---|---|---|
+| `uctile_dff` | static master-slave flip-flop with clocked-inverter latches, clocked only by the spine phases CKP and CKN; Q takes D on the rising edge of CKP | 16 sites (7.68 um) by 3.78 um |
+
+`doc/bit_slice.rst` describes its circuit, device sizes, ports, race margin and layout, and why the latches are clocked inverters (`reports/latch_forms.md`). The driver slices must keep the skew between CKP and CKN within `race_skew_bound_ps` of `magic/template.tcl` (60 ps).
 
 ## Test cells
 
@@ -14,7 +22,8 @@ The library is at its first step. The unit-device procedure and its five test ce
 | `uctile_ndev_tiled` | NMOS in tiled style, double height, with units on each side of the middle VSS rail and ptap islands between them |
 | `uctile_pdev_finger` | PMOS in finger style, with its ntap strip under the rail beside the device |
 | `uctile_pdev_tiled` | PMOS in tiled style |
-| `uctile_halo_test` | a finger NMOS of 0.30 um fingers whose VSS rail carries a Metal1-to-TopMetal1 via stack, beside Metal2 and Metal3 lines at the 0.46 um rail halo |
+| `uctile_halo_test` | a finger NMOS of 0.30 um fingers whose VSS rail carries a Metal1-to-TopMetal1 via stack, beside Metal2 and Metal3 lines at the 0.46 um rail halo, and a bit slice further along the rail with such a via stack on each of its rails |
+| `uctile_dff_array` | four bit slices placed as a macro places them, two in each row, mirrored about the shared VSS rail; each row keeps its own spine pins |
 
 The CDL schematic of each cell is in `cells/`, written apart from the layout.
 
@@ -37,9 +46,11 @@ make
 make test
 ```
 
-`make` draws every cell that exists (now the five test cells) with Magic in batch, runs Magic's DRC on each and writes `build/gds/CELL.gds`, `build/mag/CELL.mag` and the drawn size in `build/size/CELL.size`. `make test` extracts the cells with `signoff extract signoff/devices.toml` and runs the tcltest suites in `tests/`, whose last line is `N passed, N failed`. `make study` compares each test device's predicted area, AD and PD with the extraction and rewrites `reports/unit_device.md`.
+`make` draws every cell that exists (the test cells, the bit slice and its test array) with Magic in batch, runs Magic's DRC on each and writes `build/gds/CELL.gds`, `build/mag/CELL.mag` and the drawn size in `build/size/CELL.size`. `make test` extracts the cells with `signoff extract` (the test cells with `signoff/devices.toml`, the slices with `signoff/uctile.toml`) and runs the tcltest suites in `tests/`, whose last line is `N passed, N failed`. `make study` compares each test device's predicted area, AD and PD with the extraction and rewrites `reports/unit_device.md`. `tclsh study/latch_forms.tcl` reruns the schematic study of the latch forms and rewrites `reports/latch_forms.md`.
 
-The whole check is `.ci/run`. It installs the Debian packages it needs that are missing, checks every tool it calls, builds every cell from a clean `build/`, runs `make test` and `make study`, runs `signoff run signoff/devices.toml` whole and prints `signoff/pending`.
+`make views` writes the LEF abstract of every slice (now `uctile_dff`) to `build/lef/CELL.lef` with Magic's `lef write` and copies it to the committed `lef/`. `make abstracts` writes `build/lef` alone, so that `signoff run signoff/uctile.toml` compares the committed abstract with a fresh one. An abstract is CLASS BLOCK, and its SIZE is the slice boundary that the drawing sets with `uctile::set_boundary`, not the bounding box of the paint, over which the NWell reaches. The rail halo is OBS on Metal2 and Metal3. `magic/views.tcl` paints it just before `lef write` and never saves it, because Magic's DRC would space the slice's own metal from obstruction paint as from Metal2 (M2.b).
+
+The whole check is `.ci/run`. It installs the Debian packages it needs that are missing, checks every tool it calls, builds every cell from a clean `build/`, writes the abstracts with `make abstracts`, runs `make test` and `make study`, runs `signoff run signoff/devices.toml` and `signoff run signoff/uctile.toml` whole and prints `signoff/pending`.
 
 | run | 8 cores | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
@@ -50,9 +61,13 @@ These are wall-clock times on this machine from a clean clone at commit 56f732f,
 
 ## Sign-off
 
-`signoff run signoff/devices.toml` holds the test cells to the PDK's KLayout DRC, to LVS against their CDL, and to extraction. It also checks the template heights of the test devices, and runs the bench `benches/drain_cap.tcl`, which holds each test device's drain capacitance, with its drain wiring removed, within 10 % of the formula at typ, slow and fast. It plants the statement of work's fault of one unit device's gate left unconnected (`tests/faults/unit_gate_open.patch`) in a copy and requires LVS of `uctile_ndev_tiled` to fail on it. It writes its report to `build/signoff/devices/report.json`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, and a release is not made while that list holds a row, as it does while the slices and macros are not built.
+`signoff run signoff/devices.toml` holds the test cells to the PDK's KLayout DRC, to LVS against their CDL, and to extraction. It also checks the template heights of the test devices, and runs the bench `benches/drain_cap.tcl`, which holds each test device's drain capacitance, with its drain wiring removed, within 10 % of the formula at typ, slow and fast. It plants the statement of work's fault of one unit device's gate left unconnected (`tests/faults/unit_gate_open.patch`) in a copy and requires LVS of `uctile_ndev_tiled` to fail on it. It also holds the halo test cell and the bit slice's test array to DRC and LVS. It writes its report to `build/signoff/devices/report.json`.
 
-Each row of `signoff/pending` is a key, two or more spaces and the reason. Keys of the form `NAME:CHECK[:ITEM]` are judged by signoff, where NAME is the configuration (`devices` for `signoff/devices.toml`) and CHECK one of its checks. Keys starting with `plan:` name parts not built yet, and keys starting with `study:` name misses of the unit-device study beyond 10 %. Signoff ignores both kinds, and `.ci/run` prints them.
+`signoff run signoff/uctile.toml` holds the bit slice to the PDK's DRC, LVS, extraction, its LEF, originality against the kit's cells, and its Verilog function in ngspice at typ, slow and fast. It compares the committed `lef/` with the fresh `build/lef`. It runs the race bench `benches/race.tcl` on the extracted slice at each corner, whose least margin against skew between CKP and CKN must be at least twice the template's skew bound. It plants the statement of work's fault of the master latch's inner node cut (`tests/faults/master_node_cut.patch`) and requires LVS of `uctile_dff` to fail on it. Liberty and its arcs are not judged yet, because the characteriser is not built.
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, and a release is not made while that list holds a row, as it does while the slices and macros are not built.
+
+Each row of `signoff/pending` is a key, two or more spaces and the reason. Keys of the form `NAME:CHECK[:ITEM]` are judged by signoff, where NAME is the configuration (`devices` for `signoff/devices.toml`, `uctile` for `signoff/uctile.toml`) and CHECK one of its checks. Keys starting with `plan:` name parts not built yet, and keys starting with `study:` name misses of the unit-device study beyond 10 %. Signoff ignores both kinds, and `.ci/run` prints them.
 
 ## Reports
 
@@ -60,6 +75,7 @@ Each row of `signoff/pending` is a key, two or more spaces and the reason. Keys 
 |---|---|
 | `reports/unit_device.md` | `make study` (`tclsh study/unit_device.tcl`) |
 | `reports/paper_example.md` | `tclsh study/paper_example.tcl` |
+| `reports/latch_forms.md` | `tclsh study/latch_forms.tcl` |
 
 Each report names the command and the commit that made it.
 
@@ -67,11 +83,13 @@ Each report names the command and the commit that made it.
 
 | folder | contents |
 |---|---|
-| `magic/` | template numbers (`template.tcl`), the papers' formulas in pure Tcl (`formulas.tcl`), `uctile::unit_device`, the halo test cell, the list of test cells (`cells.tcl`) and the build entry point |
+| `magic/` | template numbers (`template.tcl`), the drawing helpers that every slice sources (`draw.tcl`), the papers' formulas in pure Tcl (`formulas.tcl`), `uctile::unit_device`, the bit slice (`dff.tcl`), slice placement for macros and the test array (`macro.tcl`), the halo test cell, the list of cells (`cells.tcl`), the build entry point and the LEF writer (`views.tcl`) |
 | `cells/` | CDL schematic of every cell |
-| `study/` | prediction against extraction for the unit device, the netlist reader, and the papers' own example |
-| `benches/` | the drain-capacitance bench that signoff runs |
+| `lef/` | committed LEF abstracts, written by `make views` |
+| `verilog/` | functional Verilog model of every slice |
+| `study/` | prediction against extraction for the unit device, the netlist reader, the papers' own example, and the latch-form study with its transmission-gate alternative |
+| `benches/` | the ngspice runner that every simulation uses (`ngspice.tcl`), and the drain-capacitance and race benches that signoff runs |
 | `reports/` | short generated reports, each naming the command that made it |
-| `doc/` | the design review table (`design_review.rst`) and the derivation of the formulas (`formulas.rst`) |
+| `doc/` | the design review table (`design_review.rst`), the derivation of the formulas (`formulas.rst`) and the bit slice (`bit_slice.rst`) |
 | `signoff/` | signoff configurations and the pending list |
 | `tests/` | tcltest suites run by `make test` |
