@@ -53,7 +53,7 @@ Choice of latch form
 
 The form was chosen by a schematic study that sets the C2MOS latches beside a transmission-gate form with the same devices where the two share one (``study/uctile_dff_tg.spice``).
 The study runs the race cases of the slice's bench on both forms and measures the charge drawn from CKP and CKN and the delay from CKP to Q.
-The table gives the figures from ``tclsh study/latch_forms.tcl`` (schematic netlists with the kit's models, no parasitics), whose report ``reports/latch_forms.md`` names the commit it ran at.
+The table gives the figures from ``tclsh study/latch_forms.tcl`` at commit 2e2ac5f (schematic netlists with the kit's models, no parasitics), which writes them to ``reports/latch_forms.md``.
 
 =================  ==========  =====================  ===================  ===============
 Form               Corner      Least race margin      CKP and CKN charge   CK to Q, rise /
@@ -85,7 +85,7 @@ The search steps up through the range at 16 points until Q first flips and then 
 The case that sets the least margin is then simulated at its margin less 2 ps, where Q must hold, and plus 2 ps, where Q must flip.
 
 On the extracted slice the least margin was 196 ps at typ, 311 ps at slow and 136 ps at fast, each set by the case with D going from 1 to 0, CKN late on the rising edge and 30 ps edges.
-These figures came from ``signoff run signoff/uctile.toml --only spec``, on the layout of the commit that added this slice.
+These figures came from ``signoff run signoff/uctile.toml``, run whole by ``.ci/run`` on a clean clone of commit 2e2ac5f (``build/signoff/uctile/spec/values.csv``).
 The skew bound of the template, 60 ps, is under half of the least margin, and a binding ``[[spec]]`` row holds the margin to at least twice the bound (120 ps) at every corner.
 
 Layout

@@ -81,7 +81,7 @@ namespace eval uctile::template {
     define spine_layer         metal3 "horizontal over every slice"
     define spine_band          {0.84 2.94} "rail halo plus M3.e from the block's pads"
     define spine_tracks        {CKN 0.84 CKP 2.94} "the band edges on the 0.42 grid, as far apart as the band allows because the phases swing in opposite directions; CKN beside the NMOS clock pads, CKP beside the PMOS ones"
-    define race_skew_bound_ps  60   "largest skew between CKP and CKN that a driver may give at any bit: under half the least race margin of the extracted bit slice, 136 ps at fast_1p32V_m40C in case d1_rise_late_30ps (tclsh benches/race.tcl uctile_dff under signoff run signoff/uctile.toml), with room for layout changes"
+    define race_skew_bound_ps  60   "largest skew between CKP and CKN that a driver may give at any bit: under half the least race margin of the extracted bit slice, 136 ps at fast_1p32V_m40C in case d1_rise_late_30ps (tclsh benches/race.tcl uctile_dff under signoff run signoff/uctile.toml at commit 2e2ac5f), with room for layout changes"
     define pin_layer           metal2 "vertical, so the router reaches the pins from Metal3"
     define pin_tracks          {D 0.72 Q 4.08} "site centres of the bit slice, over the D gate and the Q strip"
 }

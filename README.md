@@ -54,10 +54,10 @@ The whole check is `.ci/run`. It installs the Debian packages it needs that are 
 
 | run | 8 cores | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
-| `make` | 1.0 s | 0.8 s |
-| `.ci/run` | 18 s | 25 s |
+| `make` | 1.2 s | 1.1 s |
+| `.ci/run` | 153 s | 309 s |
 
-These are wall-clock times on this machine from a clean clone at commit 56f732f, with `time make` and `time .ci/run` (the 2-core runs under `taskset -c 0,1`).
+These are wall-clock times on this machine from a clean clone at commit 2e2ac5f with an empty HOME, with `time make` and `time .ci/run` (the 2-core runs under `taskset -c 0,1`). On 2 cores the race bench takes 216 s of the run and the logic check 126 s, inside `signoff run signoff/uctile.toml`.
 
 ## Sign-off
 

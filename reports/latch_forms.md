@@ -2,7 +2,7 @@
 
 The bit slice's latches are clocked inverters (C2MOS), exactly as in `cells/uctile_dff.cdl`. This study sets them beside a transmission-gate form with the same device sizes where the two forms share a device (`study/uctile_dff_tg.spice`, which is not a product cell). Both are schematic netlists simulated in ngspice with the kit's models and no parasitics, so the figures rank the forms and do not sign off the layout.
 
-Made by `tclsh study/latch_forms.tcl` from the project root at commit 58d4c5a + changes.
+Made by `tclsh study/latch_forms.tcl` from the project root at commit 2e2ac5f.
 
 ## Race margin and CK to Q
 
