@@ -32,24 +32,11 @@ namespace eval uctile::dff {
     variable pitch {0.15 0.57 0.30 0.51}
 }
 
-# Centre of a via stack's landing, painted on every layer it joins
-proc uctile::dff::Via {layers x y {long x}} {
-    namespace upvar ::uctile via via via_end via_end via_edge via_edge
-    if {$long eq "x"} {
-        set half_x [expr {$via / 2 + $via_end}]
-        set half_y [expr {$via / 2 + $via_edge}]
-    } else {
-        set half_x [expr {$via / 2 + $via_edge}]
-        set half_y [expr {$via / 2 + $via_end}]
-    }
+# Paint one via area centred on x, y, in which Magic puts one cut
+proc uctile::dff::Via {layers x y} {
+    set half [expr {$::uctile::via / 2}]
     foreach layer $layers {
-        if {$layer in {via1 via2}} {
-            ::uctile::paint_box $layer [expr {$x - $via / 2}] [expr {$y - $via / 2}] \
-                [expr {$x + $via / 2}] [expr {$y + $via / 2}]
-        } else {
-            ::uctile::paint_box $layer [expr {$x - $half_x}] [expr {$y - $half_y}] \
-                [expr {$x + $half_x}] [expr {$y + $half_y}]
-        }
+        paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
 }
 
@@ -138,10 +125,8 @@ proc uctile::dff::draw {} {
     set nrow [expr {[::uctile::template::get nmos_band_bottom] + $reach + 0.15}]
     set prow [expr {[::uctile::template::get pmos_band_top] - $reach - 0.15}]
     set rows [dict create nmos $nrow pmos $prow]
-    set npad_rail [expr {$nrow - 0.15 - $reach + 0.15}]
     set npad [expr {$nrow + 0.15 + $reach - 0.15}]
     set ppad [expr {$prow - 0.15 - $reach + 0.15}]
-    set ppad_rail [expr {$prow + 0.15 + $reach - 0.15}]
     set middle [expr {($npad + $ppad) / 2}]
     set spine [::uctile::template::get spine_tracks]
 
@@ -176,7 +161,6 @@ proc uctile::dff::draw {} {
     }
 
     # Taps under the rails
-    set island [::uctile::template::get tap_island_width]
     set tap_x [expr {$width / 2.0}]
     tap_island psd psc $tap_x 0
     tap_island nsd nsc $tap_x $vdd
@@ -380,20 +364,6 @@ proc uctile::dff::Run {layer y x1 x2 {width {}} {overhang {}}} {
     }
     paint_box $layer [expr {min($x1, $x2) - $overhang}] [expr {$y - $width / 2}] \
         [expr {max($x1, $x2) + $overhang}] [expr {$y + $width / 2}]
-}
-
-# Draw one tap island of two contacts centred on x under the rail at y
-proc uctile::tap_island {diffusion contact x y} {
-    variable contact_enclosure
-    set island [::uctile::template::get tap_island_width]
-    set half [::uctile::template::get tap_half_height]
-    set c $::uctile::contact
-    set low [expr {$x - $island / 2}]
-    set high [expr {$x + $island / 2}]
-    paint_box $diffusion $low [expr {$y - $half}] $high [expr {$y + $half}]
-    foreach left [list [expr {$low + $contact_enclosure}] [expr {$high - $contact_enclosure - $c}]] {
-        paint_box $contact $left [expr {$y - $c / 2}] [expr {$left + $c}] [expr {$y + $c / 2}]
-    }
 }
 
 proc uctile::dff {} {

@@ -88,6 +88,20 @@ namespace eval uctile {
     }
 }
 
+# Draw one tap island of two contacts centred on x under the rail at y
+proc uctile::tap_island {diffusion contact x y} {
+    variable contact_enclosure
+    set island [::uctile::template::get tap_island_width]
+    set half [::uctile::template::get tap_half_height]
+    set c $::uctile::contact
+    set low [expr {$x - $island / 2}]
+    set high [expr {$x + $island / 2}]
+    paint_box $diffusion $low [expr {$y - $half}] $high [expr {$y + $half}]
+    foreach left [list [expr {$low + $contact_enclosure}] [expr {$high - $contact_enclosure - $c}]] {
+        paint_box $contact $left [expr {$y - $c / 2}] [expr {$left + $c}] [expr {$y + $c / 2}]
+    }
+}
+
 # Set the slice boundary, which Magic writes as prBoundary in the GDS and
 # as SIZE in the LEF, in place of the bounding box of the paint
 proc uctile::set_boundary {width {height {}}} {
