@@ -8,8 +8,11 @@ CELLS = $(DEVICE_CELLS) $(SLICE_CELLS)
 GDS = $(CELLS:%=build/gds/%.gds)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 LEF = $(SLICE_CELLS:%=build/lef/%.lef)
+CORNERS = typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+LIB = $(CORNERS:%=build/lib/uctile_%.lib)
+MODELS = $(SLICE_CELLS:%=build/verilog/%.v)
 
-.PHONY: all test study signoff clean abstracts views
+.PHONY: all test study signoff clean abstracts views lib
 
 all: $(GDS)
 
@@ -21,23 +24,34 @@ $(GDS) &: magic/*.tcl
 	grep '^build:' build/magic.log
 	@for gds in $(GDS); do test -s $$gds || { echo "make: $$gds was not written"; exit 1; }; done
 
-# Abstracts go to build/lef, and views copies them to the committed lef/
-abstracts: $(LEF)
+# Abstracts, Liberty and timed models go to build, and views copies them
+# to the committed lef/, lib/ and verilog/
+abstracts: $(LEF) $(LIB) $(MODELS)
 
 $(LEF) &: $(GDS) cells/*.cdl
 	UCTILE_VIEW_CELLS="$(SLICE_CELLS)" $(MAGIC) magic/views.tcl < /dev/null > build/views.log 2>&1 || { tail -40 build/views.log; exit 1; }
 	grep '^views:' build/views.log
 	@for lef in $(LEF); do test -s $$lef || { echo "make: $$lef was not written"; exit 1; }; done
 
-views: $(LEF)
-	mkdir -p lef
+lib: $(LIB)
+
+$(LIB) &: $(EXTRACTED) $(LEF) char/*.tcl benches/ngspice.tcl benches/race.tcl
+	$(TCLSH) char/char.tcl
+
+$(MODELS): build/verilog/%.v: verilog/%.v build/lib/uctile_typ_1p20V_25C.lib char/specify.tcl
+	$(TCLSH) char/specify.tcl build/lib/uctile_typ_1p20V_25C.lib $* verilog/$*.v $@
+
+views: $(LEF) $(LIB) $(MODELS)
+	mkdir -p lef lib
 	cp $(LEF) lef/
+	cp $(LIB) lib/
+	cp $(MODELS) verilog/
 
 $(EXTRACTED) &: $(GDS) cells/*.cdl signoff/devices.toml signoff/uctile.toml
 	signoff extract signoff/devices.toml $(DEVICE_CELLS)
 	signoff extract signoff/uctile.toml $(SLICE_CELLS)
 
-test: $(EXTRACTED)
+test: $(EXTRACTED) $(LIB)
 	$(TCLSH) tests/all.tcl
 
 study: $(EXTRACTED)

@@ -1,7 +1,7 @@
 # Ngspice runner
 
 namespace eval uctile::ngspice {
-    namespace export run measures header corner cdl_to_spice
+    namespace export run run_all measures header corner cdl_to_spice ports
 
     variable kit_init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     variable models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
@@ -49,6 +49,82 @@ proc uctile::ngspice::header {name} {
 # start-up file builds its model path from PDK, which the shell may set to
 # another kit, so PDK is set for the run.
 proc uctile::ngspice::run {folder name deck} {
+    set path [Prepare $folder $name $deck]
+    set here [pwd]
+    cd $folder
+    set status [catch {
+        exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $name.spice < /dev/null 2>@1
+    } output]
+    cd $here
+    Finish $folder $name $path $status $output
+}
+
+# Run many decks, each a list of folder, name and deck, with at most count
+# ngspice processes at a time. Return the outputs by name; the first run
+# that fails fails the whole call, after the others have ended.
+proc uctile::ngspice::run_all {jobs count} {
+    variable Pool
+    if {![string is integer -strict $count] || $count < 1} {
+        error "ngspice: the number of parallel runs must be a whole number of at least 1, got '$count'"
+    }
+    set names {}
+    foreach job $jobs {
+        if {[llength $job] != 3} {
+            error "ngspice: a job needs a folder, a name and a deck"
+        }
+        set name [lindex $job 1]
+        if {$name in $names} {
+            error "ngspice: two jobs are named $name"
+        }
+        lappend names $name
+    }
+    set Pool [dict create waiting $jobs running 0 outputs {} failures {}]
+    set limit $count
+    while {[dict get $Pool running] || [llength [dict get $Pool waiting]]} {
+        while {[dict get $Pool running] < $limit && [llength [dict get $Pool waiting]]} {
+            set job [lindex [dict get $Pool waiting] 0]
+            dict set Pool waiting [lrange [dict get $Pool waiting] 1 end]
+            Start {*}$job
+        }
+        vwait uctile::ngspice::Pool
+    }
+    if {[llength [dict get $Pool failures]]} {
+        error [join [dict get $Pool failures] \n]
+    }
+    return [dict get $Pool outputs]
+}
+
+proc uctile::ngspice::Start {folder name deck} {
+    variable Pool
+    set path [Prepare $folder $name $deck]
+    set command {cd "$1" && exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b "$2" < /dev/null 2>&1}
+    set channel [open |[list sh -c $command sh $folder $name.spice] r]
+    fconfigure $channel -blocking 0
+    dict incr Pool running
+    fileevent $channel readable [list uctile::ngspice::Collect $channel $folder $name $path {}]
+}
+
+proc uctile::ngspice::Collect {channel folder name path text} {
+    variable Pool
+    append text [read $channel]
+    if {![eof $channel]} {
+        fileevent $channel readable [list uctile::ngspice::Collect $channel $folder $name $path $text]
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    if {$status} {
+        append text \n$message
+    }
+    if {[catch {Finish $folder $name $path $status $text} result]} {
+        dict lappend Pool failures $result
+    } else {
+        dict set Pool outputs $name $result
+    }
+    dict incr Pool running -1
+}
+
+proc uctile::ngspice::Prepare {folder name deck} {
     variable kit_init
     file mkdir $folder
     if {[catch {open $kit_init r} channel]} {
@@ -65,13 +141,12 @@ proc uctile::ngspice::run {folder name deck} {
     set channel [open $path w]
     puts $channel $deck
     close $channel
+    return $path
+}
 
-    set here [pwd]
-    cd $folder
-    set status [catch {
-        exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $name.spice < /dev/null 2>@1
-    } output]
-    cd $here
+# Keep what a run printed, and fail on a non-zero exit or on any error
+# line, so that a failed measure is never read as a figure
+proc uctile::ngspice::Finish {folder name path status output} {
     set channel [open [file join $folder $name.out] w]
     puts -nonewline $channel $output
     close $channel
@@ -139,4 +214,24 @@ proc uctile::ngspice::cdl_to_spice {text} {
         lappend lines $line
     }
     return [join $lines \n]
+}
+
+# Read the port order of a cell's subcircuit. Every expected port must be
+# there once, and no other, so that an instance can follow the order.
+proc uctile::ngspice::ports {text cell expected} {
+    set text [regsub -all {\n\+} $text " "]
+    if {![regexp -nocase -line "^\[ \t\]*\\.subckt\[ \t\]+[Quote $cell](\[ \t\].*)?\$" $text -> rest]} {
+        error "ngspice: the netlist holds no subcircuit $cell"
+    }
+    set order {}
+    foreach word [regexp -all -inline {\S+} $rest] {
+        if {[string first = $word] >= 0} {
+            break
+        }
+        lappend order [string toupper $word]
+    }
+    if {[lsort $order] ne [lsort $expected]} {
+        error "ngspice: $cell has ports '[join $order { }]', expected [join $expected { }] in any order"
+    }
+    return $order
 }

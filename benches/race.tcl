@@ -104,23 +104,11 @@ proc uctile::race::Pwl {points} {
     return "pwl([join $words { }])"
 }
 
-# Read the port order of a cell's subcircuit. Every bench port must be
-# there once, and no other, so that the instance can follow the order.
+# Read the port order of the slice's subcircuit
 proc uctile::race::ports {text cell} {
     variable ports
-    set text [regsub -all {\n\+} $text " "]
-    if {![regexp -nocase -line "^\[ \t\]*\\.subckt\[ \t\]+[uctile::ngspice::Quote $cell](\[ \t\].*)?\$" $text -> rest]} {
-        error "race: the netlist holds no subcircuit $cell"
-    }
-    set order {}
-    foreach word [regexp -all -inline {\S+} $rest] {
-        if {[string first = $word] >= 0} {
-            break
-        }
-        lappend order [string toupper $word]
-    }
-    if {[lsort $order] ne [lsort $ports]} {
-        error "race: $cell has ports '[join $order { }]', expected [join $ports { }] in any order"
+    if {[catch {uctile::ngspice::ports $text $cell $ports} order]} {
+        error [regsub {^ngspice:} $order race:]
     }
     return $order
 }

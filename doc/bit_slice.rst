@@ -88,6 +88,14 @@ On the extracted slice the least margin was 196 ps at typ, 311 ps at slow and 13
 These figures came from ``signoff run signoff/uctile.toml``, run whole by ``.ci/run`` on a clean clone of commit 2e2ac5f (``build/signoff/uctile/spec/values.csv``).
 The skew bound of the template, 60 ps, is under half of the least margin, and a binding ``[[spec]]`` row holds the margin to at least twice the bound (120 ps) at every corner.
 
+Timing
+------
+
+The slice's Liberty at typ, slow and fast is in ``lib/``, its figures at a glance are in ``doc/datasheets/uctile_dff.md``, and ``doc/characterisation.rst`` gives how they are measured.
+The setup time is long beside the CK to Q delay (about 0.3 ns against 0.2 ns at typ), because the new value must pass the input inverter and the master's clocked inverter, whose 0.15 um clock devices are in series with its data devices, before the feedback closes.
+The hold time is negative by almost as much, so the window in which D must be stable is about 0.1 ns wide.
+The Verilog model's specify block is written from the typical Liberty by ``char/specify.tcl``.
+
 Layout
 ------
 

@@ -199,7 +199,8 @@ Small schematic benches of a flip-flop and a draft configuration were run, and t
      - high
      - The characteriser prints CKP's charge for each kind of edge beside the value it writes.
        If the planted copy still passes, the miss stays on ``signoff/pending`` with those charges, and the fault is planted again on the driver's CK pin, whose charge does not depend on data.
-     - Not built yet (``plan:fault:ck_cap_halved``).
+       In the extracted slice the spine wiring carries about 2 fF of the pin's charge whatever the data, so the spread is small (2.63 fF with Q rising, 2.96 fF with Q falling and 2.87 fF quiet at typ), and the halved value (1.43 fF) falls outside arcs' range.
+     - The ``[[fault]]`` ck_cap_halved of ``signoff/uctile.toml``, which must fail ``arcs:uctile_dff/typ_1p20V_25C/capacitance/CKP`` (``doc/characterisation.rst``).
    * - DR13
      - The race bench's bisection had no closing bracket in some cases: at fast with 30 ps edges, Q held at every skew from -1500 to +1500 ps, and at slow some cases failed only at 400 to 800 ps, where eight steps give 2 to 4 ps.
      - medium

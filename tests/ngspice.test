@@ -130,5 +130,35 @@ test ngspice-3.3 {a failing measure fails the run, back in the folder it started
     list $status [string match "*reported 'Error: measure*t_never*" $message] [expr {[pwd] eq $here}]
 } -result {1 1 1}
 
+puts "ngspice.test: decks in parallel"
+test ngspice-4.1 {parallel runs return every output by name, each from its own folder} -body {
+    set jobs {}
+    foreach load {2f 8f 4f} {
+        set deck [string map [list "Cload out 0 2f" "Cload out 0 $load"] \
+            [inverter "meas tran t_fall trig v(in) val=0.6 rise=1 targ v(out) val=0.6 fall=1"]]
+        lappend jobs [list [file join $scratch parallel_$load] load_$load $deck]
+    }
+    set outputs [uctile::ngspice::run_all $jobs 2]
+    set falls [lmap name {load_2f load_4f load_8f} {
+        dict get [uctile::ngspice::measures [dict get $outputs $name] t_fall] t_fall
+    }]
+    list [lsort [dict keys $outputs]] [expr {[lindex $falls 0] < [lindex $falls 1] && [lindex $falls 1] < [lindex $falls 2]}]
+} -result {{load_2f load_4f load_8f} 1}
+
+test ngspice-4.2 {one failing run fails the whole call} -body {
+    set jobs [list \
+        [list [file join $scratch pool_good] good [inverter "meas tran t_fall trig v(in) val=0.6 rise=1 targ v(out) val=0.6 fall=1"]] \
+        [list [file join $scratch pool_bad] bad [inverter "meas tran t_never when v(out)=5 cross=1"]]]
+    list [catch {uctile::ngspice::run_all $jobs 2} message] [string match "*bad.spice reported 'Error: measure*" $message]
+} -result {1 1}
+
+test ngspice-4.3 {two jobs of one name are refused} -body {
+    uctile::ngspice::run_all [list [list a same x] [list b same y]] 2
+} -returnCodes error -result {ngspice: two jobs are named same}
+
+test ngspice-4.4 {no parallel runs at all is refused} -body {
+    uctile::ngspice::run_all {} 0
+} -returnCodes error -result {ngspice: the number of parallel runs must be a whole number of at least 1, got '0'}
+
 removeDirectory ngspice_scratch
 cleanupTests

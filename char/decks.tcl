@@ -1,0 +1,407 @@
+# Characterisation decks
+
+namespace eval uctile::char {
+    namespace export grid_check pwl edge_time bisection table_names read_table
+
+    # Index grids of the tables (ns and pF)
+    variable ck_transition_ns {0.01 0.03 0.06 0.1 0.15}
+    variable load_pf {0.0005 0.003 0.008 0.016 0.03}
+    variable d_transition_ns {0.01 0.1 0.3}
+    variable constraint_ck_ns {0.01 0.06 0.15}
+
+    # Largest tables and searches that one corner may run
+    variable delay_points 5
+    variable constraint_points 3
+    variable bisection_steps 6
+
+    # Load on Q while a constraint or a pulse width is searched (pF)
+    variable search_load_pf 0.004
+
+    # Times of the test edges (ns)
+    variable half_period_ns 2.0
+    variable data_edge_ns 0.02
+}
+
+# Refuse an index that is not a short, strictly increasing list of
+# positive numbers
+proc uctile::char::grid_check {name values limit} {
+    if {![llength $values]} {
+        error "char: the $name index is empty"
+    }
+    if {[llength $values] > $limit} {
+        error "char: the $name index has [llength $values] points, more than $limit"
+    }
+    set last {}
+    foreach value $values {
+        if {![regexp {^[0-9]*\.?[0-9]+(e[-+]?[0-9]+)?$} $value] || [regexp {^0[0-9]} $value]
+                || !($value > 0) || $value == Inf} {
+            error "char: the $name index holds '$value', which is no positive number"
+        }
+        if {$last ne {} && $value <= $last} {
+            error "char: the $name index is not increasing at $value"
+        }
+        set last $value
+    }
+    return $values
+}
+
+# A piecewise-linear source from a start level and a list of edges, each
+# a time and a level. Times are ngspice expressions in seconds, and ramp
+# is the expression of the whole ramp, centred on each edge time.
+proc uctile::char::pwl {start edges ramp} {
+    set points [list 0 $start]
+    set level $start
+    foreach {time next} $edges {
+        lappend points "{($time)-($ramp)/2}" $level "{($time)+($ramp)/2}" $next
+        set level $next
+    }
+    return "pwl([join $points { }])"
+}
+
+# Whole ramp of an edge whose 20 to 80 % time is the named parameter
+proc uctile::char::ramp {parameter} {
+    return "$parameter/0.6"
+}
+
+# Control lines that bisect a parameter between a failing and a passing
+# end. Probe is control text that runs one simulation with the parameter
+# set and sets the vector 'pass' to 1 or 0.
+# Both ends are simulated first, and a bracket whose ends agree fails the
+# run. Each step halves the bracket, and the passing end is printed as
+# name, so the value written is never on the failing side.
+proc uctile::char::bisection {name parameter fail pass steps probe} {
+    variable bisection_steps
+    if {![string is integer -strict $steps] || $steps < 1 || $steps > $bisection_steps} {
+        error "char: a search takes 1 to $bisection_steps steps, not '$steps'"
+    }
+    foreach {end value} [list failing $fail passing $pass] {
+        if {![string is double -strict $value]} {
+            error "char: the $end end of $name is no number: '$value'"
+        }
+    }
+    if {$fail == $pass} {
+        error "char: the bracket of $name is empty"
+    }
+    # Each run makes a new plot, in which vectors of the last one are
+    # gone, so the bracket is kept in shell variables
+    set lines [list "* search $name" \
+        "set lo = $fail" "set hi = $pass" \
+        "alterparam $parameter = \$hi" "reset" {*}$probe \
+        "if pass eq 0" "echo \"Error: the passing end of $name fails at \$hi\"" "end" \
+        "alterparam $parameter = \$lo" "reset" {*}$probe \
+        "if pass eq 1" "echo \"Error: the failing end of $name passes at \$lo\"" "end" \
+        "repeat $steps" \
+        "let trial = (\$lo + \$hi) / 2" "set trial = \"\$&trial\"" \
+        "alterparam $parameter = \$trial" "reset" {*}$probe \
+        "if pass eq 1" "set hi = \"\$trial\"" "else" "set lo = \"\$trial\"" "end" \
+        "end" \
+        "echo \"$name = \$hi\""]
+    return $lines
+}
+
+# Names of a table's figures, row by row
+proc uctile::char::table_names {prefix rows columns} {
+    set names {}
+    for {set row 0} {$row < $rows} {incr row} {
+        if {$columns eq {}} {
+            lappend names ${prefix}_$row
+            continue
+        }
+        for {set column 0} {$column < $columns} {incr column} {
+            lappend names ${prefix}_${row}_$column
+        }
+    }
+    return $names
+}
+
+# Read a table printed as prefix_ROW_COLUMN = value, scaled, as a list of
+# rows. With no columns the table is one row over the first index.
+proc uctile::char::read_table {output prefix rows columns {scale 1.0}} {
+    set values [uctile::ngspice::measures $output [table_names $prefix $rows $columns]]
+    if {$columns eq {}} {
+        return [list [lmap name [table_names $prefix $rows {}] {
+            expr {[dict get $values $name] * $scale}
+        }]]
+    }
+    set table {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set line {}
+        for {set column 0} {$column < $columns} {incr column} {
+            lappend line [expr {[dict get $values ${prefix}_${row}_$column] * $scale}]
+        }
+        lappend table $line
+    }
+    return $table
+}
+
+# Top lines of a deck: models, netlist, supplies and the cell with its
+# load. Sources holds a source line for each input port.
+proc uctile::char::Top {setup title parameters sources} {
+    dict with setup {}
+    set nets [lmap port $order {string tolower $port}]
+    set lines [list "* $title" ".include $header" ".include $netlist"]
+    foreach {parameter value} $parameters {
+        lappend lines ".param $parameter=$value"
+    }
+    lappend lines "Vvdd vdd 0 $vdd" "Vvss vss 0 0" {*}$sources \
+        "Xdut [join $nets { }] $cell" "Cload q 0 {cl}" ".control"
+    return $lines
+}
+
+proc uctile::char::Ns {value} {
+    format %.6gn $value
+}
+
+# Clock sources of the flip-flop: CKP from its edges, and CKN its
+# complement on the same ramps
+proc uctile::char::Clocks {vdd edges ramp} {
+    set complement {}
+    foreach {time level} $edges {
+        lappend complement $time [expr {$level == 0 ? $vdd : 0}]
+    }
+    list "Vckp ckp 0 [pwl 0 $edges $ramp]" "Vckn ckn 0 [pwl $vdd $complement $ramp]"
+}
+
+# Edge windows of the delay deck, each from just before one CKP edge to
+# just before the next: what the edge is, and its start and end (ns). The
+# quiet edges are taken two cycles after a capture, once the inner nodes
+# of the clocked stacks repeat from cycle to cycle.
+proc uctile::char::edge_windows {} {
+    variable half_period_ns
+    set period [expr {2 * $half_period_ns}]
+    set windows {}
+    foreach {kind start} {q_rise 1 quiet_fall_d1 2.5 quiet_rise_d1 3 q_fall 4 quiet_fall_d0 5.5 quiet_rise_d0 6} {
+        set time [expr {0.2 + $start * $period}]
+        lappend windows $kind $time [expr {$time + $half_period_ns}]
+    }
+    return $windows
+}
+
+# CKP to Q delay and transition over the CKP transition and the Q load,
+# with the supply energy and the clock charges of each CKP edge. CKP
+# rises seven times. The first stores a zero, the second captures a one
+# (Q rises) and the fifth a zero (Q falls), and the others hold. D moves
+# only in the low phases before the second and fifth rises.
+proc uctile::char::delay_deck {setup transitions loads} {
+    variable delay_points
+    variable half_period_ns
+    variable data_edge_ns
+    grid_check "CKP transition" $transitions $delay_points
+    grid_check "Q load" $loads $delay_points
+    set vdd [dict get $setup vdd]
+    set period [expr {2 * $half_period_ns}]
+    set edges {}
+    for {set cycle 0} {$cycle < 7} {incr cycle} {
+        set rise [expr {0.2 + $cycle * $period}]
+        lappend edges [Ns $rise] $vdd
+        if {$cycle < 6} {
+            lappend edges [Ns [expr {$rise + $half_period_ns}]] 0
+        }
+    }
+    set data [list [Ns [expr {0.2 + $period - 1.2}]] $vdd [Ns [expr {0.2 + 4 * $period - 1.2}]] 0]
+    set stop [expr {0.2 + 6 * $period + $half_period_ns}]
+    set lines [Top $setup "delay of [dict get $setup cell]" \
+        [list tck [Ns [lindex $transitions 0]] cl [lindex $loads 0]p] \
+        [list {*}[Clocks $vdd $edges [ramp tck]] \
+            "Vd d 0 [pwl 0 $data [Ns [expr {$data_edge_ns / 0.6}]]]"]]
+    set half [expr {$vdd / 2.0}]
+    set low [expr {0.2 * $vdd}]
+    set high [expr {0.8 * $vdd}]
+    set row 0
+    foreach transition $transitions {
+        set column 0
+        set ramp [expr {$transition / 0.6}]
+        foreach load $loads {
+            set point ${row}_$column
+            set capture_one [expr {0.2 + $period - $ramp / 2 - 0.01}]
+            set capture_zero [expr {0.2 + 4 * $period - $ramp / 2 - 0.01}]
+            lappend lines "alterparam tck = [Ns $transition]" "alterparam cl = ${load}p" "reset" \
+                "tran 1p [Ns $stop] 0 5p" \
+                "meas tran cell_rise_$point trig v(ckp) val=$half rise=1 td=[Ns $capture_one] targ v(q) val=$half rise=1 td=[Ns $capture_one]" \
+                "meas tran cell_fall_$point trig v(ckp) val=$half rise=1 td=[Ns $capture_zero] targ v(q) val=$half fall=1 td=[Ns $capture_zero]" \
+                "meas tran rise_transition_$point trig v(q) val=$low rise=1 td=[Ns $capture_one] targ v(q) val=$high rise=1 td=[Ns $capture_one]" \
+                "meas tran fall_transition_$point trig v(q) val=$high fall=1 td=[Ns $capture_zero] targ v(q) val=$low fall=1 td=[Ns $capture_zero]"
+            foreach {kind start end} [edge_windows] {
+                set from [expr {$start - $ramp / 2 - 0.01}]
+                set to [expr {$end - $ramp / 2 - 0.01}]
+                lappend lines \
+                    "meas tran supply_${kind}_$point integ i(vvdd) from=[Ns $from] to=[Ns $to]" \
+                    "meas tran leak_${kind}_$point avg i(vvdd) from=[Ns [expr {$to - 0.2}]] to=[Ns $to]" \
+                    "meas tran ckp_${kind}_$point integ i(vckp) from=[Ns $from] to=[Ns $to]" \
+                    "meas tran ckn_${kind}_$point integ i(vckn) from=[Ns $from] to=[Ns $to]"
+            }
+            incr column
+        }
+        incr row
+    }
+    lappend lines ".endc" ".end"
+    join $lines \n
+}
+
+# Setup or hold of D against the rising edge of CKP, in rows over the
+# CKP transition and columns over the D transition. A first rising edge at 0.2 ns stores the old value, and the
+# edge under test is at 2.4 ns. For setup, D moves to the new value tc
+# before that edge; for hold, D starts at the new value, takes the old
+# one at 0.7 ns while the master is shut, and moves back tc after the
+# edge. The criterion is the stored value: Q
+# 0.9 ns after the edge must lie within 10 % of the rail that a correct
+# capture gives (setup: the new value, hold: the old one).
+proc uctile::char::constraint_deck {setup kind edge data_transitions ck_transitions bracket} {
+    variable constraint_points
+    variable bisection_steps
+    variable search_load_pf
+    grid_check "D transition" $data_transitions $constraint_points
+    grid_check "CKP transition" $ck_transitions $constraint_points
+    if {$kind ni {setup hold} || $edge ni {rise fall}} {
+        error "char: a constraint is setup or hold of a rise or fall, not $kind $edge"
+    }
+    lassign $bracket fail passing
+    if {$kind eq "hold" && 0.7 + [lindex $data_transitions end] / 0.6 >= 2.4 + min($fail, $passing)} {
+        error "char: a hold bracket from $fail ns would run the edges of D into each other"
+    }
+    set vdd [dict get $setup vdd]
+    set new [expr {$edge eq "rise" ? $vdd : 0}]
+    set old [expr {$vdd - $new}]
+    if {$kind eq "setup"} {
+        set start $old
+        set data [list "2.4n-tc" $new]
+        set stored $new
+    } else {
+        set start $new
+        set data [list 0.7n $old "2.4n+tc" $new]
+        set stored $old
+    }
+    set pass [expr {$stored > 0 ? "qend gt [expr {0.9 * $vdd}]" : "qend lt [expr {0.1 * $vdd}]"}]
+    set probe [list "tran 1p 3.4n 0 5p" "meas tran qend find v(q) at=3.3n" "let pass = $pass"]
+    set clocks [list 0.2n $vdd 1.2n 0 2.4n $vdd]
+    set lines [Top $setup "$kind of D [expr {$edge eq "rise" ? "rising" : "falling"}] on [dict get $setup cell]" \
+        [list tck [Ns [lindex $ck_transitions 0]] td [Ns [lindex $data_transitions 0]] \
+            tc 0 cl ${search_load_pf}p] \
+        [list {*}[Clocks $vdd $clocks [ramp tck]] "Vd d 0 [pwl $start $data [ramp td]]"]]
+    set row 0
+    foreach ck_transition $ck_transitions {
+        set column 0
+        foreach data_transition $data_transitions {
+            lappend lines "alterparam td = [Ns $data_transition]" "alterparam tck = [Ns $ck_transition]"
+            lappend lines {*}[bisection ${kind}_${edge}_${row}_$column tc \
+                [expr {$fail * 1e-9}] [expr {$passing * 1e-9}] $bisection_steps $probe]
+            incr column
+        }
+        incr row
+    }
+    lappend lines ".endc" ".end"
+    join $lines \n
+}
+
+# Least width of a CKP pulse, high or low, over the CKP transition,
+# measured between the 50 % crossings. A high pulse at 2.4 ns must pass a
+# one from the master, which took it in the low phase before, to Q; a low
+# pulse at 1.5 ns must let the master take a one that D set while CKP was
+# high. Q at 3.3 ns must lie within 10 % of VDD. A pulse narrower than its
+# ramp is drawn as a triangle through the same crossings, so it no longer
+# reaches the rail. CKN is the complement of CKP through a controlled
+# source.
+proc uctile::char::pulse_deck {setup level ck_transitions bracket} {
+    variable constraint_points
+    variable bisection_steps
+    variable search_load_pf
+    grid_check "CKP transition" $ck_transitions $constraint_points
+    set vdd [dict get $setup vdd]
+    if {$level eq "high"} {
+        set data [list 1.5n $vdd]
+        set start 2.4
+        set before [list 0.2n $vdd 1.2n 0]
+        set top $vdd
+    } elseif {$level eq "low"} {
+        set data [list 0.7n $vdd]
+        set start 1.5
+        set before [list 0.2n $vdd]
+        set top 0
+    } else {
+        error "char: a pulse is high or low, not '$level'"
+    }
+    set base [expr {$vdd - $top}]
+    set ramp "(tck/0.6)"
+    set peak "{$base+($top-$base)*min(1,(tw+$ramp)/(2*$ramp))}"
+    set clock [pwl 0 $before $ramp]
+    set clock [string range $clock 0 end-1]
+    append clock " {${start}n-$ramp/2} $base" \
+        " {${start}n+min($ramp,tw)/2} $peak" \
+        " {${start}n+max(tw-$ramp/2,tw/2+0.1p)} $peak" \
+        " {${start}n+tw+$ramp/2} $base)"
+    set probe [list "tran 1p 3.4n 0 5p" "meas tran qend find v(q) at=3.3n" "let pass = qend gt [expr {0.9 * $vdd}]"]
+    set lines [Top $setup "$level pulse width of CKP on [dict get $setup cell]" \
+        [list tck [Ns [lindex $ck_transitions 0]] tw 1n cl ${search_load_pf}p] \
+        [list "Vckp ckp 0 $clock" "Eckn ckn 0 vdd ckp 1" \
+            "Vd d 0 [pwl 0 $data [Ns 0.0333]]"]]
+    lassign $bracket fail passing
+    set row 0
+    foreach ck_transition $ck_transitions {
+        lappend lines "alterparam tck = [Ns $ck_transition]"
+        lappend lines {*}[bisection pulse_${level}_$row tw \
+            [expr {$fail * 1e-9}] [expr {$passing * 1e-9}] $bisection_steps $probe]
+        incr row
+    }
+    lappend lines ".endc" ".end"
+    join $lines \n
+}
+
+# Charge that D draws on each edge, with CKP high (master shut) and low
+# (master open): D rises at 1.0 ns and falls at 2.5 ns with CKP high,
+# and again at 5.0 ns and 6.5 ns after CKP falls at 4.2 ns
+proc uctile::char::input_deck {setup transition} {
+    set vdd [dict get $setup vdd]
+    set ramp [expr {$transition / 0.6}]
+    set lines [Top $setup "input charge of [dict get $setup cell]" \
+        [list tck [Ns 0.03] td [Ns $transition] cl 0.004p] \
+        [list {*}[Clocks $vdd [list 0.2n $vdd 4.2n 0] [ramp tck]] \
+            "Vd d 0 [pwl 0 [list 1.0n $vdd 2.5n 0 5.0n $vdd 6.5n 0] [ramp td]]"]]
+    lappend lines "tran 1p 7.6n 0 5p"
+    foreach {name time} {d_rise_high 1.0 d_fall_high 2.5 d_rise_low 5.0 d_fall_low 6.5} {
+        set from [expr {$time - $ramp / 2 - 0.01}]
+        lappend lines "meas tran $name integ i(vd) from=[Ns $from] to=[Ns [expr {$from + 1.0}]]"
+    }
+    lappend lines ".endc" ".end"
+    join $lines \n
+}
+
+# Leakage in each state of D, CKP and Q from an operating point. The
+# latches are set by nodesets: with CKP low the master follows D, with
+# CKP high it holds Q, and the slave holds the complement of Q. Q is
+# printed so that a state that did not take fails when it is read.
+proc uctile::char::leakage_states {} {
+    set states {}
+    foreach d {0 1} {
+        foreach ckp {0 1} {
+            foreach q {0 1} {
+                lappend states [dict create D $d CKP $ckp Q $q]
+            }
+        }
+    }
+    return $states
+}
+
+proc uctile::char::state_name {state} {
+    dict with state {}
+    return "d${D}_ck${CKP}_q$Q"
+}
+
+proc uctile::char::leakage_deck {setup} {
+    set vdd [dict get $setup vdd]
+    set lines [Top $setup "leakage of [dict get $setup cell]" \
+        [list dv 0 ckv 0 mv 0 sv 0 cl 0.004p] \
+        [list "Vckp ckp 0 {ckv}" "Vckn ckn 0 {$vdd-ckv}" "Vd d 0 {dv}"]]
+    set lines [linsert $lines [lsearch $lines .control] ".nodeset v(xdut.m)={mv} v(xdut.s)={sv}"]
+    foreach state [leakage_states] {
+        dict with state {}
+        set master [expr {$CKP ? $Q : $D}]
+        set name [state_name $state]
+        lappend lines "alterparam dv = [expr {$D * $vdd}]" "alterparam ckv = [expr {$CKP * $vdd}]" \
+            "alterparam mv = [expr {$master * $vdd}]" "alterparam sv = [expr {(1 - $Q) * $vdd}]" \
+            "reset" "op" \
+            "let leak_$name = i(vvdd)" "let q_$name = v(q)" \
+            "echo \"leak_$name = \$&leak_$name\"" "echo \"q_$name = \$&q_$name\""
+    }
+    lappend lines ".endc" ".end"
+    join $lines \n
+}

@@ -1,0 +1,444 @@
+# Characteriser tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root char char.tcl]
+source [file join $root char specify.tcl]
+source [file join $root study extraction.tcl]
+
+set scratch [makeDirectory char_scratch]
+set corner typ_1p20V_25C
+set vdd [dict get [uctile::ngspice::corner $corner] vdd]
+set netlist_path [file join $root build extracted uctile_dff.spice]
+set library_path [file join $root build lib uctile_$corner.lib]
+set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+
+proc near {value digits} {
+    format %.${digits}g $value
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Set up the flip-flop at typ as char.tcl's main does
+proc dff_setup {} {
+    set folder [file join $::scratch dff]
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    set channel [open $header w]
+    puts $channel [uctile::ngspice::header $::corner]
+    close $channel
+    set order [uctile::ngspice::ports [read_text $::netlist_path] uctile_dff $::uctile::char::ports]
+    dict create header $header netlist $::netlist_path cell uctile_dff order $order \
+        vdd $::vdd folder $folder
+}
+
+puts "char.test: index grids"
+test char-1.1 {a grid of exactly the limit passes} -body {
+    uctile::char::grid_check load {0.001 0.01 0.1} 3
+} -result {0.001 0.01 0.1}
+
+test char-1.2 {a grid one point past the limit fails} -body {
+    uctile::char::grid_check load {0.001 0.01 0.1 1} 3
+} -returnCodes error -result {char: the load index has 4 points, more than 3}
+
+test char-1.3 {an empty grid fails} -body {
+    uctile::char::grid_check load {} 3
+} -returnCodes error -result {char: the load index is empty}
+
+test char-1.4 {a repeated point fails} -body {
+    uctile::char::grid_check load {0.01 0.01} 3
+} -returnCodes error -result {char: the load index is not increasing at 0.01}
+
+test char-1.5 {a falling point fails} -body {
+    uctile::char::grid_check load {0.1 0.01} 3
+} -returnCodes error -result {char: the load index is not increasing at 0.01}
+
+foreach {name value} {1.6 abc 1.7 0 1.8 -0.01 1.9 Inf 1.10 010 1.11 0x10} {
+    test char-$name "a point of $value fails" -body {
+        uctile::char::grid_check load [list $value 0.2] 3
+    } -returnCodes error -result "char: the load index holds '$value', which is no positive number"
+}
+
+puts "char.test: bisection in ngspice"
+# Build a deck of a source on a resistor, whose level is the parameter searched
+proc search_deck {lines} {
+    join [list "* bisection on a resistor" ".param level=0" "Vlevel p 0 {level}" "Rload p 0 1k" \
+        ".control" {*}$lines ".endc" ".end"] \n
+}
+
+proc search {name fail pass steps probe} {
+    set lines [uctile::char::bisection $name level $fail $pass $steps [list op "let pass = $probe"]]
+    set output [uctile::ngspice::run [file join $::scratch search] $name [search_deck $lines]]
+    dict get [uctile::ngspice::measures $output $name] $name
+}
+
+test char-2.1 {alterparam, reset and op move the source} -body {
+    set lines {}
+    foreach {name level} {first 0.25 second 0.75} {
+        lappend lines "alterparam level = $level" reset op "let $name = v(p)" "echo \"$name = \$&$name\""
+    }
+    set output [uctile::ngspice::run [file join $::scratch search] levels [search_deck $lines]]
+    uctile::ngspice::measures $output {first second}
+} -result {first 0.25 second 0.75}
+
+test char-2.2 {a threshold passing above is found on its passing side} -body {
+    set found [search above 0 1 6 "v(p) ge 0.3"]
+    puts "char.test: threshold 0.3 passing above, found $found"
+    expr {$found >= 0.3 && $found - 0.3 <= 1.0 / 64}
+} -result 1
+
+test char-2.3 {a threshold passing below, with the failing end above, is found on its passing side} -body {
+    set found [search below 1 0 6 "v(p) le 0.7"]
+    puts "char.test: threshold 0.7 passing below, found $found"
+    expr {$found <= 0.7 && 0.7 - $found <= 1.0 / 64}
+} -result 1
+
+test char-2.4 {a passing end that fails fails the run} -body {
+    search short 0 0.2 6 "v(p) ge 0.3"
+} -returnCodes error -match glob -result {*reported 'Error: the passing end of short fails at 0.2'*}
+
+test char-2.5 {a failing end that passes fails the run} -body {
+    search long 0.4 1 6 "v(p) ge 0.3"
+} -returnCodes error -match glob -result {*reported 'Error: the failing end of long passes at 0.4'*}
+
+test char-2.6 {six steps are taken} -body {
+    expr {"repeat 6" in [uctile::char::bisection knee level 0 1 6 {op "let pass = 1"}]}
+} -result 1
+
+test char-2.7 {seven steps are refused} -body {
+    uctile::char::bisection knee level 0 1 7 {op "let pass = 1"}
+} -returnCodes error -result {char: a search takes 1 to 6 steps, not '7'}
+
+test char-2.8 {no steps are refused} -body {
+    uctile::char::bisection knee level 0 1 0 {op "let pass = 1"}
+} -returnCodes error -result {char: a search takes 1 to 6 steps, not '0'}
+
+test char-2.9 {an empty bracket is refused} -body {
+    uctile::char::bisection knee level 0.5 0.5 6 {op "let pass = 1"}
+} -returnCodes error -result {char: the bracket of knee is empty}
+
+test char-2.10 {an end that is no number is refused} -body {
+    uctile::char::bisection knee level 0 1x 6 {op "let pass = 1"}
+} -returnCodes error -result {char: the passing end of knee is no number: '1x'}
+
+puts "char.test: reading tables"
+test char-3.1 {a 2x2 table is read in rows and scaled} -body {
+    set output "cell_rise_0_0 = 1.1e-10\ncell_rise_0_1 = 2.2e-10\ncell_rise_1_0 = 3.3e-10\ncell_rise_1_1 = 4.4e-10"
+    lmap row [uctile::char::read_table $output cell_rise 2 2 1e9] {
+        lmap value $row {near $value 6}
+    }
+} -result {{0.11 0.22} {0.33 0.44}}
+
+test char-3.2 {a table over one index is read as one row} -body {
+    set output "pulse_high_0 = 1.1e-10\npulse_high_1 = 1.3e-10\npulse_high_2 = 1.8e-10"
+    lmap row [uctile::char::read_table $output pulse_high 3 {} 1e9] {
+        lmap value $row {near $value 6}
+    }
+} -result {{0.11 0.13 0.18}}
+
+test char-3.3 {a missing entry fails} -body {
+    uctile::char::read_table "cell_rise_0_0 = 1e-10\ncell_rise_0_1 = 2e-10\ncell_rise_1_0 = 3e-10" cell_rise 2 2 1e9
+} -returnCodes error -result {ngspice: no value for cell_rise_1_1}
+
+test char-3.4 {a garbled entry fails} -body {
+    uctile::char::read_table "cell_rise_0_0 = 1e-10\ncell_rise_0_1 = 2e-10\ncell_rise_1_0 = abc\ncell_rise_1_1 = 4e-10" cell_rise 2 2 1e9
+} -returnCodes error -result {ngspice: cell_rise_1_0 is not a number: 'abc'}
+
+puts "char.test: energy and clock charge"
+# 5 fC from VDD over 2 ns, less 0.1 uA of leakage for 2 ns, is 4.8 fC,
+# so 5.76 fJ at 1.2 V
+test char-4.1 {the energy of a window is its charge less the leakage, times VDD} -body {
+    near [uctile::char::window_energy -5e-15 -1e-7 2e-9 1.2] 6
+} -result 0.00576
+
+test char-4.2 {charge given back to VDD is negative energy} -body {
+    near [uctile::char::window_energy 1e-15 0 2e-9 1.2] 6
+} -result -0.0012
+
+# Quiet charges of 3.0, 3.2, 2.8 and 3.0 fC average 3 fC, so 2.5 fF at
+# 1.2 V; the charge of a Q edge is not counted
+test char-4.3 {the clock capacitance is the mean quiet charge over VDD} -body {
+    near [uctile::char::clock_capacitance [dict create q_rise 10.0 quiet_rise_d1 3.0 \
+        quiet_rise_d0 -3.2 quiet_fall_d1 -2.8 quiet_fall_d0 3.0] 1.2] 6
+} -result 0.0025
+
+test char-4.4 {a missing edge kind fails} -body {
+    uctile::char::clock_capacitance [dict create quiet_rise_d1 3.0 quiet_rise_d0 3.2 quiet_fall_d1 2.8] 1.2
+} -returnCodes error -match glob -result {*quiet_fall_d0*}
+
+puts "char.test: deck limits"
+# With D transitions up to 0.3 ns the D ramps are 0.5 ns long, so the one
+# centred on 0.7 ns meets the one centred on 2.4 ns plus the bracket end
+# when that end is -1.2 ns
+foreach {name bracket} {5.1 {-1.201 0} 5.2 {0 -1.201}} {
+    test char-$name "a hold bracket of $bracket runs the D edges into each other" -body {
+        uctile::char::constraint_deck [dff_setup] hold rise {0.01 0.1 0.3} {0.01 0.06} $bracket
+    } -returnCodes error -match glob -result {char: a hold bracket from * ns would run the edges of D into each other}
+}
+
+foreach {name bracket} {5.3 {-1.199 0} 5.4 {0 -1.199}} {
+    test char-$name "a hold bracket of $bracket is taken" -body {
+        set deck [uctile::char::constraint_deck [dff_setup] hold rise {0.01 0.1 0.3} {0.01 0.06} $bracket]
+        string match "* hold of D rising on uctile_dff*echo \"hold_rise_1_2 = \$hi\"*" $deck
+    } -result 1
+}
+
+test char-5.5 {an unknown constraint kind fails} -body {
+    uctile::char::constraint_deck [dff_setup] recovery rise {0.01} {0.01} {0 0.64}
+} -returnCodes error -result {char: a constraint is setup or hold of a rise or fall, not recovery rise}
+
+test char-5.6 {an unknown constraint edge fails} -body {
+    uctile::char::constraint_deck [dff_setup] setup both {0.01} {0.01} {0 0.64}
+} -returnCodes error -result {char: a constraint is setup or hold of a rise or fall, not setup both}
+
+test char-5.7 {an unknown pulse level fails} -body {
+    uctile::char::pulse_deck [dff_setup] middle {0.01} {0 0.64}
+} -returnCodes error -result {char: a pulse is high or low, not 'middle'}
+
+puts "char.test: pin capacitance of D by hand"
+# Read a parameter of the kit's PSP card of a device at tt with
+# pre_layout 0. The card names the oxide thicknesses toxo and toxovo, and
+# a corner factor in a value is taken from section mos_tt.
+proc kit_parameter {card corners model name} {
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set psp "[string map {sg13_ sg13g2_} $model]_psp"
+    if {![regexp -indices -- "\\.model\\s+$psp\\s" $card found]} {
+        error "kit: no card $psp"
+    }
+    set card [string range $card [lindex $found 1] end]
+    if {[regexp -indices -- {\n\.model\s} $card found]} {
+        set card [string range $card 0 [lindex $found 0]]
+    }
+    if {[regexp -- "\\m$name\\s*=\\s*'($number)\\s*-\\(\\(1-pre_layout\\)\\*($number)\\s*\\)\\s*'" $card -> value shrink]} {
+        return [expr {$value - $shrink}]
+    }
+    if {[regexp -- "\\m$name\\s*=\\s*'($number)\\*(\\w+)'" $card -> value factor]} {
+        if {![regexp -- {\.LIB mos_tt\n(.*?)\.ENDL mos_tt} $corners -> section]
+                || ![regexp -- "\\.param\\s+$factor\\s*=\\s*($number)\\s" $section -> scale]} {
+            error "kit: no factor $factor at tt"
+        }
+        return [expr {$value * $scale}]
+    }
+    if {[regexp -- "\\m$name\\s*=\\s*($number)\\s" $card -> value]} {
+        return $value
+    }
+    error "kit: $psp has no readable $name"
+}
+
+proc kit {} {
+    set card [read_text [file join $::models sg13g2_moslv_parm.lib]]
+    set corners [read_text [file join $::models cornerMOSlv.lib]]
+    set kit [dict create]
+    foreach model {sg13_lv_nmos sg13_lv_pmos} {
+        foreach name {toxo toxovo lov cjorbot cjorsti cjorgat} {
+            dict set kit $model $name [kit_parameter $card $corners $model $name]
+        }
+    }
+    return $kit
+}
+
+# Sum the gate of one device (fF): the channel over the drawn area, and
+# the overlap on both sides with the drain side twice because it swings
+# against the gate
+proc gate_capacitance {device kit} {
+    set oxide [expr {3.9 * 8.854e-12}]
+    dict with kit [dict get $device model] {}
+    set width [expr {[dict get $device w] * 1e-6}]
+    set length [expr {[dict get $device l] * 1e-6}]
+    set channel [expr {$oxide / $toxo * $width * $length}]
+    set overlap [expr {3 * $oxide * $lov / $toxovo * $width}]
+    expr {($channel + $overlap) * 1e15}
+}
+
+# Sum the junction of one drain or source (fF) at zero bias: bottom over
+# AD, STI edge over PD less the gate edge, and gate edge over W
+proc junction_capacitance {device area perimeter kit} {
+    dict with kit [dict get $device model] {}
+    set width [dict get $device w]
+    expr {($cjorbot * $area * 1e-12 + $cjorsti * ($perimeter - $width) * 1e-6
+        + $cjorgat * $width * 1e-6) * 1e15}
+}
+
+# Sum the capacitance of a net (fF) from its gates, junctions and
+# extracted capacitors. Every capacitor on the net counts once at its value, also
+# one to a net that swings with it or against it.
+proc net_capacitance {net devices capacitors kit} {
+    set gates 0.0
+    set junctions 0.0
+    foreach device $devices {
+        if {[uctile::extraction::on_net [dict get $device g] $net]} {
+            set gates [expr {$gates + [gate_capacitance $device $kit]}]
+        }
+        foreach {terminal area perimeter} {d ad pd s as ps} {
+            if {[uctile::extraction::on_net [dict get $device $terminal] $net]} {
+                set junctions [expr {$junctions + [junction_capacitance $device \
+                    [dict get $device $area] [dict get $device $perimeter] $kit]}]
+            }
+        }
+    }
+    set wires 0.0
+    foreach capacitor $capacitors {
+        if {[uctile::extraction::on_net [dict get $capacitor a] $net]
+                || [uctile::extraction::on_net [dict get $capacitor b] $net]} {
+            set wires [expr {$wires + [dict get $capacitor fF]}]
+        }
+    }
+    dict create gates $gates junctions $junctions wires $wires \
+        total [expr {$gates + $junctions + $wires}]
+}
+
+test char-6.1 {a card without the parameter fails} -body {
+    kit_parameter ".model sg13g2_lv_nmos_psp psp103va type = +1\n+ toxo = 2e-09\n" "" sg13_lv_nmos lov
+} -returnCodes error -result {kit: sg13g2_lv_nmos_psp has no readable lov}
+
+test char-6.2 {a garbled parameter fails} -body {
+    kit_parameter ".model sg13g2_lv_nmos_psp psp103va type = +1\n+ lov = 'abc' toxo = 2e-09\n" "" sg13_lv_nmos lov
+} -returnCodes error -result {kit: sg13g2_lv_nmos_psp has no readable lov}
+
+test char-6.3 {a corner factor missing at tt fails} -body {
+    kit_parameter ".model sg13g2_lv_nmos_psp psp103va\n+ toxo = '2e-09*sg13g2_lv_nmos_toxo'\n" \
+        ".LIB mos_tt\n.ENDL mos_tt" sg13_lv_nmos toxo
+} -returnCodes error -result {kit: no factor sg13g2_lv_nmos_toxo at tt}
+
+test char-6.4 {the simulated pin capacitance of D is within 0.75 to 1.33 of the hand figure} -body {
+    set setup [dff_setup]
+    set output [uctile::ngspice::run [dict get $setup folder] input [uctile::char::input_deck $setup 0.05]]
+    set names {d_rise_high d_fall_high d_rise_low d_fall_low}
+    set charges [uctile::ngspice::measures $output $names]
+    set sum 0.0
+    foreach name $names {
+        set sum [expr {$sum + abs([dict get $charges $name])}]
+    }
+    set simulated [expr {$sum / 4 / $::vdd * 1e15}]
+    set hand [net_capacitance D [uctile::extraction::read_netlist $::netlist_path] \
+        [dict get [uctile::extraction::read_parasitics $::netlist_path] capacitors] [kit]]
+    puts [format "char.test: C(D) simulated %.3f fF, by hand %.3f fF (gates %.3f, junctions %.3f, wires %.3f), ratio %.2f" \
+        $simulated [dict get $hand total] [dict get $hand gates] [dict get $hand junctions] \
+        [dict get $hand wires] [expr {$simulated / [dict get $hand total]}]]
+    set ratio [expr {$simulated / [dict get $hand total]}]
+    expr {$ratio >= 0.75 && $ratio <= 1.33}
+} -result 1
+
+puts "char.test: energy of a Q event by hand"
+# Run the delay deck at its first point and read every inner net before
+# and after the two capture edges. Ngspice prints the names in lower case. A net swings when it starts within
+# 10 % of one rail and ends within 10 % of the other on both captures.
+proc swinging_nets {} {
+    if {[info exists ::swinging]} {
+        return $::swinging
+    }
+    set setup [dff_setup]
+    set devices [uctile::extraction::read_netlist $::netlist_path]
+    set nets {}
+    foreach device $devices {
+        foreach terminal {d g s} {
+            set net [dict get $device $terminal]
+            if {$net ni {D CKP CKN VDD VSS} && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    set probes {}
+    set names {}
+    foreach {kind start end} [uctile::char::edge_windows] {
+        if {$kind ni {q_rise q_fall}} {
+            continue
+        }
+        foreach net $nets {
+            set node [expr {$net eq "Q" ? "v(q)" : "v(xdut.[string tolower $net])"}]
+            foreach {when time} [list before $start after $end] {
+                set name [string tolower ${net}_${kind}_$when]
+                lappend probes "meas tran $name find $node at=[expr {$time - 0.1}]n"
+                lappend names $name
+            }
+        }
+    }
+    set deck [uctile::char::delay_deck $setup {0.01} {0.0005}]
+    set deck [string map [list \n.endc "\n[join $probes \n]\n.endc"] $deck]
+    set values [uctile::ngspice::measures [uctile::ngspice::run [dict get $setup folder] swing $deck] $names]
+    set band [expr {0.1 * $::vdd}]
+    set ::swinging {}
+    foreach net $nets {
+        set full 1
+        foreach kind {q_rise q_fall} {
+            set before [dict get $values [string tolower ${net}_${kind}_before]]
+            set after [dict get $values [string tolower ${net}_${kind}_after]]
+            if {!((abs($before) < $band && abs($after - $::vdd) < $band)
+                    || (abs($before - $::vdd) < $band && abs($after) < $band))} {
+                set full 0
+            }
+        }
+        if {$full} {
+            lappend ::swinging $net
+        }
+    }
+    return $::swinging
+}
+
+proc library_cell {} {
+    set library [uctile::specify::read_liberty [read_text $::library_path]]
+    list $library [uctile::specify::cell $library uctile_dff]
+}
+
+# Add the first rise and fall power of a pin's one internal_power group (pJ)
+proc power_at_first {library pin} {
+    set groups [uctile::specify::groups $pin internal_power]
+    if {[llength $groups] != 1} {
+        error "[llength $groups] internal_power groups"
+    }
+    set sum 0.0
+    foreach name {rise_power fall_power} {
+        set values [dict get [uctile::specify::table $library [lindex $groups 0] $name] values]
+        set sum [expr {$sum + [lindex [concat {*}$values] 0]}]
+    }
+    return $sum
+}
+
+test char-7.1 {a capture swings the slave, its complement and Q, and no other net} -body {
+    lsort [swinging_nets]
+} -result {Q s sb}
+
+# The Liberty's Q energy at the first CKP transition and load is set
+# beside VDD^2 times the capacitance of the nets that swing, each charged
+# once from VDD over the rise and fall. The band of 0.6 to 1.6 leaves room
+# for zero-bias junctions and short-circuit current and still catches a
+# factor of 2.
+test char-7.2 {the Q energy in the Liberty is within 0.6 to 1.6 of the hand figure} -body {
+    lassign [library_cell] library cell
+    set written [power_at_first $library [uctile::specify::pin $cell Q]]
+    set devices [uctile::extraction::read_netlist $::netlist_path]
+    set capacitors [dict get [uctile::extraction::read_parasitics $::netlist_path] capacitors]
+    set kit [kit]
+    set total 0.0
+    set parts {}
+    foreach net [swinging_nets] {
+        set capacitance [dict get [net_capacitance $net $devices $capacitors $kit] total]
+        set total [expr {$total + $capacitance}]
+        lappend parts [format "%s %.3f" $net $capacitance]
+    }
+    set hand [expr {$::vdd * $::vdd * $total * 1e-3}]
+    set ratio [expr {$written / $hand}]
+    puts [format "char.test: Q rise plus fall energy written %.5f pJ, by hand %.5f pJ from %.3f fF (%s), ratio %.2f" \
+        $written $hand $total [join $parts {, }] $ratio]
+    expr {$ratio >= 0.6 && $ratio <= 1.6}
+} -result 1
+
+# In a quiet cycle the clock edges move no net from VDD, so the energy of
+# the clock is its pin charge, which the clock source delivers
+test char-7.3 {the CKP energy in the Liberty is under 5 % of C(CKP) VDD^2} -body {
+    lassign [library_cell] library cell
+    set pin [uctile::specify::pin $cell CKP]
+    set written [power_at_first $library $pin]
+    set charge [expr {[uctile::specify::attribute $pin capacitance] * $::vdd * $::vdd}]
+    puts [format "char.test: CKP rise plus fall energy written %.6f pJ, C(CKP) VDD^2 %.5f pJ" $written $charge]
+    expr {abs($written) < 0.05 * $charge}
+} -result 1
+
+cleanupTests

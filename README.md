@@ -4,7 +4,7 @@ Uctile is a library of tiled register macros for IHP SG13G2 at 1.2 V, built for 
 
 The clock driver draws its wide devices as many small rectangular units with a shared central drain and ptap islands between them. This adapts the octagonal cells of "Area-Efficient Layout Design for CMOS Output Transistors" (sections III-A and III-B), because the PDK forbids bent and ring gates (Gat.f). The procedure `uctile::unit_device` draws such a device, in finger or tiled style, and returns its predicted area, drain area and drain perimeter (`area_um2`, `ad_um2`, `pd_um`) from the paper's formulas rewritten for rectangular units.
 
-The library is at its second step. The unit-device procedure with its test cells and the bit slice `uctile_dff` exist. The bit slice has its CDL, layout procedure, LEF and functional Verilog; its Liberty, the clock drivers, the tap slice, the 4-bit and 8-bit macros and the comparison with the PDK's flip-flops are not built yet, and each stands as a row of `signoff/pending`.
+The library is at its second step. The unit-device procedure with its test cells and the bit slice `uctile_dff` exist. The bit slice has its CDL, layout procedure, LEF, Liberty at typ, slow and fast from the project's own characteriser, a Verilog model whose specify block comes from the typical Liberty, and a datasheet (`doc/datasheets/uctile_dff.md`). The clock drivers, the tap slice, the 4-bit and 8-bit macros and the comparison with the PDK's flip-flops are not built yet, and each stands as a row of `signoff/pending`.
 
 ## Slices
 
@@ -33,7 +33,8 @@ The CDL schematic of each cell is in `cells/`, written apart from the layout.
 |---|---|
 | `signoff` | the project's sign-off of what the build made (installed on the machine, see `signoff help`); only a last line of `SIGNOFF PASS` is signed off |
 | Magic 8.3 with the IHP SG13G2 PDK under `$PDK_ROOT` | drawing, Magic DRC and GDS |
-| Netgen, KLayout, ngspice | called by `signoff` for LVS, the PDK's DRC deck and simulation |
+| Netgen, KLayout, ngspice | called by `signoff` for LVS, the PDK's DRC deck and simulation; ngspice also runs the project's benches and characterisation |
+| OpenSTA (`sta`) | reads the Liberty fixture in `tests/liberty.test` |
 | tclsh 8.6 with tcltest | formulas, study, reports and tests |
 | git, make | sources and build |
 
@@ -46,11 +47,11 @@ make
 make test
 ```
 
-`make` draws every cell that exists (the test cells, the bit slice and its test array) with Magic in batch, runs Magic's DRC on each and writes `build/gds/CELL.gds`, `build/mag/CELL.mag` and the drawn size in `build/size/CELL.size`. `make test` extracts the cells with `signoff extract` (the test cells with `signoff/devices.toml`, the slices with `signoff/uctile.toml`) and runs the tcltest suites in `tests/`, whose last line is `N passed, N failed`. `make study` compares each test device's predicted area, AD and PD with the extraction and rewrites `reports/unit_device.md`. `tclsh study/latch_forms.tcl` reruns the schematic study of the latch forms and rewrites `reports/latch_forms.md`.
+`make` draws every cell that exists (the test cells, the bit slice and its test array) with Magic in batch, runs Magic's DRC on each and writes `build/gds/CELL.gds`, `build/mag/CELL.mag` and the drawn size in `build/size/CELL.size`. `make test` extracts the cells with `signoff extract` (the test cells with `signoff/devices.toml`, the slices with `signoff/uctile.toml`), characterises the slices, and runs the tcltest suites in `tests/`, whose last line is `N passed, N failed`. The Liberty suite reads its fixture with OpenSTA (`sta`). `make study` compares each test device's predicted area, AD and PD with the extraction and rewrites `reports/unit_device.md`. `tclsh study/latch_forms.tcl` reruns the schematic study of the latch forms and rewrites `reports/latch_forms.md`.
 
-`make views` writes the LEF abstract of every slice (now `uctile_dff`) to `build/lef/CELL.lef` with Magic's `lef write` and copies it to the committed `lef/`. `make abstracts` writes `build/lef` alone, so that `signoff run signoff/uctile.toml` compares the committed abstract with a fresh one. An abstract is CLASS BLOCK, and its SIZE is the slice boundary that the drawing sets with `uctile::set_boundary`, not the bounding box of the paint, over which the NWell reaches. The rail halo is OBS on Metal2 and Metal3. `magic/views.tcl` paints it just before `lef write` and never saves it, because Magic's DRC would space the slice's own metal from obstruction paint as from Metal2 (M2.b).
+`make abstracts` writes the LEF abstract of every slice (now `uctile_dff`) to `build/lef/CELL.lef` with Magic's `lef write`, characterises every slice at typ, slow and fast into `build/lib/uctile_CORNER.lib` (`make lib`, `tclsh char/char.tcl`, see `doc/characterisation.rst`), and writes `build/verilog/CELL.v`, the Verilog model with a specify block that `char/specify.tcl` takes from the typical Liberty. `make views` does the same and copies the three kinds of file to the committed `lef/`, `lib/` and `verilog/`, so that `signoff run signoff/uctile.toml` compares the committed files with fresh ones. `tclsh char/datasheet.tcl CELL` writes the datasheet `doc/datasheets/CELL.md` from the committed Liberty and LEF. An abstract is CLASS BLOCK, and its SIZE is the slice boundary that the drawing sets with `uctile::set_boundary`, not the bounding box of the paint, over which the NWell reaches. The rail halo is OBS on Metal2 and Metal3. `magic/views.tcl` paints it just before `lef write` and never saves it, because Magic's DRC would space the slice's own metal from obstruction paint as from Metal2 (M2.b).
 
-The whole check is `.ci/run`. It installs the Debian packages it needs that are missing, checks every tool it calls, builds every cell from a clean `build/`, writes the abstracts with `make abstracts`, runs `make test` and `make study`, runs `signoff run signoff/devices.toml` and `signoff run signoff/uctile.toml` whole and prints `signoff/pending`.
+The whole check is `.ci/run`. It installs the Debian packages it needs that are missing, checks every tool it calls, builds every cell from a clean `build/`, writes the abstracts, Liberty and timed models with `make abstracts`, runs `make test` and `make study`, runs `signoff run signoff/devices.toml` and `signoff run signoff/uctile.toml` whole and prints `signoff/pending`.
 
 | run | 8 cores | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
@@ -63,7 +64,7 @@ These are wall-clock times on this machine from a clean clone at commit 2e2ac5f 
 
 `signoff run signoff/devices.toml` holds the test cells to the PDK's KLayout DRC, to LVS against their CDL, and to extraction. It also checks the template heights of the test devices, and runs the bench `benches/drain_cap.tcl`, which holds each test device's drain capacitance, with its drain wiring removed, within 10 % of the formula at typ, slow and fast. It plants the statement of work's fault of one unit device's gate left unconnected (`tests/faults/unit_gate_open.patch`) in a copy and requires LVS of `uctile_ndev_tiled` to fail on it. It also holds the halo test cell and the bit slice's test array to DRC and LVS. It writes its report to `build/signoff/devices/report.json`.
 
-`signoff run signoff/uctile.toml` holds the bit slice to the PDK's DRC, LVS, extraction, its LEF, originality against the kit's cells, and its Verilog function in ngspice at typ, slow and fast. It compares the committed `lef/` with the fresh `build/lef`. It runs the race bench `benches/race.tcl` on the extracted slice at each corner, whose least margin against skew between CKP and CKN must be at least twice the template's skew bound. It plants the statement of work's fault of the master latch's inner node cut (`tests/faults/master_node_cut.patch`) and requires LVS of `uctile_dff` to fail on it. Liberty and its arcs are not judged yet, because the characteriser is not built.
+`signoff run signoff/uctile.toml` holds the bit slice to the PDK's DRC, LVS, extraction, its LEF, originality against the kit's cells, and its Verilog function in ngspice at typ, slow and fast. It reads the Liberty of each corner with OpenSTA and Yosys and simulates every delay, slew, setup, hold, pulse width, pin capacitance, energy and leakage again (`liberty`, `arcs`). It compares the committed `lef/`, `lib/` and `verilog/` with the fresh files in `build/`. It runs the race bench `benches/race.tcl` on the extracted slice at each corner, whose least margin against skew between CKP and CKN must be at least twice the template's skew bound. It plants the statement of work's fault of the master latch's inner node cut (`tests/faults/master_node_cut.patch`) and requires LVS of `uctile_dff` to fail on it, and the fault of the clock-pin capacitance halved in the typical Liberty (`tests/faults/ck_cap_halved.patch`), which arcs must catch. That patch is tied to the committed figure, so it is made again whenever `lib/` changes.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, and a release is not made while that list holds a row, as it does while the slices and macros are not built.
 
@@ -86,10 +87,12 @@ Each report names the command and the commit that made it.
 | `magic/` | template numbers (`template.tcl`), the drawing helpers that every slice sources (`draw.tcl`), the papers' formulas in pure Tcl (`formulas.tcl`), `uctile::unit_device`, the bit slice (`dff.tcl`), slice placement for macros and the test array (`macro.tcl`), the halo test cell, the list of cells (`cells.tcl`), the build entry point and the LEF writer (`views.tcl`) |
 | `cells/` | CDL schematic of every cell |
 | `lef/` | committed LEF abstracts, written by `make views` |
-| `verilog/` | functional Verilog model of every slice |
+| `lib/` | committed Liberty of every slice at each corner, written by `make views` |
+| `verilog/` | Verilog model of every slice, with the specify block that `make views` writes from the typical Liberty |
+| `char/` | the characteriser (`char.tcl`, its decks in `decks.tcl`), the Liberty writer (`liberty.tcl`), the specify and Liberty reader (`specify.tcl`) and the datasheet writer (`datasheet.tcl`) |
 | `study/` | prediction against extraction for the unit device, the netlist reader, the papers' own example, and the latch-form study with its transmission-gate alternative |
 | `benches/` | the ngspice runner that every simulation uses (`ngspice.tcl`), and the drain-capacitance and race benches that signoff runs |
 | `reports/` | short generated reports, each naming the command that made it |
-| `doc/` | the design review table (`design_review.rst`), the derivation of the formulas (`formulas.rst`) and the bit slice (`bit_slice.rst`) |
+| `doc/` | the design review table (`design_review.rst`), the derivation of the formulas (`formulas.rst`), the bit slice (`bit_slice.rst`), characterisation (`characterisation.rst`) and the datasheets (`datasheets/`) |
 | `signoff/` | signoff configurations and the pending list |
 | `tests/` | tcltest suites run by `make test` |
