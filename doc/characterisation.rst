@@ -83,4 +83,4 @@ Clock-pin charge of the bit slice
 The charge that CKP draws depends a little on whether the slave swings during the edge.
 At 0.06 ns and typ it is 2.63 fF with Q rising, 2.96 fF with Q falling and 2.87 fF with Q quiet, of which about 2 fF is the spine wiring inside the slice, which does not depend on data.
 ``signoff``'s arcs check measured 2.58 to 3.02 fF, so the planted fault ``tests/faults/ck_cap_halved.patch`` (1.43 fF in the typical library) falls outside its factor of 1.35 and is caught.
-These figures are from ``tclsh char/char.tcl`` and ``signoff run signoff/uctile.toml`` at commit COMMIT.
+These figures are from ``tclsh char/char.tcl`` and ``signoff run signoff/uctile.toml`` at commit 336824b.
