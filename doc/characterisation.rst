@@ -60,7 +60,7 @@ For the pulse width, a high pulse of CKP must pass a one from the master to Q, a
 A pulse narrower than its ramp is drawn as a triangle through the same 50 % crossings.
 
 The brackets are set for each corner in ``char/char.tcl`` (setup 0 to 0.64 ns at typ, 0 to 1.28 ns at slow, 0 to 0.48 ns at fast, hold the negated ranges, with -1.0 ns at slow, and pulse widths 0 to 0.64, 0.96 and 0.48 ns).
-They give steps of 10, 20 and 7.5 ps.
+They give steps of 10 ps at typ, 15 to 20 ps at slow and 7.5 ps at fast.
 
 Capacitance, energy and leakage
 -------------------------------

@@ -55,10 +55,10 @@ The whole check is `.ci/run`. It installs the Debian packages it needs that are 
 
 | run | 8 cores | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
-| `make` | 1.2 s | 1.1 s |
-| `.ci/run` | 153 s | 309 s |
+| `.ci/run` | 286 s | 591 s |
+| characterisation (`tclsh char/char.tcl`, inside `make abstracts`) | 65 s | 191 s |
 
-These are wall-clock times on this machine from a clean clone at commit 2e2ac5f with an empty HOME, with `time make` and `time .ci/run` (the 2-core runs under `taskset -c 0,1`). On 2 cores the race bench takes 216 s of the run and the logic check 126 s, inside `signoff run signoff/uctile.toml`.
+These are wall-clock times on this machine from a clean clone at commit 5b52847 with an empty HOME, with `time .ci/run` (the 2-core run under `taskset -c 0,1`). On 2 cores `signoff run signoff/uctile.toml` takes most of the rest: the race bench 271 s, arcs 168 s and logic 149 s, partly at the same time.
 
 ## Sign-off
 
