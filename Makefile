@@ -2,8 +2,11 @@
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 TCLSH = tclsh
-DEVICE_CELLS = uctile_ndev_finger uctile_ndev_tiled uctile_pdev_finger uctile_pdev_tiled uctile_halo_test uctile_dff_array
-SLICE_CELLS = uctile_dff
+DRIVER_LAST = $(foreach style,finger tiled,$(foreach drive,x1 x2,$(foreach device,n p ckn_n ckn_p,uctile_ckdrv_$(style)_$(drive)_$(device))))
+DRIVER_DEVICES = $(DRIVER_LAST) $(foreach drive,x1 x2,uctile_ckdrv_$(drive)_first_n uctile_ckdrv_$(drive)_first_p)
+DEVICE_CELLS = uctile_ndev_finger uctile_ndev_tiled uctile_pdev_finger uctile_pdev_tiled uctile_halo_test uctile_dff_array $(DRIVER_DEVICES)
+DRIVERS = uctile_ckdrv_finger_x1 uctile_ckdrv_finger_x2 uctile_ckdrv_tiled_x1 uctile_ckdrv_tiled_x2
+SLICE_CELLS = uctile_dff $(DRIVERS)
 CELLS = $(DEVICE_CELLS) $(SLICE_CELLS)
 GDS = $(CELLS:%=build/gds/%.gds)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
@@ -54,8 +57,9 @@ $(EXTRACTED) &: $(GDS) cells/*.cdl signoff/devices.toml signoff/uctile.toml
 test: $(EXTRACTED) $(LIB)
 	$(TCLSH) tests/all.tcl
 
-study: $(EXTRACTED)
+study: $(EXTRACTED) $(LIB)
 	$(TCLSH) study/unit_device.tcl
+	$(TCLSH) study/driver_styles.tcl
 
 signoff: $(GDS)
 	signoff run signoff/devices.toml

@@ -9,8 +9,20 @@ source [file join $root char liberty.tcl]
 namespace eval uctile::char {
     variable root $::root
     variable corners {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C}
-    variable cells {uctile_dff}
-    variable ports {D CKP CKN Q VDD VSS}
+    # Cells by kind, and each kind's ports
+    variable cells {
+        uctile_dff             flop
+        uctile_ckdrv_finger_x1 driver
+        uctile_ckdrv_finger_x2 driver
+        uctile_ckdrv_tiled_x1  driver
+        uctile_ckdrv_tiled_x2  driver
+    }
+    variable ports {flop {D CKP CKN Q VDD VSS} driver {CK CKP CKN VDD VSS}}
+
+    # Index grids of the clock drivers (ns and pF): CK from a PDK buffer,
+    # and up to twice the spine of an 8-bit macro on each phase
+    variable driver_ck_ns {0.01 0.03 0.1 0.2 0.3}
+    variable driver_load_pf {0.002 0.006 0.012 0.024 0.048}
 
     # Search brackets of each corner (ns): failing end, then passing end.
     # Each spans the corner's figures at every grid point with room to
@@ -44,7 +56,14 @@ proc uctile::char::area {cell} {
 }
 
 # Decks of one cell at one corner, each a job for the ngspice runner
-proc uctile::char::jobs {setup corner} {
+proc uctile::char::jobs {setup corner kind} {
+    variable driver_ck_ns
+    variable driver_load_pf
+    if {$kind eq "driver"} {
+        set folder [dict get $setup folder]
+        return [list [list $folder delay [driver_deck $setup $driver_ck_ns $driver_load_pf]] \
+            [list $folder leakage [driver_leakage_deck $setup]]]
+    }
     variable brackets
     variable ck_transition_ns
     variable load_pf
@@ -234,6 +253,75 @@ proc uctile::char::flop_cell {cell outputs vdd} {
     return [list $result $charges $ckp_capacitance]
 }
 
+# Tables and figures of a clock driver at one corner. The energy of the
+# driver is written as the internal power of CK, at the smallest load:
+# each edge moves both phases, so it cannot be split between them.
+proc uctile::char::driver_cell {cell outputs vdd} {
+    variable driver_ck_ns
+    variable driver_load_pf
+    set rows [llength $driver_ck_ns]
+    set columns [llength $driver_load_pf]
+    set delay [dict get $outputs delay]
+    set index [list $driver_ck_ns $driver_load_pf]
+    set variables {input_net_transition total_output_net_capacitance}
+    set arcs [dict create]
+    foreach phase {ckp ckn} {
+        set tables [dict create]
+        foreach {group name} {cell_rise cell_rise rise_transition rise_transition cell_fall cell_fall fall_transition fall_transition} {
+            set prefix ${phase}_$name
+            dict set tables $group [dict create variables $variables index $index \
+                values [read_table $delay $prefix $rows $columns 1e9]]
+        }
+        dict set arcs $phase $tables
+    }
+
+    # Energy of each CK edge beyond the phase it charges, and CK's charge
+    set rise_power {}
+    set fall_power {}
+    set load [lindex $driver_load_pf 0]
+    for {set row 0} {$row < $rows} {incr row} {
+        set transition [lindex $driver_ck_ns $row]
+        set ramp [expr {$transition / 0.6}]
+        set starts [list rise [expr {1.0 - $ramp / 2 - 0.01}] fall [expr {3.0 - $ramp / 2 - 0.01}]]
+        set ends [list rise [expr {3.0 - $ramp / 2 - 0.01}] fall 5.0]
+        foreach edge {rise fall} {
+            set names [list supply_${edge}_${row}_0 leak_${edge}_${row}_0]
+            set values [uctile::ngspice::measures $delay $names]
+            set energy [window_energy [dict get $values supply_${edge}_${row}_0] [dict get $values leak_${edge}_${row}_0] \
+                [expr {([dict get $ends $edge] - [dict get $starts $edge]) * 1e-9}] $vdd]
+            lappend ${edge}_power [expr {$energy - $load * $vdd * $vdd}]
+        }
+    }
+    set charges [uctile::ngspice::measures $delay {ck_rise_1_0 ck_fall_1_0}]
+    set ck_capacitance [expr {(abs([dict get $charges ck_rise_1_0]) + abs([dict get $charges ck_fall_1_0])) / 2 / $vdd * 1e12}]
+    set ck_index [list $driver_ck_ns]
+    set power [dict create \
+        rise_power [dict create variables input_net_transition index $ck_index values $rise_power] \
+        fall_power [dict create variables input_net_transition index $ck_index values $fall_power]]
+
+    # Leakage with CK low and high
+    set leakage {}
+    set values [uctile::ngspice::measures [dict get $outputs leakage] {leak_ck0 ckp_ck0 leak_ck1 ckp_ck1}]
+    foreach level {0 1} when {!CK CK} {
+        if {abs([dict get $values ckp_ck$level] - $level * $vdd) > 0.1 * $vdd} {
+            error "char: CKP of $cell does not follow CK at $level"
+        }
+        lappend leakage [dict create when $when value [expr {-[dict get $values leak_ck$level] * $vdd * 1e12}]]
+    }
+
+    set largest [lindex $driver_load_pf end]
+    set pins [list \
+        [dict create name CK direction input clock true capacitance $ck_capacitance \
+            max_transition [lindex $driver_ck_ns end] internal_power [list [dict create tables $power]]] \
+        [dict create name CKP direction output capacitance 0 max_capacitance $largest function CK \
+            timing [list [dict create related_pin CK timing_type combinational timing_sense positive_unate \
+                tables [dict get $arcs ckp]]]] \
+        [dict create name CKN direction output capacitance 0 max_capacitance $largest function !CK \
+            timing [list [dict create related_pin CK timing_type combinational timing_sense negative_unate \
+                tables [dict get $arcs ckn]]]]]
+    dict create name $cell area [area $cell] leakage $leakage pins $pins
+}
+
 # Print the clock charges of each edge kind beside the capacitance written
 proc uctile::char::report_charges {cell corner charges written vdd} {
     variable ck_transition_ns
@@ -286,14 +374,14 @@ proc uctile::char::main {argv} {
     # Write every deck
     set jobs {}
     set setups [dict create]
-    foreach cell $cells {
+    dict for {cell kind} $cells {
         set netlist [file join $root build extracted $cell.spice]
         if {[catch {open $netlist r} channel]} {
             error "char: no extracted netlist of $cell (run make test or signoff extract): $channel"
         }
         set text [read $channel]
         close $channel
-        set order [uctile::ngspice::ports $text $cell $ports]
+        set order [uctile::ngspice::ports $text $cell [dict get $ports $kind]]
         foreach corner $chosen {
             set folder [file join $root build char $corner $cell]
             file delete -force $folder
@@ -305,7 +393,7 @@ proc uctile::char::main {argv} {
             set setup [dict create header $header netlist $netlist cell $cell order $order \
                 vdd [dict get [uctile::ngspice::corner $corner] vdd] folder $folder]
             dict set setups $corner $cell $setup
-            foreach job [jobs $setup $corner] {
+            foreach job [jobs $setup $corner $kind] {
                 lset job 1 "$corner.$cell.[lindex $job 1]"
                 lappend jobs $job
             }
@@ -324,12 +412,16 @@ proc uctile::char::main {argv} {
         set settings [uctile::ngspice::corner $corner]
         set vdd [dict get $settings vdd]
         set library {}
-        foreach cell $cells {
+        dict for {cell kind} $cells {
             set own [dict create]
             dict for {name output} $outputs {
                 if {[string match $corner.$cell.* $name]} {
                     dict set own [string range $name [string length $corner.$cell.] end] $output
                 }
+            }
+            if {$kind eq "driver"} {
+                lappend library [driver_cell $cell $own $vdd]
+                continue
             }
             lassign [flop_cell $cell $own $vdd] result charges written
             report_charges $cell $corner $charges $written $vdd

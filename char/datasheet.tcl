@@ -13,11 +13,13 @@ namespace eval uctile::datasheet {
         fast lib/uctile_fast_1p32V_m40C.lib
     }
 
-    # CKP transition (ns) and Q load (pF) of the stated point
+    # CKP or CK transition (ns) and Q load (pF) of the stated point; a
+    # driver takes its load from its description
     variable point_ns 0.03
     variable point_pf 0.008
 
-    # Text of each cell; %SKEW% is the template's skew bound
+    # Text of each cell; %SKEW% is the template's skew bound and %DRIVER% the
+    # drivers' shared text
     variable cells {
         uctile_dff {
             summary {`uctile_dff` is the bit slice of the uctile register macros. It is a static master-slave D flip-flop with no reset, whose master and slave latches are clocked inverters (C2MOS). It is clocked only by the two spine phases CKP and CKN that the macro's shared clock driver makes, so it has no clock inverter of its own. Q takes D at the rising edge of CKP. CKN must be the complement of CKP, and you must keep the skew between them within %SKEW% ps at every bit (`race_skew_bound_ps` of `magic/template.tcl`).}
@@ -27,6 +29,33 @@ namespace eval uctile::datasheet {
                 CKN "clock phase from the spine, the complement of CKP"
                 Q "data out"
             }
+        }
+        uctile_ckdrv_finger_x1 {
+            summary {`uctile_ckdrv_finger_x1` is the clock driver slice of a 4-bit uctile register macro. Its last stages are drawn in finger style, with long fingers in one band. %DRIVER%}
+            load 0.012
+        }
+        uctile_ckdrv_finger_x2 {
+            summary {`uctile_ckdrv_finger_x2` is the clock driver slice of an 8-bit uctile register macro. Its last stages are drawn in finger style, with long fingers in one band. %DRIVER%}
+            load 0.024
+        }
+        uctile_ckdrv_tiled_x1 {
+            summary {`uctile_ckdrv_tiled_x1` is the clock driver slice of a 4-bit uctile register macro. Its last stages are drawn in tiled style, as unit devices with ptap islands between the NMOS units. %DRIVER%}
+            load 0.012
+        }
+        uctile_ckdrv_tiled_x2 {
+            summary {`uctile_ckdrv_tiled_x2` is the clock driver slice of an 8-bit uctile register macro. Its last stages are drawn in tiled style, as unit devices with ptap islands between the NMOS units. %DRIVER%}
+            load 0.024
+        }
+    }
+
+    variable driver {
+        summary {The slice is double height and is placed at the centre of the macro, where it makes both spine phases from the macro clock CK and drives the CKP and CKN tracks of both rows. CKP follows CK through two inverters. CKN is CK inverted once, by a last stage that takes CK directly and is half the size of CKP's. That stage is slower than CKP's by about the delay of the first inverter, so the two phases cross within %SKEW% ps (`race_skew_bound_ps` of `magic/template.tcl`). You drive CK from the macro clock, and the bit slices on both sides abut onto the phase tracks.}
+        roles {
+            CK "macro clock"
+            CKP "spine phase for the CKP pins of the bit slices"
+            CKN "spine phase for the CKN pins of the bit slices"
+            VDD "power, Metal1 rails at the top and bottom edges"
+            VSS "ground, Metal1 rail in the middle, shared by both rows"
         }
     }
 }
@@ -105,21 +134,35 @@ proc uctile::datasheet::Table {library group name variables where} {
     return $table
 }
 
-# Entry of a two-variable table at the point; the indices it took come back
-# through the variable named by taken
-proc uctile::datasheet::At {table taken} {
-    variable point_ns
-    variable point_pf
+# Entry of a two-variable table nearest the targets (ns and pF); the indices
+# it took come back through the variable named by taken
+proc uctile::datasheet::At {table taken targets} {
     upvar 1 $taken picked
+    lassign $targets target_ns target_pf
     lassign [dict get $table index] transitions loads
-    set row [nearest $transitions $point_ns]
-    set column [nearest $loads $point_pf]
+    set row [nearest $transitions $target_ns]
+    set column [nearest $loads $target_pf]
     lappend picked [list [lindex $transitions $row] [lindex $loads $column]]
     lindex [dict get $table values] $row $column
 }
 
-# Figures of one corner, in Liberty units
-proc uctile::datasheet::Corner {corner text name} {
+# Kind of a cell: a flip-flop has an ff group, a driver combinational arcs
+proc uctile::datasheet::Kind {cell name where} {
+    if {[llength [uctile::specify::groups $cell ff]]} {
+        return flip-flop
+    }
+    foreach pin [uctile::specify::groups $cell pin] {
+        foreach timing [uctile::specify::groups $pin timing] {
+            if {[dict exists $timing simple timing_type] && [dict get $timing simple timing_type] eq "combinational"} {
+                return driver
+            }
+        }
+    }
+    error "datasheet: $where: cell $name has neither an ff group nor a combinational arc"
+}
+
+# Figures of one corner, in Liberty units; a kind given must be the cell's
+proc uctile::datasheet::Corner {corner text name {kind {}}} {
     set library [Look "$corner Liberty" {uctile::specify::read_liberty $text}]
 
     # Check units
@@ -128,7 +171,11 @@ proc uctile::datasheet::Corner {corner text name} {
     }
 
     set cell [Look "$corner Liberty" {uctile::specify::cell $library $name}]
-    set figures [dict create]
+    set found [Kind $cell $name "$corner Liberty"]
+    if {$kind ne "" && $found ne $kind} {
+        error "datasheet: the $corner Liberty makes $name a $found, the typ Liberty a $kind"
+    }
+    set figures [dict create kind $found]
     foreach attribute {nom_voltage nom_temperature} {
         dict set figures $attribute [Look "$corner Liberty" {uctile::specify::attribute $library $attribute}]
     }
@@ -146,6 +193,17 @@ proc uctile::datasheet::Corner {corner text name} {
         }
     }
     dict set figures pins $pins
+    if {$found eq "driver"} {
+        return [Driver $library $cell $corner $name $figures]
+    }
+    Flop $library $cell $corner $figures
+}
+
+# Figures of a flip-flop at one corner
+proc uctile::datasheet::Flop {library cell corner figures} {
+    variable point_ns
+    variable point_pf
+    set targets [list $point_ns $point_pf]
     set ckp [Look "$corner Liberty" {uctile::specify::pin $cell CKP}]
     set q [Look "$corner Liberty" {uctile::specify::pin $cell Q}]
     set d [Look "$corner Liberty" {uctile::specify::pin $cell D}]
@@ -158,7 +216,7 @@ proc uctile::datasheet::Corner {corner text name} {
     set edge [Look $where {uctile::specify::timing $q CKP rising_edge}]
     set taken {}
     foreach group {cell_rise cell_fall rise_transition fall_transition} {
-        dict set figures $group [At [Table $library $edge $group $delay_variables $where] taken]
+        dict set figures $group [At [Table $library $edge $group $delay_variables $where] taken $targets]
     }
 
     # Take the largest constraints
@@ -198,7 +256,7 @@ proc uctile::datasheet::Corner {corner text name} {
     }
     set sum 0.0
     foreach group {rise_power fall_power} {
-        set sum [expr {$sum + [At [Table $library [lindex $power 0] $group $delay_variables $where] taken]}]
+        set sum [expr {$sum + [At [Table $library [lindex $power 0] $group $delay_variables $where] taken $targets]}]
     }
     dict set figures q_energy $sum
 
@@ -213,8 +271,67 @@ proc uctile::datasheet::Corner {corner text name} {
     return $figures
 }
 
-# Size of a macro from LEF text (um)
-proc uctile::datasheet::Size {lef name} {
+# Figures of a driver at one corner
+proc uctile::datasheet::Driver {library cell corner name figures} {
+    variable cells
+    variable point_ns
+    if {![dict exists $cells $name load]} {
+        error "datasheet: char/datasheet.tcl gives no spine load for driver $name"
+    }
+    set targets [list $point_ns [dict get $cells $name load]]
+    set ck [Look "$corner Liberty" {uctile::specify::pin $cell CK}]
+    dict set figures max_transition [Look "$corner Liberty, pin CK" {uctile::specify::attribute $ck max_transition}]
+
+    # Take each phase at the point
+    set delay_variables {input_net_transition total_output_net_capacitance}
+    set taken {}
+    foreach {phase sense} {CKP positive_unate CKN negative_unate} {
+        set where "$corner Liberty, pin $phase"
+        set pin [Look $where {uctile::specify::pin $cell $phase}]
+        dict set figures $phase max_capacitance [Look $where {uctile::specify::attribute $pin max_capacitance}]
+        set where "$corner Liberty, pin $phase, combinational from CK"
+        set arc [Look $where {uctile::specify::timing $pin CK combinational}]
+        set found [Look $where {uctile::specify::attribute $arc timing_sense}]
+        if {$found ne $sense} {
+            error "datasheet: $where: timing_sense is $found, expected $sense"
+        }
+        foreach group {cell_rise cell_fall rise_transition fall_transition} {
+            dict set figures $phase $group [At [Table $library $arc $group $delay_variables $where] taken $targets]
+        }
+    }
+
+    # Sum the CK energies
+    set where "$corner Liberty, pin CK, internal_power"
+    set power [Look $where {uctile::specify::groups $ck internal_power}]
+    if {[llength $power] != 1} {
+        error "datasheet: $where: CK has [llength $power] internal_power groups, expected one"
+    }
+    set sum 0.0
+    set starts {}
+    foreach group {rise_power fall_power} {
+        set table [Table $library [lindex $power 0] $group input_net_transition $where]
+        set sum [expr {$sum + [lindex [dict get $table values] 0]}]
+        lappend starts [lindex [dict get $table index] 0 0]
+    }
+    if {[lindex $starts 0] != [lindex $starts 1]} {
+        error "datasheet: $where: rise_power starts at [lindex $starts 0] ns, fall_power at [lindex $starts 1] ns"
+    }
+    dict set figures clock_transition [lindex $starts 0]
+    dict set figures clock_energy $sum
+
+    # Every table must give the same point
+    set first [lindex $taken 0]
+    foreach other $taken {
+        if {$other ne $first} {
+            error "datasheet: $corner Liberty: the tables of CKP and CKN take their entries nearest the point at [join $first { ns and }] pF and at [join $other { ns and }] pF"
+        }
+    }
+    dict set figures point $first
+    return $figures
+}
+
+# Text of a macro in LEF, from its MACRO line to its END line
+proc uctile::datasheet::Macro {lef name} {
     set quoted [regsub -all {\W} $name {\\&}]
     if {![regexp -line -indices "^\\s*MACRO\\s+$quoted\\s*$" $lef start]} {
         error "datasheet: the LEF has no MACRO $name"
@@ -223,7 +340,12 @@ proc uctile::datasheet::Size {lef name} {
     if {![regexp -line -indices "^\\s*END\\s+$quoted\\s*$" $body end]} {
         error "datasheet: MACRO $name in the LEF has no END line"
     }
-    set body [string range $body 0 [lindex $end 0]]
+    string range $body 0 [lindex $end 0]
+}
+
+# Size of a macro from LEF text (um)
+proc uctile::datasheet::Size {lef name} {
+    set body [Macro $lef $name]
     set sizes [regexp -line -all -inline {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;\s*$} $body]
     if {[llength $sizes] == 0} {
         error "datasheet: MACRO $name in the LEF has no SIZE"
@@ -238,6 +360,18 @@ proc uctile::datasheet::Size {lef name} {
         }
     }
     return [list $width $height]
+}
+
+# Check that a macro has its supply pins
+proc uctile::datasheet::Supplies {lef name} {
+    set body [Macro $lef $name]
+    foreach {pin use} {VDD POWER VSS GROUND} {
+        if {![regexp -line -indices "^\\s*PIN\\s+$pin\\s*$" $body start]
+                || ![regexp -line -indices -start [lindex $start 1] "^\\s*END\\s+$pin\\s*$" $body end]
+                || ![regexp -line "^\\s*USE\\s+$use\\s*;" [string range $body [lindex $start 1] [lindex $end 0]]]} {
+            error "datasheet: MACRO $name in the LEF has no PIN $pin of USE $use"
+        }
+    }
 }
 
 proc uctile::datasheet::Skew {template} {
@@ -258,6 +392,7 @@ proc uctile::datasheet::Row {cells} {
 proc uctile::datasheet::page {name typ slow fast lef template {source "at an unnamed commit"}} {
     variable comment
     variable cells
+    variable driver
     if {![dict exists $cells $name]} {
         error "datasheet: char/datasheet.tcl has no description of cell $name"
     }
@@ -265,10 +400,20 @@ proc uctile::datasheet::page {name typ slow fast lef template {source "at an unn
     set skew [Skew $template]
     lassign [Size $lef $name] width height
     set figures [dict create]
+    set kind {}
     foreach corner {typ slow fast} {
-        dict set figures $corner [Corner $corner [set $corner] $name]
+        dict set figures $corner [Corner $corner [set $corner] $name $kind]
+        set kind [dict get $figures $corner kind]
     }
     set typ_figures [dict get $figures typ]
+    if {$kind eq "driver"} {
+        Supplies $lef $name
+        set clock_pin CK
+        set roles [dict get $driver roles]
+    } else {
+        set clock_pin CKP
+        set roles [dict get $text roles]
+    }
 
     # Check that the corners agree on the point
     set point [dict get $typ_figures point]
@@ -278,18 +423,18 @@ proc uctile::datasheet::page {name typ slow fast lef template {source "at an unn
             error "datasheet: the $corner Liberty takes its point at [join [dict get $figures $corner point] { ns and }] pF, the typ Liberty at [join $point { ns and }] pF"
         }
         if {[dict get $figures $corner clock_transition] != $clock} {
-            error "datasheet: the $corner Liberty starts its CKP energy table at [dict get $figures $corner clock_transition] ns, the typ Liberty at $clock ns"
+            error "datasheet: the $corner Liberty starts its $clock_pin energy table at [dict get $figures $corner clock_transition] ns, the typ Liberty at $clock ns"
         }
     }
     lassign $point picked_ns picked_pf
 
-    set lines [list $comment "# $name datasheet" "" [string map [list %SKEW% [significant $skew]] [dict get $text summary]]]
+    set summary [string map [list %DRIVER% [dict get $driver summary]] [dict get $text summary]]
+    set lines [list $comment "# $name datasheet" "" [string map [list %SKEW% [significant $skew]] $summary]]
 
     # Pin table
     lappend lines "" "## Pins" "" \
         [Row {pin direction "function or role" "typ (fF)" "slow (fF)" "fast (fF)"}] \
         [Row {--- --- --- ---: ---: ---:}]
-    set roles [dict get $text roles]
     dict for {pin details} [dict get $typ_figures pins] {
         if {![dict exists $roles $pin]} {
             error "datasheet: char/datasheet.tcl gives no role for pin $pin of $name"
@@ -303,9 +448,18 @@ proc uctile::datasheet::page {name typ slow fast lef template {source "at an unn
             if {![dict exists $figures $corner pins $pin]} {
                 error "datasheet: the $corner Liberty has no pin $pin"
             }
+            if {$kind eq "driver" && [dict get $details direction] ne "input"} {
+                lappend row ""
+                continue
+            }
             lappend row [significant [expr {[dict get $figures $corner pins $pin capacitance] * 1000}]]
         }
         lappend lines [Row $row]
+    }
+    if {$kind eq "driver"} {
+        foreach pin {VDD VSS} {
+            lappend lines [Row [list $pin supply [dict get $roles $pin] "" "" ""]]
+        }
     }
 
     # Conditions and the point
@@ -319,34 +473,62 @@ proc uctile::datasheet::page {name typ slow fast lef template {source "at an unn
     set target_ps [significant [expr {$point_ns * 1000}]]
     set target_ff [significant [expr {$point_pf * 1000}]]
     set clock_ps [significant [expr {$clock * 1000}]]
-    lappend lines "" "## Figures" "" \
-        "The corners are [lindex $conditions 0], [lindex $conditions 1] and [lindex $conditions 2].\
-        Delays, transitions and the Q energy are taken at a CKP transition of [significant [expr {$picked_ns * 1000}]] ps\
-        and a Q load of [significant [expr {$picked_pf * 1000}]] fF, the table entries nearest to $target_ps ps and $target_ff fF.\
-        Setup, hold and pulse width are the largest entry of each table, over every transition it holds.\
-        The CKP energy is the rise plus fall entry at the first CKP transition ($clock_ps ps)\
-        and counts only what VDD supplies on edges that leave Q quiet,\
-        because the charge of CKP itself comes from the clock driver."
+    set picked_ps [significant [expr {$picked_ns * 1000}]]
+    set picked_ff [significant [expr {$picked_pf * 1000}]]
+    if {$kind eq "driver"} {
+        set load_ff [significant [expr {[dict get $text load] * 1000}]]
+        lappend lines "" "## Figures" "" \
+            "The corners are [lindex $conditions 0], [lindex $conditions 1] and [lindex $conditions 2].\
+            Delays and transitions are taken at a CK transition of $picked_ps ps and a load of $picked_ff fF on each phase,\
+            the table entries nearest to $target_ps ps and to $load_ff fF, the spine load of the macro.\
+            The CK energy is the rise plus fall entry at the first CK transition ($clock_ps ps).\
+            It counts only the driver's own energy per cycle, so you must add the C V\u00b2 that VDD supplies to the load of each phase."
+        set rows [list \
+            "area (LEF)" um2 {} \
+            "CK to CKP delay, CKP rising" ps {CKP cell_rise} \
+            "CK to CKP delay, CKP falling" ps {CKP cell_fall} \
+            "CKP transition, rising" ps {CKP rise_transition} \
+            "CKP transition, falling" ps {CKP fall_transition} \
+            "CK to CKN delay, CKN rising" ps {CKN cell_rise} \
+            "CK to CKN delay, CKN falling" ps {CKN cell_fall} \
+            "CKN transition, rising" ps {CKN rise_transition} \
+            "CKN transition, falling" ps {CKN fall_transition} \
+            "CK internal energy per cycle" fJ {clock_energy} \
+            "mean leakage" pW {leakage} \
+            "CK max_transition" ps {max_transition} \
+            "CKP max_capacitance" fF {CKP max_capacitance} \
+            "CKN max_capacitance" fF {CKN max_capacitance} \
+        ]
+    } else {
+        lappend lines "" "## Figures" "" \
+            "The corners are [lindex $conditions 0], [lindex $conditions 1] and [lindex $conditions 2].\
+            Delays, transitions and the Q energy are taken at a CKP transition of $picked_ps ps\
+            and a Q load of $picked_ff fF, the table entries nearest to $target_ps ps and $target_ff fF.\
+            Setup, hold and pulse width are the largest entry of each table, over every transition it holds.\
+            The CKP energy is the rise plus fall entry at the first CKP transition ($clock_ps ps)\
+            and counts only what VDD supplies on edges that leave Q quiet,\
+            because the charge of CKP itself comes from the clock driver."
+        set rows [list \
+            "area (LEF)" um2 {} \
+            "CKP to Q delay, Q rising" ps {cell_rise} \
+            "CKP to Q delay, Q falling" ps {cell_fall} \
+            "Q transition, rising" ps {rise_transition} \
+            "Q transition, falling" ps {fall_transition} \
+            "D setup, D rising (largest)" ps {setup_rising rise_constraint} \
+            "D setup, D falling (largest)" ps {setup_rising fall_constraint} \
+            "D hold, D rising (largest)" ps {hold_rising rise_constraint} \
+            "D hold, D falling (largest)" ps {hold_rising fall_constraint} \
+            "CKP pulse width, high (largest)" ps {min_pulse_width rise_constraint} \
+            "CKP pulse width, low (largest)" ps {min_pulse_width fall_constraint} \
+            "CKP internal energy per cycle" fJ {clock_energy} \
+            "Q internal energy per capture pair" fJ {q_energy} \
+            "mean leakage" pW {leakage} \
+            "CKP max_transition" ps {max_transition} \
+            "Q max_capacitance" fF {max_capacitance} \
+        ]
+    }
 
     # Figures table
-    set rows [list \
-        "area (LEF)" um2 {} \
-        "CKP to Q delay, Q rising" ps {cell_rise} \
-        "CKP to Q delay, Q falling" ps {cell_fall} \
-        "Q transition, rising" ps {rise_transition} \
-        "Q transition, falling" ps {fall_transition} \
-        "D setup, D rising (largest)" ps {setup_rising rise_constraint} \
-        "D setup, D falling (largest)" ps {setup_rising fall_constraint} \
-        "D hold, D rising (largest)" ps {hold_rising rise_constraint} \
-        "D hold, D falling (largest)" ps {hold_rising fall_constraint} \
-        "CKP pulse width, high (largest)" ps {min_pulse_width rise_constraint} \
-        "CKP pulse width, low (largest)" ps {min_pulse_width fall_constraint} \
-        "CKP internal energy per cycle" fJ {clock_energy} \
-        "Q internal energy per capture pair" fJ {q_energy} \
-        "mean leakage" pW {leakage} \
-        "CKP max_transition" ps {max_transition} \
-        "Q max_capacitance" fF {max_capacitance} \
-    ]
     lappend lines "" [Row {figure unit typ slow fast}] [Row {--- --- ---: ---: ---:}]
     foreach {label unit key} $rows {
         set values {}

@@ -405,3 +405,67 @@ proc uctile::char::leakage_deck {setup} {
     lappend lines ".endc" ".end"
     join $lines \n
 }
+
+# CK to CKP and CKN of a clock driver over the CK transition and the load
+# on each phase, with the supply energy and the charge of CK over each
+# edge. CK rises at 1 ns and falls at 3 ns.
+proc uctile::char::driver_deck {setup transitions loads} {
+    variable delay_points
+    grid_check "CK transition" $transitions $delay_points
+    grid_check "phase load" $loads $delay_points
+    set vdd [dict get $setup vdd]
+    set stop 5.0
+    set lines [Top $setup "CK to CKP and CKN of [dict get $setup cell]" \
+        [list tck [Ns [lindex $transitions 0]] cl [lindex $loads 0]p] \
+        [list "Vck ck 0 [pwl 0 [list 1n $vdd 3n 0] [ramp tck]]"]]
+    set lines [lsearch -all -inline -not -exact $lines "Cload q 0 {cl}"]
+    set lines [linsert $lines [lsearch $lines .control] "Cckp ckp 0 {cl}" "Cckn ckn 0 {cl}"]
+    set half [expr {$vdd / 2.0}]
+    set low [expr {0.2 * $vdd}]
+    set high [expr {0.8 * $vdd}]
+    set row 0
+    foreach transition $transitions {
+        set ramp [expr {$transition / 0.6}]
+        set rise_from [expr {1.0 - $ramp / 2 - 0.01}]
+        set fall_from [expr {3.0 - $ramp / 2 - 0.01}]
+        set column 0
+        foreach load $loads {
+            set point ${row}_$column
+            lappend lines "alterparam tck = [Ns $transition]" "alterparam cl = ${load}p" "reset" \
+                "tran 1p [Ns $stop] 0 5p"
+            foreach {phase output_edge input_edge} {ckp rise rise ckp fall fall ckn fall rise ckn rise fall} {
+                lappend lines "meas tran ${phase}_cell_${output_edge}_$point trig v(ck) val=$half $input_edge=1 targ v($phase) val=$half $output_edge=1"
+                if {$output_edge eq "rise"} {
+                    lappend lines "meas tran ${phase}_${output_edge}_transition_$point trig v($phase) val=$low rise=1 targ v($phase) val=$high rise=1"
+                } else {
+                    lappend lines "meas tran ${phase}_${output_edge}_transition_$point trig v($phase) val=$high fall=1 targ v($phase) val=$low fall=1"
+                }
+            }
+            foreach {edge from to} [list rise $rise_from $fall_from fall $fall_from $stop] {
+                lappend lines \
+                    "meas tran supply_${edge}_$point integ i(vvdd) from=[Ns $from] to=[Ns $to]" \
+                    "meas tran leak_${edge}_$point avg i(vvdd) from=[Ns [expr {$to - 0.2}]] to=[Ns $to]" \
+                    "meas tran ck_${edge}_$point integ i(vck) from=[Ns $from] to=[Ns $to]"
+            }
+            incr column
+        }
+        incr row
+    }
+    lappend lines ".endc" ".end"
+    join $lines \n
+}
+
+# Leakage of a clock driver with CK low and high, from operating points;
+# CKP must follow CK in each
+proc uctile::char::driver_leakage_deck {setup} {
+    set vdd [dict get $setup vdd]
+    set lines [Top $setup "leakage of [dict get $setup cell]" [list ckv 0 cl 0.002p] [list "Vck ck 0 {ckv}"]]
+    set lines [lsearch -all -inline -not -exact $lines "Cload q 0 {cl}"]
+    foreach level {0 1} {
+        lappend lines "alterparam ckv = [expr {$level * $vdd}]" "reset" "op" \
+            "let leak_ck$level = i(vvdd)" "let ckp_ck$level = v(ckp)" \
+            "echo \"leak_ck$level = \$&leak_ck$level\"" "echo \"ckp_ck$level = \$&ckp_ck$level\""
+    }
+    lappend lines ".endc" ".end"
+    join $lines \n
+}

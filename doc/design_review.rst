@@ -215,4 +215,5 @@ Small schematic benches of a flip-flop and a draft configuration were run, and t
        An x1 driver sized for energy (two units of 0.30 um fingers) would build unchanged, and raising its unit count to suit the patch would weaken the design.
      - high
      - The patch is rewritten to open one unit's gate in any tiled device of two or more units, and no driver is sized to suit it.
-     - Not built yet (``plan:fault:unit_gate_open_two_units``), planted on ``uctile_ckdrv_tiled_x1`` with the driver slices.
+       It now leaves out the Via1 that joins the upper band's gate bar to the Metal2 gate strap of the crossing column, so one unit floats in a two-unit device.
+     - The ``[[fault]]`` unit_gate_open of ``signoff/devices.toml`` (``uctile_ndev_tiled``, four units) and of ``signoff/uctile.toml`` (``uctile_ckdrv_tiled_x1``, two units), each failing LVS on device count.

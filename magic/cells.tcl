@@ -8,6 +8,30 @@ set uctile_device_cells {
     uctile_pdev_tiled  {pmos 8.0 0.13 8 0.11 tiled}
 }
 
+# Devices of the clock driver slices, drawn as cells of their own so that
+# each driver places them and the drain-capacitance bench sees the last
+# stages: CKP's last stage (_n, _p), CKN's (_ckn_n, _ckn_p) and the first
+# inverter (_first_n, _first_p), which both styles share
+source [file join [file dirname [file normalize [info script]]] template.tcl]
+set uctile_driver_devices {}
+set uctile_driver_first {}
+foreach drive {x1 x2} {
+    lassign [dict get [uctile::template::get driver_first] $drive] wn wp
+    dict set uctile_driver_first uctile_ckdrv_${drive}_first_n [list nmos $wn 0.13 1 [uctile::template::get driver_d] finger]
+    dict set uctile_driver_first uctile_ckdrv_${drive}_first_p [list pmos $wp 0.13 1 [uctile::template::get driver_d] finger]
+    foreach style {finger tiled} {
+        lassign [dict get [uctile::template::get driver_units] $style $drive] pn pp nn np
+        lassign [dict get [uctile::template::get driver_ckp] $drive] wn wp
+        dict set uctile_driver_devices uctile_ckdrv_${style}_${drive}_n [list nmos $wn 0.13 $pn [uctile::template::get driver_d] $style]
+        dict set uctile_driver_devices uctile_ckdrv_${style}_${drive}_p [list pmos $wp 0.13 $pp [uctile::template::get driver_d] $style]
+        lassign [dict get [uctile::template::get driver_ckn] $drive] wn wp
+        dict set uctile_driver_devices uctile_ckdrv_${style}_${drive}_ckn_n [list nmos $wn 0.13 $nn [uctile::template::get driver_d] $style]
+        dict set uctile_driver_devices uctile_ckdrv_${style}_${drive}_ckn_p [list pmos $wp 0.13 $np [uctile::template::get driver_d] $style]
+    }
+}
+set uctile_device_cells [dict merge $uctile_device_cells $uctile_driver_devices $uctile_driver_first]
+
+
 # Cells drawn by other procedures, and the device of the halo test cell,
 # whose 0.30 um fingers bring its drain bus nearest the rail
 set uctile_other_cells {uctile_halo_test}
@@ -15,6 +39,10 @@ set uctile_halo_device {nmos 2.4 0.13 4 0.11 finger}
 
 # Slices and test arrays, each drawn by its own procedure, in build order
 set uctile_slice_cells {
-    uctile_dff       uctile::dff
-    uctile_dff_array uctile::dff_array
+    uctile_dff             uctile::dff
+    uctile_dff_array       uctile::dff_array
+    uctile_ckdrv_finger_x1 {uctile::ckdrv finger x1}
+    uctile_ckdrv_finger_x2 {uctile::ckdrv finger x2}
+    uctile_ckdrv_tiled_x1  {uctile::ckdrv tiled x1}
+    uctile_ckdrv_tiled_x2  {uctile::ckdrv tiled x2}
 }

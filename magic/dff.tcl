@@ -32,14 +32,6 @@ namespace eval uctile::dff {
     variable pitch {0.15 0.57 0.30 0.51}
 }
 
-# Paint one via area centred on x, y, in which Magic puts one cut
-proc uctile::dff::Via {layers x y} {
-    set half [expr {$::uctile::via / 2}]
-    foreach layer $layers {
-        paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-}
-
 # Look up the x of a column by kind, net and row
 proc uctile::dff::X {at key {index 0}} {
     if {![dict exists $at $key] || [llength [dict get $at $key]] <= $index} {
@@ -343,27 +335,6 @@ proc uctile::dff::Stack {x y side grow} {
 proc uctile::dff::Strap {gate strip y} {
     Pad $gate $y n
     paint_box metal2 [expr {$gate - 0.145}] [expr {$y - 0.10}] [expr {$strip + 0.105}] [expr {$y + 0.10}]
-}
-
-# Vertical line of a layer centred on x
-proc uctile::dff::Line {layer x y1 y2 {width {}}} {
-    if {$width eq ""} {
-        set width [expr {$layer eq "metal1" ? 0.16 : 0.20}]
-    }
-    paint_box $layer [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
-}
-
-# Horizontal run of a layer centred on y between two x, each end carried
-# past its x by the given overhang
-proc uctile::dff::Run {layer y x1 x2 {width {}} {overhang {}}} {
-    if {$width eq ""} {
-        set width [expr {$layer eq "metal1" ? 0.16 : 0.20}]
-    }
-    if {$overhang eq ""} {
-        set overhang [expr {$width / 2}]
-    }
-    paint_box $layer [expr {min($x1, $x2) - $overhang}] [expr {$y - $width / 2}] \
-        [expr {max($x1, $x2) + $overhang}] [expr {$y + $width / 2}]
 }
 
 proc uctile::dff {} {

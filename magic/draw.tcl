@@ -152,3 +152,46 @@ proc uctile::paint_halo_obs {width {height {}}} {
         }
     }
 }
+
+# Paint the crossing columns of a slice, given as pairs of edges, as
+# Metal2 obstruction over the whole height, for the LEF only. Metal3 is
+# left open, because the spine pins run across every column.
+proc uctile::paint_crossing_obs {edges height} {
+    if {[llength $edges] % 2} {
+        error "paint_crossing_obs: the column edges '$edges' are not pairs"
+    }
+    tech unlocked obsm2
+    foreach {low high} $edges {
+        paint_box obsm2 $low 0 $high $height
+    }
+    tech revert obsm2
+}
+
+# Paint one via area centred on x, y, in which Magic puts one cut
+proc uctile::Via {layers x y} {
+    set half [expr {$::uctile::via / 2}]
+    foreach layer $layers {
+        paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# Vertical line of a layer centred on x
+proc uctile::Line {layer x y1 y2 {width {}}} {
+    if {$width eq ""} {
+        set width [expr {$layer eq "metal1" ? 0.16 : 0.20}]
+    }
+    paint_box $layer [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
+}
+
+# Horizontal run of a layer centred on y between two x, each end carried
+# past its x by the given overhang
+proc uctile::Run {layer y x1 x2 {width {}} {overhang {}}} {
+    if {$width eq ""} {
+        set width [expr {$layer eq "metal1" ? 0.16 : 0.20}]
+    }
+    if {$overhang eq ""} {
+        set overhang [expr {$width / 2}]
+    }
+    paint_box $layer [expr {min($x1, $x2) - $overhang}] [expr {$y - $width / 2}] \
+        [expr {max($x1, $x2) + $overhang}] [expr {$y + $width / 2}]
+}

@@ -84,4 +84,12 @@ namespace eval uctile::template {
     define race_skew_bound_ps  60   "largest skew between CKP and CKN that a driver may give at any bit: under half the least race margin of the extracted bit slice, 136 ps at fast_1p32V_m40C in case d1_rise_late_30ps (tclsh benches/race.tcl uctile_dff under signoff run signoff/uctile.toml at commit 2e2ac5f), with room for layout changes"
     define pin_layer           metal2 "vertical, so the router reaches the pins from Metal3"
     define pin_tracks          {D 0.72 Q 4.08} "site centres of the bit slice, over the D gate and the Q strip"
+
+    # Clock driver slices: NMOS and PMOS W (um) of each stage at each drive
+    define driver_first        {x1 {0.6 0.9} x2 {1.2 1.8}} "inverter from CK to the input of CKP's last stage"
+    define driver_ckp          {x1 {1.2 1.8} x2 {2.4 3.6}} "last stage of CKP: 4 or 8 bit slices on the spine of both rows"
+    define driver_ckn          {x1 {0.6 0.9} x2 {1.2 1.8}} "last stage of CKN, driven by CK itself: half the size of CKP's, so that it is slower by about the first inverter's delay and the phases cross within race_skew_bound_ps (schematic at typ, slow and fast)"
+    define driver_units        {finger {x1 {1 1 1 1} x2 {2 2 1 1}} tiled {x1 {2 2 1 1} x2 {4 4 2 2}}} "units of CKP's NMOS and PMOS and of CKN's NMOS and PMOS; a tiled unit has fingers of at least 0.30 um, so CKN's x1 stage has one unit"
+    define driver_d            0.11 "drain contact distance of the driver devices (Cnt.f)"
+    define driver_local_track  1.74 "Metal3 track of a driver row between the spine tracks, from a rail centre"
 }

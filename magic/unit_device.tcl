@@ -277,6 +277,7 @@ proc uctile::unit_device {type W L units d style {options {}}} {
     set prediction [formulas::predict $type $W $L $units $d $style]
     dict set prediction finger_um $finger
     dict set prediction rail_um $right
+    dict set prediction pins $pins
     return $prediction
 }
 

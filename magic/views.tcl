@@ -4,7 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root magic draw.tcl]
 
 # Port uses other than signal
-set uctile_port_uses {VDD power VSS ground CKP clock CKN clock}
+set uctile_port_uses {VDD power VSS ground CKP clock CKN clock CK clock}
 
 if {![info exists ::env(UCTILE_VIEW_CELLS)] || [string trim $::env(UCTILE_VIEW_CELLS)] eq ""} {
     puts "views: UCTILE_VIEW_CELLS names no cell"
@@ -53,8 +53,11 @@ proc write_view {root name} {
         error "$name has its boundary corner at $x1 $y1, not at the origin"
     }
 
-    # Mark the rail halo and the block class
+    # Mark the rail halo, the crossing columns and the block class
     uctile::paint_halo_obs $x2 $y2
+    if {![catch {property crossings} crossings] && $crossings ne ""} {
+        uctile::paint_crossing_obs $crossings $y2
+    }
     property LEFclass BLOCK
 
     # Check that the layout's ports are the schematic's, since Magic only

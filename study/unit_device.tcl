@@ -5,9 +5,11 @@ source [file join $root magic formulas.tcl]
 source [file join $root magic cells.tcl]
 source [file join $root study extraction.tcl]
 source [file join $root study report.tcl]
+source [file join $root benches drain_cap.tcl]
 
 namespace eval uctile::study {
-    namespace export read_size miss_percent misses pending_keys unlisted compare read_figures
+    namespace export read_size miss_percent misses pending_keys unlisted compare read_figures wiring_row \
+        drain_bench_cells
     # Largest miss that the statement of work allows, in percent
     variable limit 10.0
     variable figures {area_um2 ad_um2 pd_um}
@@ -88,11 +90,16 @@ proc uctile::study::pending_keys {path} {
     return $keys
 }
 
-# Return the misses that have no study row on the pending list
+# Return the misses that have no study row on the pending list. A row
+# names its key, or takes study:CELL:FIGURE.
 proc uctile::study::unlisted {misses keys} {
     set missing {}
     foreach row $misses {
-        set key "study:[dict get $row cell]:[dict get $row figure]"
+        if {[dict exists $row key]} {
+            set key [dict get $row key]
+        } else {
+            set key "study:[dict get $row cell]:[dict get $row figure]"
+        }
         if {$key ni $keys} {
             lappend missing $key
         }
@@ -115,6 +122,33 @@ proc uctile::study::read_figures {path names} {
         dict set figures $name $value
     }
     return $figures
+}
+
+# Return the cells that the drain-capacitance benches of a signoff
+# configuration measure, in its order
+proc uctile::study::drain_bench_cells {path} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read signoff configuration $path: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    set cells {}
+    foreach {line cell} [regexp -all -inline -line {^\s*command\s*=\s*"tclsh benches/drain_cap\.tcl (\S+)"\s*$} $text] {
+        lappend cells $cell
+    }
+    if {![llength $cells]} {
+        error "$path: no bench runs benches/drain_cap.tcl"
+    }
+    return $cells
+}
+
+# Set the bench's wiring prediction beside the extracted wiring to the rail
+# side, as a row whose pending key is study:wiring:CELL
+proc uctile::study::wiring_row {cell figures} {
+    set predicted [dict get $figures wiring_predicted_ff]
+    set measured [dict get $figures wiring_ff]
+    dict create cell $cell figure wiring_ff key study:wiring:$cell \
+        predicted $predicted measured $measured miss [miss_percent $predicted $measured]
 }
 
 # Compare one cell's prediction with its extraction and drawn size
@@ -177,10 +211,18 @@ proc uctile::study::main {root} {
     }
 
     # Measure the drain capacitance of each device cell at the typical corner
-    set terms {cdrain_ff predicted_ff cwire_ff width_term_ff area_term_ff perimeter_term_ff}
+    set terms {cdrain_ff predicted_ff cwire_ff width_term_ff area_term_ff perimeter_term_ff
+        wiring_ff wiring_predicted_ff wiring_gate_ff wiring_metal1_ff wiring_metal2_ff}
     set capacitance {}
+    set wiringRows {}
+    set wiringTable {}
+    set drainDevice [dict create]
     set drainTotal [dict create]
-    foreach name [dict keys $::uctile_device_cells] {
+    set measured [drain_bench_cells [file join $root signoff devices.toml]]
+    foreach name $measured {
+        if {![dict exists $::uctile_device_cells $name]} {
+            error "unit_device: signoff/devices.toml measures $name, which is not a unit-device cell"
+        }
         set bench drain_cap_[string range $name 7 end]
         set simulate [list signoff sim signoff/devices.toml $bench --corner $corner]
         puts "unit_device: [join $simulate]"
@@ -192,14 +234,22 @@ proc uctile::study::main {root} {
         lappend rows [dict create cell $name figure cdrain_ff \
             predicted [dict get $figures predicted_ff] measured [dict get $figures cdrain_ff] \
             miss [miss_percent [dict get $figures predicted_ff] [dict get $figures cdrain_ff]]]
+        dict set drainDevice $name [dict get $figures cdrain_ff]
         dict set drainTotal $name [expr {[dict get $figures cdrain_ff] + [dict get $figures cwire_ff]}]
         lappend capacitance [format "| %s | %.3f | %.3f | %.3f | %.3f | %.3f | %.3f |" $name \
             {*}[lmap term {width_term_ff area_term_ff perimeter_term_ff predicted_ff cdrain_ff cwire_ff} {
                 dict get $figures $term
             }]]
+        set wiring [wiring_row $name $figures]
+        lappend wiringRows $wiring
+        lappend wiringTable [format "| %s | %.4f | %.4f | %.4f | %.4f | %+.1f | %.4f |" $name \
+            {*}[lmap term {wiring_metal1_ff wiring_metal2_ff wiring_predicted_ff wiring_ff} {
+                dict get $figures $term
+            }] [Shown [dict get $wiring miss]] [dict get $figures wiring_gate_ff]]
     }
     set found [misses $rows $limit]
-    set missing [unlisted $found [pending_keys [file join $root signoff pending]]]
+    set wiringFound [misses $wiringRows $limit]
+    set missing [unlisted [concat $found $wiringFound] [pending_keys [file join $root signoff pending]]]
 
     # Tabulate
     set table {}
@@ -213,7 +263,15 @@ proc uctile::study::main {root} {
             format "- %s %s: %+.2f %%" [dict get $row cell] [dict get $row figure] [dict get $row miss]
         }] \n]
     } else {
-        set missText "None of the [llength $rows] figures misses by more than $limit %."
+        set missText "None of the [llength $rows] figures in the table misses by more than $limit %. The drain wiring is compared on its own below."
+    }
+    if {[llength $wiringFound]} {
+        set wiringMissText [join [lmap row $wiringFound {
+            format "- %s: %+.1f %% (predicted %.4f fF, extracted %.4f fF), pending key %s" \
+                [dict get $row cell] [dict get $row miss] [dict get $row predicted] [dict get $row measured] [dict get $row key]
+        }] \n]
+    } else {
+        set wiringMissText "None of the [llength $wiringRows] cells misses by more than $limit %."
     }
     set ad [dict create]
     set pd [dict create]
@@ -223,6 +281,21 @@ proc uctile::study::main {root} {
             pd_um { dict set pd [dict get $row cell] [dict get $row measured] }
         }
     }
+    set drivers {}
+    foreach name [dict keys $::uctile_driver_devices] {
+        if {$name ni $measured} {
+            error "unit_device: no drain-capacitance bench measures $name"
+        }
+        lassign [dict get $::uctile_driver_devices $name] type W L units d style
+        lappend drivers [format "| %s | %s | %.1f | %s | %d | %.4f | %.2f | %.3f | %.3f |" $name \
+            [string toupper $type] $W $style $units [dict get $ad $name] [dict get $pd $name] \
+            [dict get $drainDevice $name] [dict get $drainTotal $name]]
+    }
+    set tech [uctile::drain_bench::tech_text [uctile::drain_bench::tech_file]]
+    set metals [uctile::drain_bench::metal_coefficients [uctile::drain_bench::tech_section $tech extract]]
+    set kit [lmap {metal key} {metal1 area_ff_per_um2 metal1 perimeter_ff_per_um metal2 area_ff_per_um2 metal2 perimeter_ff_per_um} {
+        format %.3f [expr {1e3 * [dict get $metals $metal $key]}]
+    }]
     set commit [uctile::report::commit_label $root $reportPath]
     set text [subst {# Unit device: prediction against extraction
 
@@ -244,15 +317,35 @@ The prediction is the sum of a width term, an area term (AD) and a perimeter ter
 
 $missText
 
+## Drain wiring
+
+The bench also predicts the wiring capacitance of the drain net from the metal that `uctile::unit_device` paints on it. It reads the boxes joined to the D label in the cell's own paint in `build/mag/CELL.mag` (the Metal1 drain pads, the Via1 cuts, the Metal2 drain bus and, in a tiled NMOS, the Metal2 drain strap of the crossing column) and takes each box as lying over the substrate. The Metal1 and Metal2 terms are the area times the kit's `defaultareacap` plus the outline times its `defaultperimeter`, read from the nominal variant of the extract section that `ihp-sg13g2.tech` includes ([lindex $kit 0] aF/um2 and [lindex $kit 1] aF/um for Metal1, [lindex $kit 2] aF/um2 and [lindex $kit 3] aF/um for Metal2). The generator's Metal1 on the drain contact strips lies in the device subcell and is left out.
+
+The extracted wiring that the bench strips from net D also holds coupling to other nets, which a prediction to substrate cannot hold. The coupling to the gate (last column) is therefore left out of the comparison, and the prediction is compared with the wiring from D to the rail, its well and the substrate. That part still holds the sidewall coupling from the drain metal to the source straps and the rail, because they are on the same node as the substrate (the NMOS taps tie the substrate to VSS, and the PMOS NWell is VDD), so Magic's netlist cannot separate them. It also reflects the shielding of the bus by the diffusion, the gates and the Metal1 below it, which the prediction ignores. The extraction does not change with the corner. All values are in fF.
+
+| cell | Metal1 term | Metal2 term | predicted | extracted to rail and substrate | miss (%) | coupling to G |
+|---|---|---|---|---|---|---|
+[join $wiringTable \n]
+
+Misses beyond $limit %:
+
+$wiringMissText
+
 ## Styles compared
 
 For the same W and d, the finger and tiled NMOS have extracted drain areas of [format %.4f [dict get $ad uctile_ndev_finger]] and [format %.4f [dict get $ad uctile_ndev_tiled]] um2, and drain perimeters of [format %.2f [dict get $pd uctile_ndev_finger]] and [format %.2f [dict get $pd uctile_ndev_tiled]] um. The PMOS pair has [format %.4f [dict get $ad uctile_pdev_finger]] and [format %.4f [dict get $ad uctile_pdev_tiled]] um2, and [format %.2f [dict get $pd uctile_pdev_finger]] and [format %.2f [dict get $pd uctile_pdev_tiled]] um. A rectangular unit puts each drain strip between two fingers, as the finger style does, so the drain area depends only on W, d and c, and the tiled style adds the strip ends of its extra fingers to the perimeter. With the wiring on the drain net, the drain carries [format %.2f [dict get $drainTotal uctile_ndev_tiled]] fF in the tiled NMOS against [format %.2f [dict get $drainTotal uctile_ndev_finger]] fF in the finger NMOS, and [format %.2f [dict get $drainTotal uctile_pdev_tiled]] against [format %.2f [dict get $drainTotal uctile_pdev_finger]] fF for the PMOS, at the $corner corner.
+
+The last-stage devices of the clock drivers compare as follows, with the drain capacitance of the devices alone and with the drain wiring at the $corner corner (fF).
+
+| cell | type | W (um) | style | units | AD (um2) | PD (um) | devices | with wiring |
+|---|---|---|---|---|---|---|---|---|
+[join $drivers \n]
 }]
     uctile::report::write $reportPath $text
     puts $text
     puts "unit_device: wrote reports/unit_device.md"
 
-    foreach row $found {
+    foreach row [concat $found $wiringFound] {
         puts [format "unit_device: MISS %s %s %+.2f %%" [dict get $row cell] [dict get $row figure] [dict get $row miss]]
     }
     if {[llength $missing]} {

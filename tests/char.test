@@ -34,7 +34,7 @@ proc dff_setup {} {
     set channel [open $header w]
     puts $channel [uctile::ngspice::header $::corner]
     close $channel
-    set order [uctile::ngspice::ports [read_text $::netlist_path] uctile_dff $::uctile::char::ports]
+    set order [uctile::ngspice::ports [read_text $::netlist_path] uctile_dff [dict get $::uctile::char::ports flop]]
     dict create header $header netlist $::netlist_path cell uctile_dff order $order \
         vdd $::vdd folder $folder
 }
@@ -440,5 +440,35 @@ test char-7.3 {the CKP energy in the Liberty is under 5 % of C(CKP) VDD^2} -body
     puts [format "char.test: CKP rise plus fall energy written %.6f pJ, C(CKP) VDD^2 %.5f pJ" $written $charge]
     expr {abs($written) < 0.05 * $charge}
 } -result 1
+
+
+puts "char.test: the clock driver's decks and figures"
+test char-8.1 {a driver table of six CK points is refused} -body {
+    uctile::char::driver_deck {vdd 1.2} {0.01 0.03 0.1 0.2 0.3 0.4} {0.002 0.006}
+} -returnCodes error -result {char: the CK transition index has 6 points, more than 5}
+
+test char-8.2 {a driver table of five CK and five load points is written} -body {
+    set deck [uctile::char::driver_deck {header h.spice netlist n.spice cell drv order {CK CKP CKN VDD VSS} vdd 1.2} \
+        {0.01 0.03 0.1 0.2 0.3} {0.002 0.006 0.012 0.024 0.048}]
+    list [regexp -all {\ntran } $deck] [regexp {Cckp ckp 0 \{cl\}} $deck] [regexp {Cload} $deck]
+} -result {25 1 0}
+
+test char-8.3 {a driver whose CKP does not follow CK in a leakage state fails} -body {
+    set leakage "leak_ck0 = -1e-10\nckp_ck0 = 0\nleak_ck1 = -2e-10\nckp_ck1 = 0.3"
+    set rows {}
+    foreach row {0 1 2 3 4} {
+        foreach column {0 1 2 3 4} {
+            foreach name {ckp_cell_rise ckp_cell_fall ckp_rise_transition ckp_fall_transition
+                    ckn_cell_rise ckn_cell_fall ckn_rise_transition ckn_fall_transition} {
+                lappend rows "${name}_${row}_$column = 1e-10"
+            }
+            foreach edge {rise fall} {
+                lappend rows "supply_${edge}_${row}_$column = -1e-14" "leak_${edge}_${row}_$column = -1e-10" \
+                    "ck_${edge}_${row}_$column = -3e-15"
+            }
+        }
+    }
+    uctile::char::driver_cell drv [dict create delay [join $rows \n] leakage $leakage] 1.2
+} -returnCodes error -result {char: CKP of drv does not follow CK at 1}
 
 cleanupTests

@@ -49,10 +49,117 @@ set lef [join {
 } \n]
 set template {    define race_skew_bound_ps  45   "largest skew between CKP and CKN"}
 
-# Page of the fixture, with changes to each text
-proc sheet {{maps {}} {cell uctile_dff}} {
+# Table text whose entry at row r and column c is base + r/100 + c/1000 ns, so
+# that each value names its table, row and column
+proc arc_table {group base} {
+    set rows {}
+    foreach row {0 1 2 3} {
+        set entries [lmap column {0 1 2} {format %.3f [expr {$base + $row / 100.0 + $column / 1000.0}]}]
+        lappend rows "            \"[join $entries {, }]\""
+    }
+    return [join [list \
+        "        $group (delay_template_4x3) \{" \
+        "          index_1 (\"0.005, 0.01, 0.035, 0.2\");" \
+        "          index_2 (\"0.002, 0.01, 0.05\");" \
+        "          values ( \\" \
+        "[join $rows ", \\\n"] \\" \
+        "          );" \
+        "        \}" \
+    ] \n]
+}
+
+proc arc {phase function sense bases} {
+    set tables [lmap group {cell_rise rise_transition cell_fall fall_transition} base $bases {arc_table $group $base}]
+    return [join [list \
+        "    pin ($phase) \{" \
+        "      direction : output;" \
+        "      capacitance : 0;" \
+        "      max_capacitance : [expr {$phase eq "CKP" ? 0.048 : 0.036}];" \
+        "      function : \"$function\";" \
+        "      timing () \{" \
+        "        related_pin : \"CK\";" \
+        "        timing_type : combinational;" \
+        "        timing_sense : $sense;" \
+        {*}$tables \
+        "      \}" \
+        "    \}" \
+    ] \n]
+}
+
+# Driver fixture on the fixture's library head. The point is the third CK
+# transition (35 ps) and the second load (10 fF), so every delay and transition
+# at the point ends in 21 ps; CKP's tables start at 100 to 400 ps and CKN's at
+# 500 to 800 ps, rise before fall.
+set driver_cell {  lu_table_template (delay_template_4x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.005, 0.01, 0.035, 0.2");
+    index_2 ("0.002, 0.01, 0.05");
+  }
+  power_lut_template (power_template_4) {
+    variable_1 : input_net_transition;
+    index_1 ("0.005, 0.01, 0.035, 0.2");
+  }
+  cell (uctile_ckdrv_finger_x1) {
+    area : 61.6896;
+    cell_leakage_power : 167.5;
+    leakage_power () {
+      when : "!CK";
+      value : 177;
+    }
+    leakage_power () {
+      when : "CK";
+      value : 158;
+    }
+    pin (CK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0087;
+      max_transition : 0.3;
+      internal_power () {
+        rise_power (power_template_4) {
+          index_1 ("0.005, 0.01, 0.035, 0.2");
+          values ("0.0071, 0.0062, 0.0053, 0.0044");
+        }
+        fall_power (power_template_4) {
+          index_1 ("0.005, 0.01, 0.035, 0.2");
+          values ("0.0201, 0.0192, 0.0183, 0.0174");
+        }
+      }
+    }
+%CKP%
+%CKN%
+  }
+}
+set driver_typ [string range $fixture 0 [string first "  cell (uctile_dff)" $fixture]-1][string map [list \
+    %CKP% [arc CKP CK positive_unate {0.1 0.3 0.2 0.4}] \
+    %CKN% [arc CKN !CK negative_unate {0.5 0.7 0.6 0.8}] \
+] $driver_cell]\}\n
+set driver_slow [string map {0.121 0.171 {cell_leakage_power : 167.5;} {cell_leakage_power : 920;}} $driver_typ]
+set driver_fast [string map {0.121 0.091 {capacitance : 0.0087;} {capacitance : 0.0089;}} $driver_typ]
+set driver_lef [join {
+    "VERSION 5.7 ;"
+    "MACRO uctile_ckdrv_finger_x1"
+    "  CLASS BLOCK ;"
+    "  SIZE 8.160 BY 7.560 ;"
+    "  PIN VDD"
+    "    DIRECTION INOUT ;"
+    "    USE POWER ;"
+    "  END VDD"
+    "  PIN VSS"
+    "    DIRECTION INOUT ;"
+    "    USE GROUND ;"
+    "  END VSS"
+    "END uctile_ckdrv_finger_x1"
+    "END LIBRARY"
+} \n]
+set driver_template $template
+
+# Page of a fixture, with changes to each text; prefix driver_ takes the
+# driver fixture
+proc sheet {{maps {}} {cell uctile_dff} {prefix ""}} {
     foreach name {typ slow fast lef template} {
-        set $name [set ::$name]
+        set $name [set ::$prefix$name]
         if {[dict exists $maps $name]} {
             set $name [string map [dict get $maps $name] [set $name]]
         }
@@ -204,10 +311,11 @@ foreach {name maps cell result} [list \
 
 puts "datasheet.test: writing the page"
 # Build a project root in the scratch folder
-proc project {folder} {
+proc project {folder {cell uctile_dff} {prefix ""}} {
     foreach {path text} [list \
-        lib/uctile_typ_1p20V_25C.lib $::typ lib/uctile_slow_1p08V_125C.lib $::slow \
-        lib/uctile_fast_1p32V_m40C.lib $::fast lef/uctile_dff.lef $::lef magic/template.tcl $::template \
+        lib/uctile_typ_1p20V_25C.lib [set ::${prefix}typ] lib/uctile_slow_1p08V_125C.lib [set ::${prefix}slow] \
+        lib/uctile_fast_1p32V_m40C.lib [set ::${prefix}fast] lef/$cell.lef [set ::${prefix}lef] \
+        magic/template.tcl [set ::${prefix}template] \
     ] {
         file mkdir [file dirname [file join $folder $path]]
         set channel [open [file join $folder $path] w]
@@ -242,6 +350,120 @@ test datasheet-5.exit {an unknown cell ends the command with its message} -body 
     list [catch {exec [info nameofexecutable] [file join $root char datasheet.tcl] nocell} message] \
         [string match "datasheet: cannot read */lef/nocell.lef*" $message]
 } -result {1 1}
+
+puts "datasheet.test: the page of the driver fixture"
+set driver_page [sheet {} uctile_ckdrv_finger_x1 driver_]
+
+test datasheet-6.head {title, the driver's own text and the skew from the template} -body {
+    set summary [lindex [split $driver_page \n] 3]
+    list [lindex [split $driver_page \n] 1] \
+        [string match "`uctile_ckdrv_finger_x1` is the clock driver slice of a 4-bit *finger style*" $summary] \
+        [string match "*CKP follows CK through two inverters. CKN is CK inverted once*cross within 45 ps*" $summary] \
+        [string match *%* $summary]
+} -result {{# uctile_ckdrv_finger_x1 datasheet} 1 1 0}
+
+test datasheet-6.pins {CK capacitance at each corner, outputs and supplies without} -body {
+    lmap pin {CK CKP CKN VDD VSS} {row $driver_page $pin}
+} -result [list \
+    {input {macro clock} 8.7 8.7 8.9} \
+    {output {spine phase for the CKP pins of the bit slices, function `CK`} {} {} {}} \
+    {output {spine phase for the CKN pins of the bit slices, function `!CK`} {} {} {}} \
+    {supply {power, Metal1 rails at the top and bottom edges} {} {} {}} \
+    {supply {ground, Metal1 rail in the middle, shared by both rows} {} {} {}}]
+
+test datasheet-6.point {each phase, rise and fall apart, at 35 ps and 10 fF, corners in order} -body {
+    list [string match "*CK transition of 35 ps and a load of 10 fF on each phase, the table entries nearest to 30 ps and to 12 fF,*" $driver_page] \
+        {*}[lmap label {
+            "CK to CKP delay, CKP rising" "CK to CKP delay, CKP falling"
+            "CKP transition, rising" "CKP transition, falling"
+            "CK to CKN delay, CKN rising" "CK to CKN delay, CKN falling"
+            "CKN transition, rising" "CKN transition, falling"
+        } {row $driver_page $label}]
+} -result {1 {ps 121 171 91} {ps 221 221 221} {ps 321 321 321} {ps 421 421 421} {ps 521 521 521} {ps 621 621 621} {ps 721 721 721} {ps 821 821 821}}
+
+test datasheet-6.rest {area, CK energy at the first index, leakage and limits} -body {
+    list [string match "*rise plus fall entry at the first CK transition (5 ps)*" $driver_page] \
+        {*}[lmap label {
+            "area (LEF)" "CK internal energy per cycle" "mean leakage"
+            "CK max_transition" "CKP max_capacitance" "CKN max_capacitance"
+        } {row $driver_page $label}]
+} -result {1 {um2 61.69 61.69 61.69} {fJ 27.2 27.2 27.2} {pW 168 920 168} {ps 300 300 300} {fF 48 48 48} {fF 36 36 36}}
+
+test datasheet-6.tail {closing line names the driver} -body {
+    list [lindex [split [string trimright $driver_page] \n] end] [expr {[llength [split $driver_page \n]] < 45}]
+} -result {{Made by `tclsh char/datasheet.tcl uctile_ckdrv_finger_x1` from the Liberty files at commit abc1234.} 1}
+
+puts "datasheet.test: the driver's spine load and nearest index"
+test datasheet-7.transition {a CK index of 5, 25, 100 and 200 ps takes 25 ps, the energy still the first} -body {
+    set shifted [sheet {all {{0.005, 0.01, 0.035, 0.2} {0.005, 0.025, 0.1, 0.2}}} uctile_ckdrv_finger_x1 driver_]
+    list [string match "*CK transition of 25 ps and a load of 10 fF*" $shifted] \
+        [row $shifted "CK to CKP delay, CKP falling"] [row $shifted "CKN transition, rising"] \
+        [row $shifted "CK internal energy per cycle"]
+} -result {1 {ps 211 211 211} {ps 711 711 711} {fJ 27.2 27.2 27.2}}
+
+test datasheet-7.load {a load index of 2, 16 and 30 fF takes 16 fF for x1 and 30 fF for x2} -body {
+    set loads {{0.002, 0.01, 0.05} {0.002, 0.016, 0.03}}
+    set x1 [sheet [list all $loads] uctile_ckdrv_finger_x1 driver_]
+    set renamed [list {*}$loads uctile_ckdrv_finger_x1 uctile_ckdrv_finger_x2]
+    set x2 [sheet [list all $renamed lef $renamed] uctile_ckdrv_finger_x2 driver_]
+    list [string match "*a load of 16 fF on each phase, the table entries nearest to 30 ps and to 12 fF,*" $x1] \
+        [string match "*a load of 30 fF on each phase, the table entries nearest to 30 ps and to 24 fF,*" $x2] \
+        [row $x1 "CK to CKN delay, CKN falling"] [row $x2 "CK to CKN delay, CKN falling"] \
+        [string match "*of an 8-bit *" $x2]
+} -result {1 1 {ps 621 621 621} {ps 622 622 622} 1}
+
+puts "datasheet.test: refused driver inputs"
+set power_start [string first "      internal_power () \{" $driver_typ]
+set power_end [string first "    pin (CKP)" $driver_typ]
+set ck_power [string range $driver_typ $power_start [expr {$power_end - 6}]]
+set ck_line [expr {[lsearch [split $driver_slow \n] {*max_capacitance : 0.036;}] + 1}]
+set flop_group {area : 61.6896;
+    ff (IQ,IQN) {
+      next_state : "CK";
+      clocked_on : "CK";
+    }}
+foreach {name maps result} [list \
+    no_ck_power [list typ [list $ck_power {}]] \
+        "datasheet: typ Liberty, pin CK, internal_power: CK has 0 internal_power groups, expected one" \
+    no_fall_power {fast {{fall_power (} {fall_pow (}}} \
+        "datasheet: fast Liberty, pin CK, internal_power: specify: internal_power has 0 fall_power tables" \
+    neither {all {{timing_type : combinational;} {timing_type : rising_edge;}}} \
+        "datasheet: typ Liberty: cell uctile_ckdrv_finger_x1 has neither an ff group nor a combinational arc" \
+    flop_at_slow [list slow [list {area : 61.6896;} $flop_group]] \
+        "datasheet: the slow Liberty makes uctile_ckdrv_finger_x1 a flip-flop, the typ Liberty a driver" \
+    swapped_sense {typ {positive_unate negative_unate negative_unate positive_unate}} \
+        "datasheet: typ Liberty, pin CKP, combinational from CK: timing_sense is negative_unate, expected positive_unate" \
+    no_phase {all {{pin (CKN)} {pin (CKM)}}} \
+        "datasheet: typ Liberty, pin CKN: specify: cell uctile_ckdrv_finger_x1 has 0 pin groups named CKN" \
+    garbled {slow {{max_capacitance : 0.036;} {max_capacitance 0.036;}}} \
+        "datasheet: slow Liberty: specify: line $ck_line cannot be read: 'max_capacitance 0.036;'" \
+    no_supply {lef {{PIN VSS} {PIN GND} {END VSS} {END GND}}} \
+        "datasheet: MACRO uctile_ckdrv_finger_x1 in the LEF has no PIN VSS of USE GROUND" \
+] {
+    test datasheet-8.$name "refused driver: $name" -body {
+        sheet $maps uctile_ckdrv_finger_x1 driver_
+    } -returnCodes error -result $result
+}
+
+test datasheet-8.no_load {a driver description without a spine load} -setup {
+    set saved $uctile::datasheet::cells
+    dict unset uctile::datasheet::cells uctile_ckdrv_finger_x1 load
+} -body {
+    sheet {} uctile_ckdrv_finger_x1 driver_
+} -cleanup {
+    set uctile::datasheet::cells $saved
+} -returnCodes error -result "datasheet: char/datasheet.tcl gives no spine load for driver uctile_ckdrv_finger_x1"
+
+test datasheet-8.write {the written driver page is the page of the texts} -setup {
+    project [file join $scratch driver] uctile_ckdrv_finger_x1 driver_
+} -body {
+    set message [uctile::datasheet::write [file join $scratch driver] uctile_ckdrv_finger_x1 "at commit abc1234"]
+    set channel [open [file join $scratch driver doc datasheets uctile_ckdrv_finger_x1.md] r]
+    fconfigure $channel -encoding utf-8
+    set written [read $channel]
+    close $channel
+    list $message [expr {$written eq $driver_page}]
+} -result [list "datasheet: wrote [file join $scratch driver doc datasheets uctile_ckdrv_finger_x1.md]" 1]
 
 file delete -force $scratch
 cleanupTests

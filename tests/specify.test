@@ -132,7 +132,7 @@ test specify-2.2 {a 3x2 delay table gives its entry at row 1, column 0, and IQN 
 
 foreach {name change result} {
     no_cell {} {specify: library uctile_fixture has 0 cell groups named nocell}
-    no_ff {dict unset cell ff} {specify: cell uctile_dff has 0 ff groups, expected one}
+    no_ff {dict unset cell ff} {specify: pin Q of uctile_dff has a rising_edge arc in a cell with no ff}
     ff_clock {dict set cell ff clocked_on CLK} {specify: cell uctile_dff has 0 pin groups named CLK}
     ff_output {dict set cell ff next_state Q} {specify: the ff of cell uctile_dff names Q, which is not an input pin}
     function {pin_set Q function IQX} {specify: pin Q has function 'IQX', which is neither ff state}

@@ -115,5 +115,47 @@ test study-6.4 {a missing bench output fails} -body {
     read_figures [file join $scratch absent.log] {cdrain_ff}
 } -returnCodes error -match glob -result {cannot read bench output*}
 
+puts "study.test: drain wiring rows"
+proc wiring {cell predicted measured} {
+    wiring_row $cell [dict create wiring_predicted_ff $predicted wiring_ff $measured]
+}
+
+test study-7.1 {a wiring row carries its miss and its pending key} -body {
+    set row [wiring uctile_ckdrv_finger_x1_n 0.1076 0.2423]
+    list [dict get $row key] [format %.1f [dict get $row miss]]
+} -result {study:wiring:uctile_ckdrv_finger_x1_n -55.6}
+
+test study-7.2 {wiring misses just past 10 % on either side are listed, worst first, in either order} -body {
+    set rows [list [wiring a 1.099 1.0] [wiring b 1.101 1.0] [wiring c 0.901 1.0] [wiring d 0.88 1.0] [wiring e 1.5 1.0]]
+    list [lmap row [misses $rows 10.0] {dict get $row cell}] \
+        [lmap row [misses [lreverse $rows] 10.0] {dict get $row cell}]
+} -result {{e d b} {e d b}}
+
+test study-7.3 {a wiring miss needs its study:wiring row on the pending list} -body {
+    set path [write wiring_pending "study:wiring:b  predicted 1.101 fF, extracted 1.0 fF\nstudy:b:wiring_ff  not this key\n"]
+    unlisted [misses [list [wiring b 1.101 1.0] [wiring d 0.899 1.0]] 10.0] [pending_keys $path]
+} -result {study:wiring:d}
+
+test study-7.4 {a garbled wiring figure fails} -body {
+    wiring a 0.1 x0.2
+} -returnCodes error -match glob -result {*not a number*}
+
+puts "study.test: cells of the drain-capacitance benches"
+test study-8.1 {the cells are read from the benches' commands, in order} -body {
+    drain_bench_cells [write benches.toml [join {
+        {[[bench]]} {name = "drain_cap_b"} {command = "tclsh benches/drain_cap.tcl uctile_b"}
+        {[[bench]]} {name = "race"} {command = "tclsh benches/race.tcl uctile_dff"}
+        {[[bench]]} {name = "drain_cap_a"} {command = "tclsh benches/drain_cap.tcl uctile_a"}
+    } \n]]
+} -result {uctile_b uctile_a}
+
+test study-8.2 {a configuration without such a bench fails} -body {
+    drain_bench_cells [write none.toml "\[\[bench\]\]\nname = \"race\"\n"]
+} -returnCodes error -match glob -result {*no bench runs benches/drain_cap.tcl}
+
+test study-8.3 {a missing configuration fails} -body {
+    drain_bench_cells [file join $scratch absent.toml]
+} -returnCodes error -match glob -result {cannot read signoff configuration*}
+
 removeDirectory study_scratch
 cleanupTests

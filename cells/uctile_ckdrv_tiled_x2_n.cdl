@@ -1,0 +1,9 @@
+* uctile_ckdrv_tiled_x2_n: last stage of CKP of a clock driver, NMOS W 2.4 um L 0.13 um,
+* tiled style, 4 units of two 0.30 um fingers
+.SUBCKT uctile_ckdrv_tiled_x2_n G D VSS
+*.PININFO G:I D:B VSS:B
+MN0 D G VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=2
+MN1 D G VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=2
+MN2 D G VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=2
+MN3 D G VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=2
+.ENDS

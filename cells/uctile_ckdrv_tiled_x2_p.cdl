@@ -1,0 +1,9 @@
+* uctile_ckdrv_tiled_x2_p: last stage of CKP of a clock driver, PMOS W 3.6 um L 0.13 um,
+* tiled style, 4 units of two 0.45 um fingers
+.SUBCKT uctile_ckdrv_tiled_x2_p G D VDD
+*.PININFO G:I D:B VDD:B
+MP0 D G VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=2
+MP1 D G VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=2
+MP2 D G VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=2
+MP3 D G VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=2
+.ENDS
