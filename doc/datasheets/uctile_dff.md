@@ -35,4 +35,4 @@ The corners are typ (1.2 V, 25 °C), slow (1.08 V, 125 °C) and fast (1.32 V, -4
 | CKP max_transition | ps | 150 | 150 | 150 |
 | Q max_capacitance | fF | 30 | 30 | 30 |
 
-Made by `tclsh char/datasheet.tcl uctile_dff` from the Liberty files at commit 336824b.
+Made by `tclsh char/datasheet.tcl uctile_dff` from the Liberty files at commit b242ff8.
