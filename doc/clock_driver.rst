@@ -74,6 +74,6 @@ Driver                      skew at slow (ps)  slowest spine edge (ps)
 ``uctile_ckdrv_tiled_x2``   42.8               141.8
 ==========================  =================  ============================
 
-These figures are from ``signoff run signoff/uctile.toml`` at commit b242ff8.
+These figures are from ``signoff run signoff/uctile.toml`` under ``.ci/run`` on a clean clone of commit 7d7caa4.
 The spine edge is set by CKN at the slowest CK transition, because CKN's last stage takes CK directly.
 ``reports/driver_styles.md`` compares the two styles on area, drain capacitance and energy.
