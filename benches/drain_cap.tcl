@@ -450,14 +450,35 @@ proc uctile::drain_bench::wiring_miss_line {cell figures} {
         $cell [dict get $figures wiring_predicted_ff] [dict get $figures wiring_ff] $miss $wiring_limit
 }
 
-# Write the deck for one cell
-proc uctile::drain_bench::deck {cell type finger L header full devices vdd} {
-    variable ramp_ns
-    variable step_ps
+# Reference devices of one finger width: a bare device, one with drain
+# area added and one with drain perimeter added, as name, AD (um2) and
+# PD (um)
+proc uctile::drain_bench::references {} {
     variable area_um2
     variable perimeter_um
     variable bare_area_um2
     variable bare_perimeter_um
+    list bare $bare_area_um2 $bare_perimeter_um \
+        area $area_um2 $bare_perimeter_um \
+        perimeter $bare_area_um2 $perimeter_um
+}
+
+# Drain capacitance per um of W, per um2 of AD and per um of STI edge
+# from the capacitance of the three reference devices (fF)
+proc uctile::drain_bench::coefficients {bare area perimeter finger} {
+    variable area_um2
+    variable perimeter_um
+    variable bare_area_um2
+    dict create \
+        width_ff_per_um [expr {$bare / $finger}] \
+        area_ff_per_um2 [expr {($area - $bare) / ($area_um2 - $bare_area_um2)}] \
+        perimeter_ff_per_um [expr {($perimeter - $bare) / ($perimeter_um - $finger)}]
+}
+
+# Write the deck for one cell
+proc uctile::drain_bench::deck {cell type finger L header full devices vdd} {
+    variable ramp_ns
+    variable step_ps
     if {$type eq "nmos"} {
         set rail 0
         set gate 0
@@ -470,8 +491,7 @@ proc uctile::drain_bench::deck {cell type finger L header full devices vdd} {
         "Vvdd vdd 0 $vdd"]
 
     # Bare, area and perimeter reference devices of one finger
-    foreach {name ad pd} [list bare $bare_area_um2 $bare_perimeter_um \
-            area $area_um2 $bare_perimeter_um perimeter $bare_area_um2 $perimeter_um] {
+    foreach {name ad pd} [references] {
         lappend lines ".subckt ref_$name D G S" \
             "X0 D G S S sg13_lv_$type w=${finger}u l=${L}u ad=${ad}p pd=${pd}u as=1e-13 ps=1e-6 pre_layout=0" \
             ".ends ref_$name"
@@ -502,10 +522,6 @@ proc uctile::drain_bench::deck {cell type finger L header full devices vdd} {
 # the device part is set beside the formula, whose coefficients come from
 # single kit devices of the cell's finger width in the same run.
 proc uctile::drain_bench::run {root cell} {
-    variable area_um2
-    variable perimeter_um
-    variable bare_area_um2
-    variable bare_perimeter_um
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "drain_cap: $name is not set"
@@ -548,11 +564,7 @@ proc uctile::drain_bench::run {root cell} {
     dict for {name charge} $charges {
         dict set cap [string range $name 2 end] [expr {-$charge / $vdd * 1e15}]
     }
-    set bare [dict get $cap bare]
-    set coefficients [dict create \
-        width_ff_per_um [expr {$bare / $finger}] \
-        area_ff_per_um2 [expr {([dict get $cap area] - $bare) / ($area_um2 - $bare_area_um2)}] \
-        perimeter_ff_per_um [expr {([dict get $cap perimeter] - $bare) / ($perimeter_um - $finger)}]]
+    set coefficients [coefficients [dict get $cap bare] [dict get $cap area] [dict get $cap perimeter] $finger]
     set ad [uctile::formulas::drain_area $W $d]
     set pd [uctile::formulas::drain_perimeter $W $finger $d]
     set predicted [uctile::formulas::drain_cap $W $ad $pd $coefficients]

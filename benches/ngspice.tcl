@@ -1,7 +1,7 @@
 # Ngspice runner
 
 namespace eval uctile::ngspice {
-    namespace export run run_all measures header corner cdl_to_spice ports
+    namespace export run run_all measures header corner cdl_to_spice ports pwl_ps
 
     variable kit_init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     variable models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
@@ -234,4 +234,13 @@ proc uctile::ngspice::ports {text cell expected} {
         error "ngspice: $cell has ports '[join $order { }]', expected [join $expected { }] in any order"
     }
     return $order
+}
+
+# A piecewise-linear source from pairs of a time in ps and a level
+proc uctile::ngspice::pwl_ps {points} {
+    set words {}
+    foreach {time value} $points {
+        lappend words [format "%.3fp %g" $time $value]
+    }
+    return "pwl([join $words { }])"
 }

@@ -96,14 +96,6 @@ proc uctile::race::waveforms {case skew vdd} {
         stop [expr {$sample + 50}]]
 }
 
-proc uctile::race::Pwl {points} {
-    set words {}
-    foreach {time value} $points {
-        lappend words [format "%.3fp %g" $time $value]
-    }
-    return "pwl([join $words { }])"
-}
-
 # Read the port order of the slice's subcircuit
 proc uctile::race::ports {text cell} {
     variable ports
@@ -126,9 +118,9 @@ proc uctile::race::deck {setup case skew} {
         ".include $netlist" \
         "Vvdd vdd 0 $vdd" \
         "Vvss vss 0 0" \
-        "Vckp ckp 0 [Pwl [dict get $wave ckp]]" \
-        "Vckn ckn 0 [Pwl [dict get $wave ckn]]" \
-        "Vd d 0 [Pwl [dict get $wave d]]" \
+        "Vckp ckp 0 [uctile::ngspice::pwl_ps [dict get $wave ckp]]" \
+        "Vckn ckn 0 [uctile::ngspice::pwl_ps [dict get $wave ckn]]" \
+        "Vd d 0 [uctile::ngspice::pwl_ps [dict get $wave d]]" \
         "Xdut [join $nets { }] $cell" \
         "Cload q 0 ${load_ff}f" \
         ".control" \

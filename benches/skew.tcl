@@ -103,14 +103,6 @@ proc uctile::skew::waveform {transition vdd} {
     dict create points $points starts $edges stop $stop
 }
 
-proc uctile::skew::Pwl {points} {
-    set words {}
-    foreach {time value} $points {
-        lappend words [format "%.3fp %g" $time $value]
-    }
-    return "pwl([join $words { }])"
-}
-
 # Read the port order of a subcircuit
 proc uctile::skew::ports {text cell expected} {
     if {[catch {uctile::ngspice::ports $text $cell $expected} order]} {
@@ -184,7 +176,7 @@ proc uctile::skew::deck {setup transition} {
         ".include $slice" \
         "Vvdd vdd 0 $vdd" \
         "Vvss vss 0 0" \
-        "Vck ck 0 [Pwl [dict get $wave points]]" \
+        "Vck ck 0 [uctile::ngspice::pwl_ps [dict get $wave points]]" \
         "Xdriver [join [lmap port $driver_order {dict get $nets $port}] { }] $cell"]
     lappend lines {*}[spine $setup]
 

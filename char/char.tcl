@@ -5,6 +5,7 @@ source [file join $root benches ngspice.tcl]
 source [file join $root benches race.tcl]
 source [file join $root char decks.tcl]
 source [file join $root char liberty.tcl]
+source [file join $root char specify.tcl]
 
 namespace eval uctile::char {
     variable root $::root
@@ -48,10 +49,7 @@ proc uctile::char::area {cell} {
     }
     set text [read $channel]
     close $channel
-    if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]
-            || ![string is double -strict $width] || ![string is double -strict $height]} {
-        error "char: $path has no SIZE"
-    }
+    lassign [uctile::specify::lef_size $text $cell] width height
     expr {$width * $height}
 }
 

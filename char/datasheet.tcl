@@ -330,41 +330,9 @@ proc uctile::datasheet::Driver {library cell corner name figures} {
     return $figures
 }
 
-# Text of a macro in LEF, from its MACRO line to its END line
-proc uctile::datasheet::Macro {lef name} {
-    set quoted [regsub -all {\W} $name {\\&}]
-    if {![regexp -line -indices "^\\s*MACRO\\s+$quoted\\s*$" $lef start]} {
-        error "datasheet: the LEF has no MACRO $name"
-    }
-    set body [string range $lef [lindex $start 1] end]
-    if {![regexp -line -indices "^\\s*END\\s+$quoted\\s*$" $body end]} {
-        error "datasheet: MACRO $name in the LEF has no END line"
-    }
-    string range $body 0 [lindex $end 0]
-}
-
-# Size of a macro from LEF text (um)
-proc uctile::datasheet::Size {lef name} {
-    set body [Macro $lef $name]
-    set sizes [regexp -line -all -inline {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;\s*$} $body]
-    if {[llength $sizes] == 0} {
-        error "datasheet: MACRO $name in the LEF has no SIZE"
-    }
-    if {[llength $sizes] > 3} {
-        error "datasheet: MACRO $name in the LEF has [expr {[llength $sizes] / 3}] SIZE lines"
-    }
-    lassign $sizes -> width height
-    foreach value [list $width $height] {
-        if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value] || $value <= 0} {
-            error "datasheet: MACRO $name in the LEF has SIZE $width BY $height, which is not a size"
-        }
-    }
-    return [list $width $height]
-}
-
 # Check that a macro has its supply pins
 proc uctile::datasheet::Supplies {lef name} {
-    set body [Macro $lef $name]
+    set body [uctile::specify::lef_macro $lef $name]
     foreach {pin use} {VDD POWER VSS GROUND} {
         if {![regexp -line -indices "^\\s*PIN\\s+$pin\\s*$" $body start]
                 || ![regexp -line -indices -start [lindex $start 1] "^\\s*END\\s+$pin\\s*$" $body end]
@@ -398,7 +366,7 @@ proc uctile::datasheet::page {name typ slow fast lef template {source "at an unn
     }
     set text [dict get $cells $name]
     set skew [Skew $template]
-    lassign [Size $lef $name] width height
+    lassign [uctile::specify::lef_size $lef $name] width height
     set figures [dict create]
     set kind {}
     foreach corner {typ slow fast} {

@@ -52,7 +52,7 @@ proc uctile::specify::read_liberty {text} {
             } elseif {[regexp {^[A-Za-z0-9_.+-]+$} $piece]} {
                 lappend tokens [list $number word $piece]
             } elseif {$piece eq "\\" && $position == $last} {
-                # Skip a continuation
+                # A backslash at the line end continues the statement on the next line
             } elseif {$piece in {"{" "}" ( ) : ; ,}} {
                 lappend tokens [list $number mark $piece]
             } else {
@@ -496,6 +496,38 @@ proc uctile::specify::Read {path} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+# Text of a macro in LEF, from its MACRO line to its END line
+proc uctile::specify::lef_macro {lef name} {
+    set quoted [regsub -all {\W} $name {\\&}]
+    if {![regexp -line -indices "^\\s*MACRO\\s+$quoted\\s*$" $lef start]} {
+        error "lef: the LEF has no MACRO $name"
+    }
+    set body [string range $lef [lindex $start 1] end]
+    if {![regexp -line -indices "^\\s*END\\s+$quoted\\s*$" $body end]} {
+        error "lef: MACRO $name in the LEF has no END line"
+    }
+    string range $body 0 [lindex $end 0]
+}
+
+# Size of a macro from LEF text (um)
+proc uctile::specify::lef_size {lef name} {
+    set body [lef_macro $lef $name]
+    set sizes [regexp -line -all -inline {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;\s*$} $body]
+    if {[llength $sizes] == 0} {
+        error "lef: MACRO $name in the LEF has no SIZE"
+    }
+    if {[llength $sizes] > 3} {
+        error "lef: MACRO $name in the LEF has [expr {[llength $sizes] / 3}] SIZE lines"
+    }
+    lassign $sizes -> width height
+    foreach value [list $width $height] {
+        if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value] || $value <= 0} {
+            error "lef: MACRO $name in the LEF has SIZE $width BY $height, which is not a size"
+        }
+    }
+    return [list $width $height]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -5,7 +5,9 @@ source [file join $root magic formulas.tcl]
 source [file join $root magic cells.tcl]
 source [file join $root study extraction.tcl]
 source [file join $root benches ngspice.tcl]
+source [file join $root benches drain_cap.tcl]
 source [file join $root char specify.tcl]
+source [file join $root study report.tcl]
 
 namespace eval uctile::driver_styles {
     # Drives and the bit slices each one serves
@@ -27,14 +29,9 @@ namespace eval uctile::driver_styles {
     variable edge_margin_ns 0.05
     variable energy_step_ps 1
 
-    # Drain ramp of the drain-capacitance run, and the reference devices of
-    # benches/drain_cap.tcl: area and perimeter added to a bare device
+    # Drain ramp of the drain-capacitance run
     variable drain_ramp_ns 10
     variable drain_step_ps 10
-    variable area_um2 1.0
-    variable perimeter_um 10.0
-    variable bare_area_um2 1e-6
-    variable bare_perimeter_um 1e-6
 
     # Crossover search over the drain contact distance d (um), from Cnt.f
     variable crossover_range {0.11 2.0}
@@ -73,13 +70,12 @@ proc uctile::driver_styles::stage_cell {style drive stage} {
     return uctile_ckdrv_${style}_${drive}_$stage
 }
 
-# Area of an abstract (um2) from its SIZE line
-proc uctile::driver_styles::lef_area {text where} {
-    if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]
-            || ![string is double -strict $width] || ![string is double -strict $height]
-            || $width <= 0 || $height <= 0} {
-        Fail "$where has no SIZE"
+# Area of a cell's abstract (um2)
+proc uctile::driver_styles::lef_area {text cell} {
+    if {[catch {uctile::specify::lef_size $text $cell} size]} {
+        Fail $size
     }
+    lassign $size width height
     expr {$width * $height}
 }
 
@@ -340,10 +336,6 @@ proc uctile::driver_styles::reference_key {type finger} {
 proc uctile::driver_styles::drain_deck {header vdd cells} {
     variable drain_ramp_ns
     variable drain_step_ps
-    variable area_um2
-    variable perimeter_um
-    variable bare_area_um2
-    variable bare_perimeter_um
     set lines [list "* device drain capacitance of the clock drivers' last stages" $header "Vvdd vdd 0 $vdd"]
     set probes {}
     set references {}
@@ -362,8 +354,7 @@ proc uctile::driver_styles::drain_deck {header vdd cells} {
     set index 0
     dict for {key reference} $references {
         lassign $reference type finger L rail
-        foreach {name ad pd} [list bare $bare_area_um2 $bare_perimeter_um \
-                area $area_um2 $bare_perimeter_um perimeter $bare_area_um2 $perimeter_um] {
+        foreach {name ad pd} [uctile::drain_bench::references] {
             set probe ref${index}_$name
             lappend lines "X$probe d_$probe $rail $rail $rail sg13_lv_$type w=${finger}u l=${L}u ad=${ad}p pd=${pd}u as=1e-13 ps=1e-6 pre_layout=0"
             lappend probes $probe
@@ -389,18 +380,6 @@ proc uctile::driver_styles::drain_caps {output probes vdd} {
         dict set caps [string range $name 2 end] [expr {-$charge / $vdd * 1e15}]
     }
     return $caps
-}
-
-# Coefficients of the formula from the three reference devices of one
-# finger width, as benches/drain_cap.tcl takes them
-proc uctile::driver_styles::coefficients {bare area perimeter finger} {
-    variable area_um2
-    variable perimeter_um
-    variable bare_area_um2
-    dict create \
-        width_ff_per_um [expr {$bare / $finger}] \
-        area_ff_per_um2 [expr {($area - $bare) / ($area_um2 - $bare_area_um2)}] \
-        perimeter_ff_per_um [expr {($perimeter - $bare) / ($perimeter_um - $finger)}]
 }
 
 # The formulas' device drain capacitance of a set of stages at contact
@@ -493,7 +472,7 @@ proc uctile::driver_styles::inputs {root} {
                 capacitors [dict get [uctile::extraction::read_parasitics $path] capacitors]]
             set lef [lef_path $root $cell]
             dict set entry lef $lef
-            dict set entry area_um2 [lef_area [read_text $lef] $lef]
+            dict set entry area_um2 [lef_area [read_text $lef] $cell]
             foreach stage $stages {
                 set name [stage_cell $style $drive $stage]
                 if {![dict exists $::uctile_driver_devices $name]} {
@@ -526,20 +505,6 @@ proc uctile::driver_styles::inputs {root} {
         dict set inputs libraries $corner [dict create path $path library $library]
     }
     return $inputs
-}
-
-# Commit of the run, and whether the tree held changes
-proc uctile::driver_styles::commit_text {root} {
-    if {[catch {exec git -C $root rev-parse --short HEAD 2>@1} commit]} {
-        Fail "git rev-parse failed: $commit"
-    }
-    if {[catch {exec git -C $root status --porcelain 2>@1} status]} {
-        Fail "git status failed: $status"
-    }
-    if {[string trim $status] ne ""} {
-        append commit " with uncommitted changes"
-    }
-    return $commit
 }
 
 # Report
@@ -738,7 +703,7 @@ proc uctile::driver_styles::main {root} {
 
     puts "driver_styles: reading the extracted drivers, their last stages, abstracts and Liberty"
     set inputs [inputs $root]
-    set commit [commit_text $root]
+    set commit [uctile::report::commit_label $root reports/driver_styles.md]
     file delete -force $folder
 
     # Sum AD and PD of each driver's last stages
@@ -798,7 +763,7 @@ proc uctile::driver_styles::main {root} {
     set index 0
     foreach key [dict get $run references] {
         set finger [lindex $key 1]
-        dict set coefficients $key [coefficients [dict get $caps ref${index}_bare] \
+        dict set coefficients $key [uctile::drain_bench::coefficients [dict get $caps ref${index}_bare] \
             [dict get $caps ref${index}_area] [dict get $caps ref${index}_perimeter] $finger]
         incr index
     }

@@ -78,9 +78,9 @@ proc uctile::latch_study::charge_deck {header netlist cell order vdd toggle} {
     set lines [list "* clock charge and CK to Q of $cell, D [expr {$toggle ? "toggling" : "held low"}]" \
         ".include $header" ".include $netlist" \
         "Vvdd vdd 0 $vdd" "Vvss vss 0 0" \
-        "Vckp ckp 0 [uctile::race::Pwl $ckp]" \
-        "Vckn ckn 0 [uctile::race::Pwl $ckn]" \
-        "Vd d 0 [uctile::race::Pwl $d]" \
+        "Vckp ckp 0 [uctile::ngspice::pwl_ps $ckp]" \
+        "Vckn ckn 0 [uctile::ngspice::pwl_ps $ckn]" \
+        "Vd d 0 [uctile::ngspice::pwl_ps $d]" \
         "Xdut [join [lmap port $order {string tolower $port}] { }] $cell" \
         "Cload q 0 ${load_ff}f" \
         ".control" "tran ${step_ps}p ${stop}p"]

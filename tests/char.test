@@ -202,7 +202,7 @@ test char-5.7 {an unknown pulse level fails} -body {
     uctile::char::pulse_deck [dff_setup] middle {0.01} {0 0.64}
 } -returnCodes error -result {char: a pulse is high or low, not 'middle'}
 
-puts "char.test: pin capacitance of D by hand"
+puts "char.test: pin capacitance of D against a hand calculation"
 # Read a parameter of the kit's PSP card of a device at tt with
 # pre_layout 0. The card names the oxide thicknesses toxo and toxovo, and
 # a corner factor in a value is taken from section mos_tt.
@@ -319,14 +319,14 @@ test char-6.4 {the simulated pin capacitance of D is within 0.75 to 1.33 of the 
     set simulated [expr {$sum / 4 / $::vdd * 1e15}]
     set hand [net_capacitance D [uctile::extraction::read_netlist $::netlist_path] \
         [dict get [uctile::extraction::read_parasitics $::netlist_path] capacitors] [kit]]
-    puts [format "char.test: C(D) simulated %.3f fF, by hand %.3f fF (gates %.3f, junctions %.3f, wires %.3f), ratio %.2f" \
+    puts [format "char.test: C(D) simulated %.3f fF, hand calculation %.3f fF (gates %.3f, junctions %.3f, wires %.3f), ratio %.2f" \
         $simulated [dict get $hand total] [dict get $hand gates] [dict get $hand junctions] \
         [dict get $hand wires] [expr {$simulated / [dict get $hand total]}]]
     set ratio [expr {$simulated / [dict get $hand total]}]
     expr {$ratio >= 0.75 && $ratio <= 1.33}
 } -result 1
 
-puts "char.test: energy of a Q event by hand"
+puts "char.test: energy of a Q event against a hand calculation"
 # Run the delay deck at its first point and read every inner net before
 # and after the two capture edges. Ngspice prints the names in lower case. A net swings when it starts within
 # 10 % of one rail and ends within 10 % of the other on both captures.
@@ -425,7 +425,7 @@ test char-7.2 {the Q energy in the Liberty is within 0.6 to 1.6 of the hand figu
     }
     set hand [expr {$::vdd * $::vdd * $total * 1e-3}]
     set ratio [expr {$written / $hand}]
-    puts [format "char.test: Q rise plus fall energy written %.5f pJ, by hand %.5f pJ from %.3f fF (%s), ratio %.2f" \
+    puts [format "char.test: Q rise plus fall energy written %.5f pJ, hand calculation %.5f pJ from %.3f fF (%s), ratio %.2f" \
         $written $hand $total [join $parts {, }] $ratio]
     expr {$ratio >= 0.6 && $ratio <= 1.6}
 } -result 1

@@ -294,11 +294,11 @@ foreach {name maps cell result} [list \
     corners_apart {fast {{0.001, 0.01} {0.001, 0.017}}} uctile_dff \
         "datasheet: the fast Liberty takes its point at 0.02 ns and 0.001 pF, the typ Liberty at 0.02 ns and 0.01 pF" \
     no_size {lef {{  SIZE 2.400 BY 3.780 ;} {}}} uctile_dff \
-        "datasheet: MACRO uctile_dff in the LEF has no SIZE" \
+        "lef: MACRO uctile_dff in the LEF has no SIZE" \
     bad_size {lef {{BY 3.780} {BY x}}} uctile_dff \
-        "datasheet: MACRO uctile_dff in the LEF has SIZE 2.400 BY x, which is not a size" \
+        "lef: MACRO uctile_dff in the LEF has SIZE 2.400 BY x, which is not a size" \
     no_macro {lef {{MACRO uctile_dff} {MACRO uctile_dff_array}}} uctile_dff \
-        "datasheet: the LEF has no MACRO uctile_dff" \
+        "lef: the LEF has no MACRO uctile_dff" \
     no_skew {template {race_skew_bound_ps race_skew}} uctile_dff \
         "datasheet: the template has no race_skew_bound_ps" \
     bad_skew {template {{45 } {4x5 }}} uctile_dff \

@@ -115,7 +115,7 @@ set coefficients [dict create \
 set finger {{nmos 1.2 0.13 1 0.11 finger}}
 set tiled {{nmos 1.2 0.13 2 0.11 tiled}}
 
-test driver_styles-2.7 {the formulas' drain capacitance of a stage at d = 0.11 um, by hand} -body {
+test driver_styles-2.7 {the formulas' drain capacitance of a stage at d = 0.11 um, against a hand calculation} -body {
     format %.4f [uctile::driver_styles::formula_cap $finger 0.11 $coefficients]
 } -result 0.7976
 
@@ -182,7 +182,7 @@ test driver_styles-3.4 {a stage with nothing on its drain fails} -body {
     uctile::driver_styles::stage_sums $given
 } -returnCodes error -result {driver_styles: cell_n: no drain or source is on net D}
 
-test driver_styles-3.5 {the formulas' sums of the finger x1 stages, by hand} -body {
+test driver_styles-3.5 {the formulas' sums of the finger x1 stages, against a hand calculation} -body {
     set specs [lmap stage {n p ckn_n ckn_p} {
         dict get $::uctile_driver_devices uctile_ckdrv_finger_x1_$stage
     }]
@@ -190,14 +190,14 @@ test driver_styles-3.5 {the formulas' sums of the finger x1 stages, by hand} -bo
     list [format %.4f [dict get $sums ad_um2]] [format %.3f [dict get $sums pd_um]]
 } -result {0.8550 7.540}
 
-puts "driver_styles.test: other figures by hand"
+puts "driver_styles.test: other figures against hand calculations"
 test driver_styles-4.1 {the area is the product of the abstract's SIZE} -body {
-    format %.4f [uctile::driver_styles::lef_area "MACRO x\n  SIZE 8.160 BY 7.560 ;\nEND x" x.lef]
+    format %.4f [uctile::driver_styles::lef_area "MACRO x\n  SIZE 8.160 BY 7.560 ;\nEND x" x]
 } -result 61.6896
 
 test driver_styles-4.2 {an abstract without SIZE fails} -body {
-    uctile::driver_styles::lef_area "MACRO x\nEND x" x.lef
-} -returnCodes error -result {driver_styles: x.lef has no SIZE}
+    uctile::driver_styles::lef_area "MACRO x\nEND x" x
+} -returnCodes error -result {driver_styles: lef: MACRO x in the LEF has no SIZE}
 
 test driver_styles-4.3 {the wiring of a net sums every capacitor with an end on it or its pieces} -body {
     set path [write [file join $scratch wiring.spice] [join {
@@ -281,8 +281,8 @@ test driver_styles-4.10 {drain charge turns into capacitance in fF} -body {
     list [format %.3f [dict get $caps a]] [format %.3f [dict get $caps b]]
 } -result {1.000 0.250}
 
-test driver_styles-4.11 {the coefficients of one finger width, by hand} -body {
-    set found [uctile::driver_styles::coefficients 0.3 1.1 0.5 0.6]
+test driver_styles-4.11 {the coefficients of one finger width, against a hand calculation} -body {
+    set found [uctile::drain_bench::coefficients 0.3 1.1 0.5 0.6]
     lmap key {width_ff_per_um area_ff_per_um2 perimeter_ff_per_um} {format %.5f [dict get $found $key]}
 } -result {0.50000 0.80000 0.02128}
 
@@ -374,20 +374,7 @@ test driver_styles-5.5 {the inputs of every driver are read when all are there} 
         [dict size [dict get $inputs drivers uctile_ckdrv_tiled_x2 stages]] \
         [format %.2f [dict get $inputs drivers uctile_ckdrv_finger_x1 area_um2]]
 } -result [list 4 {typ_1p20V_25C slow_1p08V_125C} 4 [format %.2f [uctile::driver_styles::lef_area \
-    [uctile::driver_styles::read_text [uctile::driver_styles::lef_path $root uctile_ckdrv_finger_x1]] lef]]]
-
-puts "driver_styles.test: commit"
-test driver_styles-6.1 {the commit is named, with uncommitted changes once the tree changes} -body {
-    set repository [file join $scratch repository]
-    write [file join $repository file.txt] one
-    exec git -C $repository init -q
-    exec git -C $repository -c user.name=uctile -c user.email=uctile@invalid add file.txt
-    exec git -C $repository -c user.name=uctile -c user.email=uctile@invalid commit -q -m one
-    set clean [uctile::driver_styles::commit_text $repository]
-    write [file join $repository file.txt] two
-    set changed [uctile::driver_styles::commit_text $repository]
-    list [regexp {^[0-9a-f]{7,}$} $clean] [expr {$changed eq "$clean with uncommitted changes"}]
-} -result {1 1}
+    [uctile::driver_styles::read_text [uctile::driver_styles::lef_path $root uctile_ckdrv_finger_x1]] uctile_ckdrv_finger_x1]]]
 
 removeDirectory driver_styles_scratch
 cleanupTests

@@ -157,5 +157,29 @@ test study-8.3 {a missing configuration fails} -body {
     drain_bench_cells [file join $scratch absent.toml]
 } -returnCodes error -match glob -result {cannot read signoff configuration*}
 
+puts "study.test: the commit that a report names"
+test study-9.1 {a clean tree gives the commit, a changed source adds a mark, a rewritten report does not} -body {
+    set repository [file join $scratch repository]
+    file mkdir [file join $repository reports]
+    foreach path {file.txt reports/a.md} {
+        set channel [open [file join $repository $path] w]
+        puts $channel one
+        close $channel
+    }
+    exec git -C $repository init -q
+    exec git -C $repository add file.txt reports/a.md
+    exec git -C $repository -c user.name=uctile -c user.email=uctile@invalid commit -q -m one
+    set clean [uctile::report::commit_label $repository reports/a.md]
+    set channel [open [file join $repository reports a.md] w]
+    puts $channel two
+    close $channel
+    set report_only [uctile::report::commit_label $repository reports/a.md]
+    set channel [open [file join $repository file.txt] w]
+    puts $channel two
+    close $channel
+    set changed [uctile::report::commit_label $repository reports/a.md]
+    list [regexp {^[0-9a-f]{7,}$} $clean] [expr {$report_only eq $clean}] [expr {$changed eq "$clean + changes"}]
+} -result {1 1 1}
+
 removeDirectory study_scratch
 cleanupTests
