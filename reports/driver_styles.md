@@ -79,4 +79,4 @@ At x2 the finger driver draws 8.74 fJ (7.6 %) less per cycle than the tiled one 
 
 The formulas give the crossover contact distance, where the tiled and finger last stages have the same device drain capacitance for these W and unit counts, searched over d from 0.11 to 2.0 um in steps of 0.01 um: at x1, no crossover in that range; at x2, no crossover in that range. For the same W the formulas give both styles the same drain area, W (d + c/2), and the same gate edge, W, while each extra finger of the tiled style adds a contact strip end of 2d + c to the STI edge of the drain. At x1 the formulas put the tiled stages 0.037 fF above the finger ones at d = 0.11 um and 0.430 fF above at 2.0 um. At x2 the formulas put the tiled stages 0.110 fF above the finger ones at d = 0.11 um and 1.291 fF above at 2.0 um. The difference stays small because the kit's devices at typ charge only 0.022 to 0.030 fF per um of STI edge, against 0.721 to 0.827 fF per um2 of drain area and 0.334 to 0.483 fF per um of gate edge, of which both styles have the same amount.
 
-Made by `tclsh study/driver_styles.tcl` from the project root at commit b242ff8 with uncommitted changes.
+Made by `tclsh study/driver_styles.tcl` from the project root at commit d104cb5.

@@ -1,6 +1,6 @@
 # Unit device: prediction against extraction
 
-Made by `tclsh study/unit_device.tcl` (or `make study`) from the project root at commit b242ff8 + changes. It ran `signoff extract signoff/devices.toml uctile_ndev_finger uctile_ndev_tiled uctile_pdev_finger uctile_pdev_tiled uctile_ckdrv_finger_x1_n uctile_ckdrv_finger_x1_p uctile_ckdrv_finger_x1_ckn_n uctile_ckdrv_finger_x1_ckn_p uctile_ckdrv_tiled_x1_n uctile_ckdrv_tiled_x1_p uctile_ckdrv_tiled_x1_ckn_n uctile_ckdrv_tiled_x1_ckn_p uctile_ckdrv_finger_x2_n uctile_ckdrv_finger_x2_p uctile_ckdrv_finger_x2_ckn_n uctile_ckdrv_finger_x2_ckn_p uctile_ckdrv_tiled_x2_n uctile_ckdrv_tiled_x2_p uctile_ckdrv_tiled_x2_ckn_n uctile_ckdrv_tiled_x2_ckn_p uctile_ckdrv_x1_first_n uctile_ckdrv_x1_first_p uctile_ckdrv_x2_first_n uctile_ckdrv_x2_first_p uctile_halo_test`, read each `build/extracted/CELL.spice`, and summed AD and PD over every device terminal on net D. The area is the bounding box that `make` recorded from Magic in `build/size/CELL.size`, the figure that signoff reports as CELL.area_um2. The prediction is `uctile::formulas::predict` with the cell's own arguments. The halo test cell adds a via stack and lines beside its device, so only its AD and PD are compared. The drain capacitance (cdrain_ff) is the device part that the bench `benches/drain_cap.tcl` measured at the typ corner through `signoff sim signoff/devices.toml drain_cap_CELL --corner typ`, with every wiring capacitor on the drain net left out, against `uctile::formulas::drain_cap`.
+Made by `tclsh study/unit_device.tcl` (or `make study`) from the project root at commit d104cb5. It ran `signoff extract signoff/devices.toml uctile_ndev_finger uctile_ndev_tiled uctile_pdev_finger uctile_pdev_tiled uctile_ckdrv_finger_x1_n uctile_ckdrv_finger_x1_p uctile_ckdrv_finger_x1_ckn_n uctile_ckdrv_finger_x1_ckn_p uctile_ckdrv_tiled_x1_n uctile_ckdrv_tiled_x1_p uctile_ckdrv_tiled_x1_ckn_n uctile_ckdrv_tiled_x1_ckn_p uctile_ckdrv_finger_x2_n uctile_ckdrv_finger_x2_p uctile_ckdrv_finger_x2_ckn_n uctile_ckdrv_finger_x2_ckn_p uctile_ckdrv_tiled_x2_n uctile_ckdrv_tiled_x2_p uctile_ckdrv_tiled_x2_ckn_n uctile_ckdrv_tiled_x2_ckn_p uctile_ckdrv_x1_first_n uctile_ckdrv_x1_first_p uctile_ckdrv_x2_first_n uctile_ckdrv_x2_first_p uctile_halo_test`, read each `build/extracted/CELL.spice`, and summed AD and PD over every device terminal on net D. The area is the bounding box that `make` recorded from Magic in `build/size/CELL.size`, the figure that signoff reports as CELL.area_um2. The prediction is `uctile::formulas::predict` with the cell's own arguments. The halo test cell adds a via stack and lines beside its device, so only its AD and PD are compared. The drain capacitance (cdrain_ff) is the device part that the bench `benches/drain_cap.tcl` measured at the typ corner through `signoff sim signoff/devices.toml drain_cap_CELL --corner typ`, with every wiring capacitor on the drain net left out, against `uctile::formulas::drain_cap`.
 
 | cell | figure | predicted | extracted | miss (%) |
 |---|---|---|---|---|
