@@ -67,16 +67,24 @@ proc uctile::ngspice::run_all {jobs count} {
     if {![string is integer -strict $count] || $count < 1} {
         error "ngspice: the number of parallel runs must be a whole number of at least 1, got '$count'"
     }
+    # Each run starts by reading the start-up file of its folder, which
+    # the next run into that folder rewrites, so a folder serves one job
     set names {}
+    set folders {}
     foreach job $jobs {
         if {[llength $job] != 3} {
             error "ngspice: a job needs a folder, a name and a deck"
         }
-        set name [lindex $job 1]
+        lassign $job folder name
         if {$name in $names} {
             error "ngspice: two jobs are named $name"
         }
+        set folder [file normalize $folder]
+        if {$folder in $folders} {
+            error "ngspice: two jobs share the run folder $folder"
+        }
         lappend names $name
+        lappend folders $folder
     }
     set Pool [dict create waiting $jobs running 0 outputs {} failures {}]
     set limit $count

@@ -289,7 +289,7 @@ proc uctile::skew::bench {cell} {
     set folder [file normalize $::env(SIGNOFF_DIR)]
     set jobs {}
     foreach transition [lsort -unique [lmap case [cases] {dict get $case transition}]] {
-        lappend jobs [list $folder ck_${transition}ps [deck $setup $transition]]
+        lappend jobs [list [file join $folder ck_${transition}ps] ck_${transition}ps [deck $setup $transition]]
     }
     set outputs [uctile::ngspice::run_all $jobs [llength $jobs]]
 

@@ -392,8 +392,8 @@ proc uctile::char::main {argv} {
                 vdd [dict get [uctile::ngspice::corner $corner] vdd] folder $folder]
             dict set setups $corner $cell $setup
             foreach job [jobs $setup $corner $kind] {
-                lset job 1 "$corner.$cell.[lindex $job 1]"
-                lappend jobs $job
+                lassign $job folder name deck
+                lappend jobs [list [file join $folder $name] $corner.$cell.$name $deck]
             }
         }
     }

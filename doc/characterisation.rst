@@ -20,7 +20,7 @@ You characterise every slice at every corner with::
     make lib                 # or: tclsh char/char.tcl [--corner NAME ...] [--jobs N]
 
 ``make lib`` first draws and extracts what it needs.
-Each table is one ngspice process that loops over its points in its control block, on one thread and in its own run folder under ``build/char/CORNER/CELL``.
+Each table is one ngspice process that loops over its points in its control block, on one thread and in its own run folder, ``build/char/CORNER/CELL/TABLE``.
 The processes run in parallel, as many as ``nproc`` gives.
 Nothing is random, so two runs on the same machine give the same files.
 ``make abstracts`` also writes ``build/verilog/CELL.v``, the Verilog model with a specify block that ``char/specify.tcl`` takes from the typical library, and ``make views`` copies it to ``verilog/``.

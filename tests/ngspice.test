@@ -156,6 +156,10 @@ test ngspice-4.3 {two jobs of one name are refused} -body {
     uctile::ngspice::run_all [list [list a same x] [list b same y]] 2
 } -returnCodes error -result {ngspice: two jobs are named same}
 
+test ngspice-4.5 {two jobs in one run folder are refused} -body {
+    uctile::ngspice::run_all [list [list [file join $scratch shared] a x] [list [file join $scratch shared] b y]] 2
+} -returnCodes error -match glob -result {ngspice: two jobs share the run folder */shared}
+
 test ngspice-4.4 {no parallel runs at all is refused} -body {
     uctile::ngspice::run_all {} 0
 } -returnCodes error -result {ngspice: the number of parallel runs must be a whole number of at least 1, got '0'}
