@@ -58,10 +58,10 @@ The whole check is `.ci/run`. It installs the Debian packages it needs that are 
 
 | run | 8 cores | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
-| `.ci/run` | 274 s | 708 s |
-| characterisation (`tclsh char/char.tcl`, inside `make abstracts`) | 57 s | 226 s |
+| `.ci/run` | 271 s | 691 s |
+| characterisation (`tclsh char/char.tcl`, inside `make abstracts`) | 56 s | 217 s |
 
-These are wall-clock times on this machine from a clean clone at commit 7d7caa4 with an empty HOME, with `time .ci/run` (the 2-core run under `taskset -c 0,1`). On 2 cores `signoff run signoff/uctile.toml` takes most of the rest: the race and skew benches 321 s, arcs 310 s and logic 240 s, partly at the same time.
+These are wall-clock times on this machine from a clean clone at commit 8271cea with an empty HOME, with `time .ci/run` (the 2-core run under `taskset -c 0,1`). On 2 cores `signoff run signoff/uctile.toml` takes most of the rest: the race and skew benches 313 s, arcs 297 s and logic 202 s, partly at the same time.
 
 ## Sign-off
 
