@@ -24,8 +24,13 @@ Procedure            Arguments                   Returns
 
 The type is ``nmos`` or ``pmos`` and the style is ``finger`` or ``tiled``.
 Lengths are in um.
-A number that is not finite, a unit count below 1, an unknown type or style, and a finger count that is odd or not whole are refused with an error.
-``uctile::unit_device`` adds the drawing limits on top of these (a finger of at least 0.30 um and no longer than the device band it is drawn in, L of at least 0.13 um, d of at least Cnt.f, and finger, L and d on the 10 nm grid to which the kit's Magic generator rounds them up).
+Every number is read by ``uctile::number`` (``magic/number.tcl``), which takes only plain finite decimals, so ``Inf``, ``NaN``, ``1e400``, ``0x2`` and ``010`` are refused with the name of the argument.
+A unit count below 1, an unknown type or style, and a finger count that is odd or not whole are refused too.
+``uctile::unit_device`` adds the drawing limits on top of these.
+The finger must be at least 0.30 um and no longer than the device band it is drawn in.
+L must lie between 0.13 um and 10 um, the kit's least and largest L, and d between Cnt.f and ``largest_d`` of the template (2.0 um).
+The finger, L and d must lie on the 10 nm grid to which the kit's Magic generator rounds them up, and the predicted cell may be no wider than ``widest_device_cell`` of the template (12.0 um), the widest slice.
+The options are a list of names and values, of which only ``labels`` (a boolean) is known.
 
 Symbols and SG13G2 values
 -------------------------

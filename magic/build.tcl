@@ -13,6 +13,29 @@ if {[info exists ::env(UCTILE_CELLS)] && $::env(UCTILE_CELLS) ne ""} {
 } else {
     set wanted [concat [dict keys $uctile_device_cells] [dict keys $uctile_slice_cells] $uctile_other_cells]
 }
+
+# Check the cells before build/mag is deleted
+if {[catch {uctile::check_cells $wanted UCTILE_CELLS} message]} {
+    puts "build: $message"
+    exit 1
+}
+if {[llength $wanted] == 0} {
+    puts "build: UCTILE_CELLS names no cell, so unset it to build every cell"
+    exit 1
+}
+set drawn {}
+foreach name $wanted {
+    if {[dict exists $uctile_cell_needs $name]} {
+        foreach needed [dict get $uctile_cell_needs $name] {
+            if {$needed ni $drawn} {
+                puts "build: $name places $needed, which UCTILE_CELLS must name before it"
+                exit 1
+            }
+        }
+    }
+    lappend drawn $name
+}
+
 file delete -force [file join $root build mag]
 foreach folder {mag gds size} {
     file mkdir [file join $root build $folder]

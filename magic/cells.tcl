@@ -46,3 +46,31 @@ set uctile_slice_cells {
     uctile_ckdrv_tiled_x1  {uctile::ckdrv tiled x1}
     uctile_ckdrv_tiled_x2  {uctile::ckdrv tiled x2}
 }
+
+# Cells that a drawing places, which the same run must draw before it
+set uctile_cell_needs {
+    uctile_dff_array {uctile_dff}
+    uctile_halo_test {uctile_dff}
+}
+foreach driver [dict keys $uctile_slice_cells] {
+    if {[regexp {^uctile_ckdrv_(finger|tiled)_(x[0-9]+)$} $driver -> style drive]} {
+        set needs [list uctile_ckdrv_${drive}_first_n uctile_ckdrv_${drive}_first_p]
+        foreach device {n p ckn_n ckn_p} {
+            lappend needs uctile_ckdrv_${style}_${drive}_$device
+        }
+        dict set uctile_cell_needs $driver $needs
+    }
+}
+
+# Refuse a garbled list, or a name that no procedure draws, taken from
+# the environment value given
+proc uctile::check_cells {names variable} {
+    if {[catch {llength $names}]} {
+        error "$variable is not a list of cell names: '$names'"
+    }
+    set known [concat [dict keys $::uctile_device_cells] [dict keys $::uctile_slice_cells] $::uctile_other_cells]
+    set unknown [lmap name $names {expr {$name in $known ? [continue] : $name}}]
+    if {[llength $unknown]} {
+        error "no procedure draws [join $unknown {, }], named in $variable"
+    }
+}

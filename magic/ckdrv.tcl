@@ -132,9 +132,51 @@ proc uctile::ckdrv::Bus {shape x} {
     list [expr {($y1 + $y2) / 2.0}]
 }
 
+# Refuse a style or drive the template has no devices for, or a driver
+# whose device cells were not drawn in this run
+proc uctile::ckdrv::Check {style drive} {
+    variable device_pins
+    set units [template::get driver_units]
+    if {$style ni [dict keys $units]} {
+        error "ckdrv: unknown style '$style', expected [Choices [dict keys $units]]"
+    }
+
+    # Take a drive that every stage of the template sizes
+    set drives {}
+    foreach name [dict keys [dict get $units $style]] {
+        if {[dict exists [template::get driver_first] $name]
+                && [dict exists [template::get driver_ckp] $name]
+                && [dict exists [template::get driver_ckn] $name]} {
+            lappend drives $name
+        }
+    }
+    if {$drive ni $drives} {
+        error "ckdrv: unknown drive '$drive', expected [Choices $drives]"
+    }
+
+    set cells [list uctile_ckdrv_${drive}_first_n uctile_ckdrv_${drive}_first_p]
+    foreach device {n p ckn_n ckn_p} {
+        lappend cells uctile_ckdrv_${style}_${drive}_$device
+    }
+    foreach cell $cells {
+        if {![dict exists $device_pins $cell]} {
+            error "ckdrv: draw the device cell $cell first, because the $style $drive driver places it"
+        }
+    }
+}
+
+# Join names as "a, b or c"
+proc uctile::ckdrv::Choices {names} {
+    if {[llength $names] < 2} {
+        return [join $names]
+    }
+    return "[join [lrange $names 0 end-1] {, }] or [lindex $names end]"
+}
+
 # Draw a driver slice into the edit cell
 proc uctile::ckdrv::draw {style drive} {
     variable pins
+    Check $style $drive
     set site [template::get site]
     set row [template::get slice_height]
     set height [expr {2 * $row}]

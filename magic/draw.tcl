@@ -4,6 +4,7 @@ namespace eval uctile {
     variable here [file dirname [file normalize [info script]]]
 }
 source [file join $uctile::here template.tcl]
+source [file join $uctile::here number.tcl]
 
 namespace eval uctile {
 
@@ -11,6 +12,7 @@ namespace eval uctile {
     variable contact 0.16            ;# Cnt.a
     variable contact_enclosure 0.07  ;# Cnt.c, Activ around a contact
     variable min_d 0.11              ;# Cnt.f, contact to gate
+    variable max_length 10.0         ;# nmos_maxL and pmos_maxL of the kit's device tech file
     variable min_finger 0.30         ;# narrower, the generator dogbones its contacts
     variable generator_grid 0.01     ;# the generator rounds w, l and contact distance up to it
     variable poly_end_cap 0.18       ;# generator poly beyond Activ on the rail side
@@ -108,6 +110,8 @@ proc uctile::set_boundary {width {height {}}} {
     if {$height eq ""} {
         set height [template::get slice_height]
     }
+    number set_boundary width $width positive
+    number set_boundary height $height positive
     set previous [units]
     units internal
     box values 0um 0um ${width}um ${height}um
@@ -125,6 +129,8 @@ proc uctile::paint_halo_obs {width {height {}}} {
     if {$height eq ""} {
         set height $pitch
     }
+    number paint_halo_obs width $width positive
+    number paint_halo_obs height $height positive
     set rows [expr {round($height / $pitch)}]
     if {$rows < 1 || abs($height - $rows * $pitch) > 1e-6} {
         error "paint_halo_obs: height $height um is no whole number of $pitch um rows"
@@ -157,9 +163,13 @@ proc uctile::paint_halo_obs {width {height {}}} {
 # Metal2 obstruction over the whole height, for the LEF only. Metal3 is
 # left open, because the spine pins run across every column.
 proc uctile::paint_crossing_obs {edges height} {
-    if {[llength $edges] % 2} {
+    if {[catch {llength $edges} count] || $count % 2} {
         error "paint_crossing_obs: the column edges '$edges' are not pairs"
     }
+    foreach edge $edges {
+        number paint_crossing_obs "column edge" $edge
+    }
+    number paint_crossing_obs height $height positive
     tech unlocked obsm2
     foreach {low high} $edges {
         paint_box obsm2 $low 0 $high $height

@@ -6,30 +6,14 @@ namespace eval uctile::formulas {
         paper_octagon_area paper_octagon_drain_area paper_octagon_array
 }
 
+source [file join [file dirname [file normalize [info script]]] number.tcl]
+
 # Check and convert arguments in the caller
 
 proc uctile::formulas::Require {caller kind names} {
     foreach name $names {
         upvar 1 $name value
-        if {$kind eq "count"} {
-            if {![string is entier -strict $value] || $value < 1} {
-                error "$caller: $name must be a whole number of at least 1, got \"$value\""
-            }
-            set value [expr {$value + 0}]
-            continue
-        }
-        if {![string is double -strict $value]
-                || [string match -nocase *inf* $value]
-                || [string match -nocase *nan* $value]} {
-            error "$caller: $name must be a finite number, got \"$value\""
-        }
-        if {$kind eq "positive" && $value <= 0} {
-            error "$caller: $name must be greater than 0, got $value"
-        }
-        if {$kind eq "nonnegative" && $value < 0} {
-            error "$caller: $name must not be negative, got $value"
-        }
-        set value [expr {double($value)}]
+        set value [::uctile::number $caller $name $value $kind]
     }
 }
 
@@ -243,6 +227,12 @@ proc uctile::formulas::drain_cap {W ad pd coefficients} {
     Require drain_cap nonnegative {ad pd}
     if {$pd < $W - 1e-9} {
         error "drain_cap: PD $pd is shorter than the gate edges W $W"
+    }
+    foreach key {width_ff_per_um area_ff_per_um2 perimeter_ff_per_um} {
+        if {[catch {dict exists $coefficients $key} found] || !$found} {
+            error "drain_cap: the coefficients have no $key"
+        }
+        ::uctile::number drain_cap $key [dict get $coefficients $key]
     }
     set terms [dict create \
         width_ff [expr {$W * [dict get $coefficients width_ff_per_um]}] \

@@ -27,6 +27,9 @@ proc uctile::halo_test {} {
         via_half via_half topvia_pad_half topvia_pad_half \
         topvia_inset topvia_inset topmetal_half topmetal_half \
         line_width line_width
+    if {![info exists ::uctile::dff::pins] || ![dict exists $::uctile::dff::pins VDD]} {
+        error "halo_test: draw uctile_dff first, because the test cell places it"
+    }
     set prediction [unit_device {*}$::uctile_halo_device {labels 1}]
     set length [dict get $prediction rail_um]
     set rail_half [expr {[template::get rail_width] / 2.0}]

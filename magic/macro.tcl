@@ -2,9 +2,43 @@
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
+# Tell whether Magic has a cell loaded or can read it from its search
+# path. Check this before getcell, because a getcell that cannot read its
+# cell leaves an empty cell of that name behind and raises no error.
+proc uctile::cell_found {cell} {
+    if {$cell eq "" || [catch {cellname list exists $cell} found]} {
+        return 0
+    }
+    if {$found eq $cell} {
+        return 1
+    }
+    set root [expr {[info exists ::CAD_ROOT] ? $::CAD_ROOT : ""}]
+    foreach folder [regexp -all -inline {[^\s:]+} "[path search] [path cell]"] {
+        set folder [string map [list {${CAD_ROOT}} $root {$CAD_ROOT} $root] $folder]
+        foreach suffix {.mag .mag.gz} {
+            if {[file isfile [file join $folder $cell$suffix]]} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+# Refuse a position that is not a finite x in row 0 or 1
+proc uctile::CheckPosition {caller x row} {
+    number $caller x $x
+    if {$row ni {0 1}} {
+        error "$caller: row must be 0 or 1, got '$row'"
+    }
+}
+
 # Place one slice with its origin at x in a macro row. Row 1 stands
 # upright above the shared VSS rail, row 0 is mirrored below it.
 proc uctile::place_slice {cell x row} {
+    CheckPosition place_slice $x $row
+    if {![cell_found $cell]} {
+        error "place_slice: no cell '$cell' is loaded or on Magic's search path"
+    }
     set rail [template::get slice_height]
     set orientation [expr {$row ? "" : "v"}]
     getcell $cell {*}$orientation child 0 0 parent ${x}um ${rail}um
@@ -12,7 +46,14 @@ proc uctile::place_slice {cell x row} {
 
 # Turn a shape of a slice into the macro's coordinates
 proc uctile::slice_shape {shape x row} {
+    CheckPosition slice_shape $x $row
+    if {[catch {llength $shape} count] || $count != 5} {
+        error "slice_shape: shape must be a layer and four coordinates, got '$shape'"
+    }
     lassign $shape layer x1 y1 x2 y2
+    foreach name {x1 y1 x2 y2} {
+        number slice_shape "shape $name" [set $name]
+    }
     set rail [template::get slice_height]
     if {$row} {
         return [list $layer [expr {$x + $x1}] [expr {$rail + $y1}] [expr {$x + $x2}] [expr {$rail + $y2}]]
@@ -31,6 +72,14 @@ proc uctile::label_slice_pin {name shape x row} {
 # Test array of four bit slices: two abutted bits in each row, each row
 # with its own spine pins
 proc uctile::dff_array {} {
+    if {![info exists ::uctile::dff::pins]} {
+        error "dff_array: draw uctile_dff first, so that its pins are known"
+    }
+    foreach pin {D Q CKP CKN VDD VSS} {
+        if {![dict exists $::uctile::dff::pins $pin]} {
+            error "dff_array: uctile_dff has no pin $pin, so draw uctile_dff first"
+        }
+    }
     set width [expr {[template::get bit_pitch_sites] * [template::get site]}]
     set pins $::uctile::dff::pins
     foreach row {0 1} {

@@ -70,6 +70,8 @@ namespace eval uctile::template {
     define pmos_band_top       3.30 "band_from_rail below VDD, as the PMOS test cells draw it; the 3.42 of the kit row implant is not tried yet"
     define gate_side           outer "gate contacts face away from the rail, so the rail side keeps only poly end caps"
     define device_end_margin   0.11 "half of Act.b, so devices abut at either side"
+    define largest_d           2.0  "the largest drain contact distance the project studies: study/driver_styles.tcl searches its crossover from 0.11 to 2.0 um"
+    define widest_device_cell  12.0 "the boundary of the widest slice, uctile_ckdrv_tiled_x2 (25 sites), which places its device cells side by side in both rows, so no slice can hold a wider one; a PMOS cell counts its NWell overhang"
 
     # Rail halo and crossings
     define rail_halo           0.46 "Metal2 and Metal3 of a slice keep this far from a rail centre, which leaves M2.e (0.24) to a 0.44 via-stack pad"

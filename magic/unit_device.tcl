@@ -5,9 +5,11 @@ source [file join $uctile::here formulas.tcl]
 
 namespace eval uctile {
 
-    # Check the request before anything is drawn
+    # Check the request before anything is drawn, and return W, L, the
+    # unit count, d and the finger width as numbers
     proc check_request {type W L units d style} {
         variable min_d
+        variable max_length
         variable min_finger
         variable generator_grid
         if {$type ni {nmos pmos}} {
@@ -16,16 +18,12 @@ namespace eval uctile {
         if {$style ni {finger tiled}} {
             error "unit_device: unknown style '$style', expected finger or tiled"
         }
-        foreach {name value} [list W $W L $L d $d] {
-            if {![string is double -strict $value] || $value <= 0} {
-                error "unit_device: $name must be a positive number in um, got '$value'"
-            }
-        }
-        if {![string is integer -strict $units] || $units < 1} {
-            error "unit_device: unit count must be an integer of at least 1, got '$units'"
-        }
-        set finger [formulas::finger_width $W $units]
-        set fingers "(W $W over [expr {2 * $units}] fingers)"
+        set width [number unit_device W $W positive]
+        set length [number unit_device L $L positive]
+        set count [number unit_device "unit count" $units count]
+        set distance [number unit_device d $d positive]
+        set finger [formulas::finger_width $width $count]
+        set fingers "(W $W over [expr {2 * $count}] fingers)"
 
         # Refuse a finger that no slice band can hold. This also keeps a
         # huge W from reaching Magic, which crashes past its coordinate
@@ -35,22 +33,55 @@ namespace eval uctile {
             set name [string toupper $type]
             error "unit_device: finger width $finger $fingers is longer than the $name band of [format %g $band] um (${type}_band_bottom to ${type}_band_top of the template)"
         }
-        foreach {name value least reason} [list \
-                L $L 0.13 "the kit's least L" \
-                d $d $min_d "Cnt.f" \
-                "finger width" $finger $min_finger "where the generator dogbones its contacts"] {
+        set kit_file libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json
+        foreach {name value given least reason most limit} [list \
+                L $length $L 0.13 "the kit's least L" \
+                    $max_length "the kit's largest L for sg13_lv_nmos and sg13_lv_pmos (nmos_maxL and pmos_maxL in $kit_file)" \
+                d $distance $d $min_d "Cnt.f" \
+                    [template::get largest_d] "largest_d of the template, [template::reason largest_d]" \
+                "finger width" $finger $finger $min_finger "where the generator dogbones its contacts" \
+                    {} {}] {
             if {$value < $least - 1e-9} {
-                error "unit_device: $name $value is under $least um, $reason"
+                error "unit_device: $name $given is under $least um, $reason"
+            }
+            if {$most ne "" && $value > $most + 1e-9} {
+                error "unit_device: $name $given is over $most um, $limit"
             }
             set where [expr {$name eq "finger width" ? " $fingers" : ""}]
             if {![on_grid $value]} {
-                error "unit_device: $name $value$where is off the 5 nm grid"
+                error "unit_device: $name $given$where is off the 5 nm grid"
             }
             if {![on_grid $value $generator_grid]} {
-                error "unit_device: $name $value$where is off the generator's 10 nm grid, which would round it up"
+                error "unit_device: $name $given$where is off the generator's 10 nm grid, which would round it up"
             }
         }
-        return $finger
+
+        # Refuse a cell wider than any slice can hold
+        set widest [template::get widest_device_cell]
+        set cell [dict get [formulas::cell_size $type $width $length $count $distance $style] width_um]
+        if {$cell > $widest + 1e-9} {
+            error "unit_device: cell width [format %g $cell] um (unit count $count, L $L, d $d) is over $widest um, widest_device_cell of the template, [template::reason widest_device_cell]"
+        }
+        return [list $width $length $count $distance $finger]
+    }
+
+    # Check the options before anything is drawn, and return whether the
+    # ports are labelled
+    proc check_options {options} {
+        if {[catch {llength $options} count] || $count % 2} {
+            error "unit_device: options must be a list of names and values, got '$options'"
+        }
+        set labels 0
+        foreach {name value} $options {
+            if {$name ne "labels"} {
+                error "unit_device: unknown option '$name', expected labels"
+            }
+            if {![string is boolean -strict $value]} {
+                error "unit_device: option labels must be a boolean, got '$value'"
+            }
+            set labels [expr {$value ? 1 : 0}]
+        }
+        return $labels
     }
 
     # Place one generator device with its rail-side Activ edge at edge_y
@@ -99,7 +130,8 @@ proc uctile::unit_device {type W L units d style {options {}}} {
     variable activ_space
     variable gate_bar_gap
     variable gate_bar_width
-    set finger [check_request $type $W $L $units $d $style]
+    set labels [check_options $options]
+    lassign [check_request $type $W $L $units $d $style] W L units d finger
     set owner [cellname list window]
 
     set pitch [expr {$L + 2 * $d + $contact}]
@@ -268,7 +300,7 @@ proc uctile::unit_device {type W L units d style {options {}}} {
     dict set pins [expr {$type eq "nmos" ? "VSS" : "VDD"}] [list metal1 0 -$rail_half $right $rail_half]
 
     # Label the ports
-    if {[dict exists $options labels] && [dict get $options labels]} {
+    if {$labels} {
         dict for {name shape} $pins {
             label_box $name {*}$shape
         }

@@ -2,18 +2,10 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root magic draw.tcl]
+source [file join $root magic cells.tcl]
 
 # Port uses other than signal
 set uctile_port_uses {VDD power VSS ground CKP clock CKN clock CK clock}
-
-if {![info exists ::env(UCTILE_VIEW_CELLS)] || [string trim $::env(UCTILE_VIEW_CELLS)] eq ""} {
-    puts "views: UCTILE_VIEW_CELLS names no cell"
-    exit 1
-}
-set wanted $::env(UCTILE_VIEW_CELLS)
-file delete -force [file join $root build lef]
-file mkdir [file join $root build lef]
-cd [file join $root build mag]
 
 # Read the port directions from the PININFO line under the cell's .SUBCKT
 proc pin_classes {root name} {
@@ -47,6 +39,9 @@ proc write_view {root name} {
     units microns
     if {[catch {property FIXED_BBOX} bound] || [llength $bound] != 4} {
         error "$name has no FIXED_BBOX, so its drawing must call uctile::set_boundary"
+    }
+    foreach value $bound {
+        uctile::number views "$name FIXED_BBOX" $value
     }
     lassign $bound x1 y1 x2 y2
     if {$x1 != 0 || $y1 != 0} {
@@ -98,6 +93,45 @@ proc write_view {root name} {
     close $channel
     puts "views: $name SIZE $width by $height, [regexp -all {\n  PIN } $text] pins"
 }
+
+# Refuse a cell with no built layout, boundary or port list
+proc check_view {root name} {
+    set path [file join $root build mag $name.mag]
+    if {![file isfile $path]} {
+        error "build/mag/$name.mag does not exist, so run make first"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^string FIXED_BBOX } $text]} {
+        error "$name has no FIXED_BBOX in build/mag/$name.mag, so its drawing must call uctile::set_boundary"
+    }
+    if {![file isfile [file join $root cells $name.cdl]]} {
+        error "cells/$name.cdl does not exist"
+    }
+    pin_classes $root $name
+}
+
+# Check the cells before build/lef is deleted
+if {![info exists ::env(UCTILE_VIEW_CELLS)] || [string trim $::env(UCTILE_VIEW_CELLS)] eq ""} {
+    puts "views: UCTILE_VIEW_CELLS names no cell"
+    exit 1
+}
+set wanted $::env(UCTILE_VIEW_CELLS)
+if {[catch {uctile::check_cells $wanted UCTILE_VIEW_CELLS} message]} {
+    puts "views: $message"
+    exit 1
+}
+foreach name $wanted {
+    if {[catch {check_view $root $name} message]} {
+        puts "views: $name refused: $message"
+        exit 1
+    }
+}
+
+file delete -force [file join $root build lef]
+file mkdir [file join $root build lef]
+cd [file join $root build mag]
 
 # Write every view, stopping at the first Tcl error because Magic itself
 # exits with status 0 after one

@@ -223,19 +223,19 @@ test w-zero {W of 0} -body {
 
 test w-text {W not a number} -body {
     drain_area abc 0.11
-} -returnCodes error -match glob -result {*W must be a finite number*}
+} -returnCodes error -match glob -result {*W must be a finite decimal number*}
 
 test w-unit {W with a unit suffix} -body {
     drain_area 4um 0.11
-} -returnCodes error -match glob -result {*W must be a finite number*}
+} -returnCodes error -match glob -result {*W must be a finite decimal number*}
 
 test w-empty {W empty} -body {
     finger_width {} 2
-} -returnCodes error -match glob -result {*W must be a finite number*}
+} -returnCodes error -match glob -result {*W must be a finite decimal number*}
 
 test w-infinite {W infinite} -body {
     drain_area Inf 0.11
-} -returnCodes error -match glob -result {*W must be a finite number*}
+} -returnCodes error -match glob -result {*W must be a finite decimal number*}
 
 test argument-missing {d missing} -body {
     drain_area 4
@@ -310,11 +310,48 @@ test predict-style {a prediction for the octagon style} -body {
 
 test cell-size-w-text {W not a number} -body {
     cell_size nmos abc 0.13 2 0.11 finger
-} -returnCodes error -match glob -result {cell_size: W must be a finite number*}
+} -returnCodes error -match glob -result {cell_size: W must be a finite decimal number*}
 
 test predict-w-text {W not a number in a prediction} -body {
     predict nmos abc 0.13 2 0.11 tiled
-} -returnCodes error -match glob -result {*W must be a finite number*}
+} -returnCodes error -match glob -result {*W must be a finite decimal number*}
+
+# Numbers that Tcl would read as another number
+test predict-w-overflow {W of 1e400, which Tcl reads as Inf} -body {
+    predict nmos 1e400 0.13 2 0.11 finger
+} -returnCodes error -result {cell_size: W must be a finite decimal number, got "1e400", which overflows to Inf}
+
+test predict-d-overflow {d of 1e400} -body {
+    predict nmos 3.84 0.13 2 1e400 finger
+} -returnCodes error -result {cell_size: d must be a finite decimal number, got "1e400", which overflows to Inf}
+
+test drain-area-largest-w {W of the largest double is accepted} -body {
+    drain_area 1.7976931348623157e308 0
+} -match close -result [expr {1.7976931348623157e308 * 0.08}]
+
+test units-octal {a unit count of 010, which Tcl reads as 8} -body {
+    finger_width 4 010
+} -returnCodes error -result {finger_width: units must be a whole number of at least 1, got "010", whose leading zero Tcl reads as octal}
+
+test units-hexadecimal {a unit count of 0x2, which Tcl reads as 2} -body {
+    finger_width 4 0x2
+} -returnCodes error -result {finger_width: units must be a whole number of at least 1, got "0x2"}
+
+test predict-units-octal {a prediction for 010 units} -body {
+    predict nmos 3.84 0.13 010 0.11 tiled
+} -returnCodes error -result {cell_size: units must be a whole number of at least 1, got "010", whose leading zero Tcl reads as octal}
+
+test predict-units-hexadecimal {a prediction for 0x2 units} -body {
+    predict nmos 3.84 0.13 0x2 0.11 tiled
+} -returnCodes error -result {cell_size: units must be a whole number of at least 1, got "0x2"}
+
+test units-ten {a unit count of 10 is read as ten} -body {
+    finger_width 4 10
+} -match close -result 0.2
+
+test octagon-cells-octal {an array of 010 cells} -body {
+    paper_octagon_array 010 0.8 5 1 2 10.3
+} -returnCodes error -result {paper_octagon_array: cells must be a whole number of at least 1, got "010", whose leading zero Tcl reads as octal}
 
 test fingers-one {W/w of 1 leaves the drain strip with one finger} -body {
     drain_perimeter 0.96 0.96 0.11
@@ -342,7 +379,7 @@ test formulas-9.3 {a grading of 1 is refused, one just under is accepted} -body 
 
 test formulas-9.4 {a garbled capacitance is refused} -body {
     junction_average abc 0.7 0.3 1.2
-} -returnCodes error -match glob -result {*must be a finite number*}
+} -returnCodes error -match glob -result {*must be a finite decimal number*}
 
 # 3.84 x 0.5 + 0.73 x 0.8 + (5.36 - 3.84) x 0.02 = 1.92 + 0.584 + 0.0304 = 2.5344
 test formulas-9.5 {drain_cap sums its three terms, the last over PD less W} -body {
@@ -358,5 +395,13 @@ test formulas-9.7 {drain_cap refuses a PD under W, and takes PD equal to W} -bod
 test formulas-9.6 {drain_cap fails without a coefficient} -body {
     drain_cap 3.84 0.73 5.36 {width_ff_per_um 0.5 area_ff_per_um2 0.8}
 } -returnCodes error -match glob -result {*perimeter_ff_per_um*}
+
+test formulas-9.8 {drain_cap refuses an overflowing coefficient} -body {
+    drain_cap 3.84 0.73 5.36 {width_ff_per_um 0.5 area_ff_per_um2 1e400 perimeter_ff_per_um 0.02}
+} -returnCodes error -result {drain_cap: area_ff_per_um2 must be a finite decimal number, got "1e400", which overflows to Inf}
+
+test formulas-9.9 {drain_cap refuses a garbled list of coefficients} -body {
+    drain_cap 3.84 0.73 5.36 {width_ff_per_um 0.5 area_ff_per_um2}
+} -returnCodes error -result {drain_cap: the coefficients have no width_ff_per_um}
 
 cleanupTests

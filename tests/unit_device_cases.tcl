@@ -3,7 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root magic unit_device.tcl]
 
-# Each case: name, arguments of uctile::unit_device
+# Each case: name, arguments of uctile::unit_device, options last
 set cases {
     finger_under_limit    {nmos 1.18 0.13 2 0.11 finger}
     finger_at_limit       {nmos 1.2 0.13 2 0.11 finger}
@@ -41,6 +41,32 @@ set cases {
     width_of_1e5          {nmos 1e5 0.13 2 0.11 finger}
     width_of_1e9          {nmos 1e9 0.13 2 0.11 finger}
     infinite_width        {nmos Inf 0.13 2 0.11 finger}
+    overflowing_width     {nmos 1e400 0.13 2 0.11 finger}
+    length_of_1e7         {nmos 1.2 1e7 2 0.11 finger}
+    d_of_1e7              {nmos 1.2 0.13 2 1e7 finger}
+    infinite_length       {nmos 1.2 Inf 2 0.11 finger}
+    length_not_number     {nmos 1.2 NaN 2 0.11 finger}
+    infinite_d            {nmos 1.2 0.13 2 Inf finger}
+    d_not_number          {nmos 1.2 0.13 2 NaN finger}
+    length_past_kit       {nmos 0.6 10.01 1 0.11 finger}
+    length_at_kit_too_wide {nmos 0.6 10 1 0.11 finger}
+    length_at_width       {nmos 0.6 5.36 1 0.11 finger}
+    length_past_width     {nmos 0.6 5.37 1 0.11 finger}
+    d_past_limit          {nmos 0.6 0.13 1 2.01 finger}
+    d_at_limit            {nmos 0.6 0.13 1 2.0 finger}
+    units_octal           {nmos 1.2 0.13 010 0.11 finger}
+    units_hexadecimal     {nmos 1.2 0.13 0x2 0.11 finger}
+    units_at_width        {nmos 6.6 0.13 11 0.11 finger}
+    units_past_width      {nmos 7.2 0.13 12 0.11 finger}
+    pmos_units_at_width   {pmos 6.0 0.13 10 0.11 finger}
+    pmos_units_past_width {pmos 6.6 0.13 11 0.11 finger}
+    options_odd           {nmos 1.2 0.13 2 0.11 finger labels}
+    options_odd_pair      {nmos 1.2 0.13 2 0.11 finger {labels 1 labels}}
+    options_unbalanced    {nmos 1.2 0.13 2 0.11 finger \{}
+    options_unknown       {nmos 1.2 0.13 2 0.11 finger {colour 1}}
+    labels_not_boolean    {nmos 1.2 0.13 2 0.11 finger {labels maybe}}
+    labels_on             {nmos 1.2 0.13 2 0.11 finger {labels 1}}
+    labels_off            {nmos 1.2 0.13 2 0.11 finger {labels no}}
 }
 
 # Run each case in a fresh cell and report what was drawn
@@ -51,8 +77,9 @@ foreach {name arguments} $cases {
     select area
     lassign [what -list] layers labels instances
     select clear
+    set labelled [llength [lsort -unique [lmap label $labels {lindex $label 0}]]]
     set children [llength [cellname list children case_$name]]
-    set drawn [expr {[llength $layers] || $children ? 1 : 0}]
+    set drawn [expr {[llength $layers] || $children || $labelled ? 1 : 0}]
 
     # Check what was drawn with Magic's DRC and against the predicted size
     set errors 0
@@ -66,7 +93,7 @@ foreach {name arguments} $cases {
         units {*}$previous
         set size [format %.3fx%.3f [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
         if {!$refused} {
-            set predicted [uctile::formulas::cell_size {*}$arguments]
+            set predicted [uctile::formulas::cell_size {*}[lrange $arguments 0 5]]
             set expected [format %.3fx%.3f [dict get $predicted width_um] [dict get $predicted height_um]]
             if {$size eq $expected} {
                 set size predicted
@@ -76,7 +103,7 @@ foreach {name arguments} $cases {
         }
     }
     set status [expr {$refused ? "refused" : "drawn"}]
-    puts "CASE $name $status drawn=$drawn instances=$children drc=$errors size=$size [list [string map {\n { }} $message]]"
+    puts "CASE $name $status drawn=$drawn instances=$children labels=$labelled drc=$errors size=$size [list [string map {\n { }} $message]]"
 }
 puts "CASES done"
 exit 0
