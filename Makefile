@@ -21,7 +21,7 @@ all: $(GDS)
 
 $(GDS) &: magic/*.tcl
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
-	mkdir -p build
+	mkdir -p build/gds build/mag build/size
 	rm -f $(GDS)
 	$(MAGIC) magic/build.tcl < /dev/null > build/magic.log 2>&1 || { tail -40 build/magic.log; exit 1; }
 	grep '^build:' build/magic.log
@@ -32,6 +32,7 @@ $(GDS) &: magic/*.tcl
 abstracts: $(LEF) $(LIB) $(MODELS)
 
 $(LEF) &: $(GDS) cells/*.cdl
+	mkdir -p build/lef
 	UCTILE_VIEW_CELLS="$(SLICE_CELLS)" $(MAGIC) magic/views.tcl < /dev/null > build/views.log 2>&1 || { tail -40 build/views.log; exit 1; }
 	grep '^views:' build/views.log
 	@for lef in $(LEF); do test -s $$lef || { echo "make: $$lef was not written"; exit 1; }; done
@@ -39,9 +40,11 @@ $(LEF) &: $(GDS) cells/*.cdl
 lib: $(LIB)
 
 $(LIB) &: $(EXTRACTED) $(LEF) char/*.tcl benches/ngspice.tcl benches/race.tcl
+	mkdir -p build/lib
 	$(TCLSH) char/char.tcl
 
 $(MODELS): build/verilog/%.v: verilog/%.v build/lib/uctile_typ_1p20V_25C.lib char/specify.tcl
+	mkdir -p build/verilog
 	$(TCLSH) char/specify.tcl build/lib/uctile_typ_1p20V_25C.lib $* verilog/$*.v $@
 
 views: $(LEF) $(LIB) $(MODELS)
@@ -51,6 +54,7 @@ views: $(LEF) $(LIB) $(MODELS)
 	cp $(MODELS) verilog/
 
 $(EXTRACTED) &: $(GDS) cells/*.cdl signoff/devices.toml signoff/uctile.toml
+	mkdir -p build/extracted
 	signoff extract signoff/devices.toml $(DEVICE_CELLS)
 	signoff extract signoff/uctile.toml $(SLICE_CELLS)
 

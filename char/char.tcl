@@ -1,6 +1,7 @@
 # Characteriser of the slices
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root magic number.tcl]
 source [file join $root benches ngspice.tcl]
 source [file join $root benches race.tcl]
 source [file join $root char decks.tcl]
@@ -51,6 +52,16 @@ proc uctile::char::area {cell} {
     close $channel
     lassign [uctile::specify::lef_size $text $cell] width height
     expr {$width * $height}
+}
+
+# Largest spine edge of the race bench (ns), at which the CKP index must end
+proc uctile::char::spine_ns {} {
+    variable ck_transition_ns
+    set spine [expr {[tcl::mathfunc::max {*}$uctile::race::spine_edges_ps] / 1000.0}]
+    if {abs([lindex $ck_transition_ns end] - $spine) > 1e-9} {
+        error "char: the CKP index ends at [lindex $ck_transition_ns end] ns, not at the race bench's largest spine edge of $spine ns"
+    }
+    return $spine
 }
 
 # Decks of one cell at one corner, each a job for the ngspice runner
@@ -131,10 +142,7 @@ proc uctile::char::flop_cell {cell outputs vdd} {
     set rows [llength $ck_transition_ns]
     set columns [llength $load_pf]
     set delay [dict get $outputs delay]
-    set spine_ns [expr {[tcl::mathfunc::max {*}$uctile::race::spine_edges_ps] / 1000.0}]
-    if {abs([lindex $ck_transition_ns end] - $spine_ns) > 1e-9} {
-        error "char: the CKP index ends at [lindex $ck_transition_ns end] ns, not at the race bench's largest spine edge of $spine_ns ns"
-    }
+    set spine_ns [spine_ns]
 
     # Delay and transition
     set delay_index [list $ck_transition_ns $load_pf]
@@ -338,40 +346,84 @@ proc uctile::char::report_charges {cell corner charges written vdd} {
         [expr {[dict get $ckp quiet_rise_d1] / $vdd}] [expr {$written * 1e3}]]
 }
 
-# Characterise every cell at each corner and write build/lib
-proc uctile::char::main {argv} {
-    variable root
+# Read the options: the corners to run, all by default, and the number of
+# ngspice runs at a time
+proc uctile::char::options {argv} {
     variable corners
-    variable cells
-    variable ports
-    set chosen $corners
+    set usage "usage: tclsh char/char.tcl ?--corner NAME ...? ?--jobs N?"
+    set chosen {}
     set count {}
-    foreach {option value} $argv {
-        switch -- $option {
-            --corner {
-                if {$value ni $corners} {
-                    error "char: unknown corner '$value', expected one of [join $corners {, }]"
-                }
-                if {$chosen eq $corners} {
-                    set chosen {}
-                }
-                lappend chosen $value
+    set index 0
+    while {$index < [llength $argv]} {
+        set option [lindex $argv $index]
+        if {$option ni {--corner --jobs}} {
+            error $usage
+        }
+        if {$index + 1 >= [llength $argv]} {
+            error "char: $option needs a value\n$usage"
+        }
+        set value [lindex $argv [incr index]]
+        incr index
+        if {$option eq "--corner"} {
+            if {$value ni $corners} {
+                error "char: unknown corner '$value', expected one of [join $corners {, }]"
             }
-            --jobs {
-                set count $value
+            if {$value in $chosen} {
+                error "char: corner $value is given twice"
             }
-            default {
-                error "usage: tclsh char/char.tcl ?--corner NAME ...? ?--jobs N?"
+            lappend chosen $value
+        } else {
+            if {$count ne {}} {
+                error "char: --jobs is given twice"
+            }
+            set count [uctile::number char --jobs $value count]
+        }
+    }
+    if {![llength $chosen]} {
+        set chosen $corners
+    }
+    dict create corners $chosen jobs $count
+}
+
+# Check that ngspice and the kit files of each corner can be read
+proc uctile::char::kit_check {chosen} {
+    if {[auto_execok ngspice] eq ""} {
+        error "char: ngspice is not on PATH"
+    }
+    set paths [list $uctile::ngspice::kit_init]
+    foreach corner $chosen {
+        foreach {-> path} [regexp -all -inline -line {^\.lib\s+(\S+)} [uctile::ngspice::header $corner]] {
+            if {$path ni $paths} {
+                lappend paths $path
             }
         }
     }
-    if {$count eq {}} {
-        set count [uctile::race::worker_count]
+    foreach path $paths {
+        if {[catch {open $path r} channel]} {
+            error "char: cannot read the kit file $path: $channel"
+        }
+        close $channel
     }
+}
 
-    # Write every deck
-    set jobs {}
-    set setups [dict create]
+# Characterise every cell at each corner and write build/lib. Every
+# option, netlist, abstract and deck is checked before a run folder is
+# deleted, so a refused run leaves build/char as it was.
+proc uctile::char::main {argv} {
+    variable root
+    variable cells
+    variable ports
+    set options [options $argv]
+    set chosen [dict get $options corners]
+    set count [dict get $options jobs]
+
+    # Check the kit and the CKP index
+    kit_check $chosen
+    spine_ns
+
+    # Read every netlist and abstract
+    set netlists [dict create]
+    set orders [dict create]
     dict for {cell kind} $cells {
         set netlist [file join $root build extracted $cell.spice]
         if {[catch {open $netlist r} channel]} {
@@ -379,23 +431,39 @@ proc uctile::char::main {argv} {
         }
         set text [read $channel]
         close $channel
-        set order [uctile::ngspice::ports $text $cell [dict get $ports $kind]]
+        dict set netlists $cell $netlist
+        dict set orders $cell [uctile::ngspice::ports $text $cell [dict get $ports $kind]]
+        area $cell
+    }
+
+    # Make every deck
+    set jobs {}
+    set headers [dict create]
+    dict for {cell kind} $cells {
         foreach corner $chosen {
             set folder [file join $root build char $corner $cell]
-            file delete -force $folder
-            file mkdir $folder
             set header [file join $folder header.spice]
-            set channel [open $header w]
-            puts $channel [uctile::ngspice::header $corner]
-            close $channel
-            set setup [dict create header $header netlist $netlist cell $cell order $order \
-                vdd [dict get [uctile::ngspice::corner $corner] vdd] folder $folder]
-            dict set setups $corner $cell $setup
+            dict set headers $folder [list $header [uctile::ngspice::header $corner]]
+            set setup [dict create header $header netlist [dict get $netlists $cell] cell $cell \
+                order [dict get $orders $cell] vdd [dict get [uctile::ngspice::corner $corner] vdd] folder $folder]
             foreach job [jobs $setup $corner $kind] {
                 lassign $job folder name deck
                 lappend jobs [list [file join $folder $name] $corner.$cell.$name $deck]
             }
         }
+    }
+    if {$count eq {}} {
+        set count [uctile::race::worker_count]
+    }
+
+    # Replace the run folders, each with its header
+    dict for {folder header} $headers {
+        lassign $header path text
+        file delete -force $folder
+        file mkdir $folder
+        set channel [open $path w]
+        puts $channel $text
+        close $channel
     }
 
     # Run them
@@ -404,8 +472,8 @@ proc uctile::char::main {argv} {
     set outputs [uctile::ngspice::run_all $jobs $count]
     puts "char: simulated in [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
 
-    # Write one library a corner
-    file mkdir [file join $root build lib]
+    # Make one library a corner, and write them once all are made
+    set texts [dict create]
     foreach corner $chosen {
         set settings [uctile::ngspice::corner $corner]
         set vdd [dict get $settings vdd]
@@ -425,9 +493,12 @@ proc uctile::char::main {argv} {
             report_charges $cell $corner $charges $written $vdd
             lappend library $result
         }
-        set text [uctile::liberty::library uctile_$corner [dict create voltage $vdd \
+        dict set texts $corner [uctile::liberty::library uctile_$corner [dict create voltage $vdd \
             temperature [dict get $settings temp] generator "Generated by char/char.tcl, the uctile characteriser, from ngspice runs on the netlists that signoff extract writes" \
             command "tclsh char/char.tcl"] $library]
+    }
+    file mkdir [file join $root build lib]
+    dict for {corner text} $texts {
         set path [file join $root build lib uctile_$corner.lib]
         set channel [open $path w]
         puts -nonewline $channel $text

@@ -1,5 +1,6 @@
 # Cell datasheet from Liberty
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] magic number.tcl]
 source [file join [file dirname [file normalize [info script]]] specify.tcl]
 
 namespace eval uctile::datasheet {
@@ -114,6 +115,14 @@ proc uctile::datasheet::Look {where script} {
     return $result
 }
 
+# Numeric attribute of a group, which must be a finite number; it is kept
+# as written
+proc uctile::datasheet::Value {where group name} {
+    set value [Look $where {uctile::specify::attribute $group $name}]
+    uctile::number "datasheet: $where" $name $value
+    return $value
+}
+
 proc uctile::datasheet::Expect {library corner name wanted} {
     if {[dict exists $library complex $name]} {
         set value [join [dict get $library complex $name] ,]
@@ -177,9 +186,9 @@ proc uctile::datasheet::Corner {corner text name {kind {}}} {
     }
     set figures [dict create kind $found]
     foreach attribute {nom_voltage nom_temperature} {
-        dict set figures $attribute [Look "$corner Liberty" {uctile::specify::attribute $library $attribute}]
+        dict set figures $attribute [Value "$corner Liberty" $library $attribute]
     }
-    dict set figures leakage [Look "$corner Liberty" {uctile::specify::attribute $cell cell_leakage_power}]
+    dict set figures leakage [Value "$corner Liberty" $cell cell_leakage_power]
 
     # Collect pins
     set pins [dict create]
@@ -187,7 +196,7 @@ proc uctile::datasheet::Corner {corner text name {kind {}}} {
         set pin_name [lindex [dict get $pin args] 0]
         set where "$corner Liberty, pin $pin_name"
         dict set pins $pin_name direction [Look $where {uctile::specify::attribute $pin direction}]
-        dict set pins $pin_name capacitance [Look $where {uctile::specify::attribute $pin capacitance}]
+        dict set pins $pin_name capacitance [Value $where $pin capacitance]
         if {[dict exists $pin simple function]} {
             dict set pins $pin_name function [dict get $pin simple function]
         }
@@ -207,8 +216,8 @@ proc uctile::datasheet::Flop {library cell corner figures} {
     set ckp [Look "$corner Liberty" {uctile::specify::pin $cell CKP}]
     set q [Look "$corner Liberty" {uctile::specify::pin $cell Q}]
     set d [Look "$corner Liberty" {uctile::specify::pin $cell D}]
-    dict set figures max_transition [Look "$corner Liberty, pin CKP" {uctile::specify::attribute $ckp max_transition}]
-    dict set figures max_capacitance [Look "$corner Liberty, pin Q" {uctile::specify::attribute $q max_capacitance}]
+    dict set figures max_transition [Value "$corner Liberty, pin CKP" $ckp max_transition]
+    dict set figures max_capacitance [Value "$corner Liberty, pin Q" $q max_capacitance]
 
     # Take delays and transitions at the point
     set delay_variables {input_net_transition total_output_net_capacitance}
@@ -280,7 +289,7 @@ proc uctile::datasheet::Driver {library cell corner name figures} {
     }
     set targets [list $point_ns [dict get $cells $name load]]
     set ck [Look "$corner Liberty" {uctile::specify::pin $cell CK}]
-    dict set figures max_transition [Look "$corner Liberty, pin CK" {uctile::specify::attribute $ck max_transition}]
+    dict set figures max_transition [Value "$corner Liberty, pin CK" $ck max_transition]
 
     # Take each phase at the point
     set delay_variables {input_net_transition total_output_net_capacitance}
@@ -288,7 +297,7 @@ proc uctile::datasheet::Driver {library cell corner name figures} {
     foreach {phase sense} {CKP positive_unate CKN negative_unate} {
         set where "$corner Liberty, pin $phase"
         set pin [Look $where {uctile::specify::pin $cell $phase}]
-        dict set figures $phase max_capacitance [Look $where {uctile::specify::attribute $pin max_capacitance}]
+        dict set figures $phase max_capacitance [Value $where $pin max_capacitance]
         set where "$corner Liberty, pin $phase, combinational from CK"
         set arc [Look $where {uctile::specify::timing $pin CK combinational}]
         set found [Look $where {uctile::specify::attribute $arc timing_sense}]
@@ -346,9 +355,7 @@ proc uctile::datasheet::Skew {template} {
     if {![regexp -line {^\s*define\s+race_skew_bound_ps\s+(\S+)} $template -> skew]} {
         error "datasheet: the template has no race_skew_bound_ps"
     }
-    if {![string is double -strict $skew] || $skew <= 0} {
-        error "datasheet: the template's race_skew_bound_ps is '$skew', which is not a skew"
-    }
+    uctile::number datasheet "the template's race_skew_bound_ps" $skew positive
     return $skew
 }
 

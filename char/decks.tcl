@@ -1,5 +1,7 @@
 # Characterisation decks
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] magic number.tcl]
+
 namespace eval uctile::char {
     namespace export grid_check pwl edge_time bisection table_names read_table
 
@@ -23,7 +25,8 @@ namespace eval uctile::char {
 }
 
 # Refuse an index that is not a short, strictly increasing list of
-# positive numbers
+# positive numbers. A point goes into the decks as written, with a unit
+# letter after it, so it must also be a bare decimal with no sign.
 proc uctile::char::grid_check {name values limit} {
     if {![llength $values]} {
         error "char: the $name index is empty"
@@ -33,14 +36,14 @@ proc uctile::char::grid_check {name values limit} {
     }
     set last {}
     foreach value $values {
-        if {![regexp {^[0-9]*\.?[0-9]+(e[-+]?[0-9]+)?$} $value] || [regexp {^0[0-9]} $value]
-                || !($value > 0) || $value == Inf} {
-            error "char: the $name index holds '$value', which is no positive number"
+        set number [uctile::number char "the $name index point" $value positive]
+        if {![regexp {^[0-9]*\.?[0-9]+(e[-+]?[0-9]+)?$} $value]} {
+            error "char: the $name index holds '$value', which is not written as a bare decimal"
         }
-        if {$last ne {} && $value <= $last} {
+        if {$last ne {} && $number <= $last} {
             error "char: the $name index is not increasing at $value"
         }
-        set last $value
+        set last $number
     }
     return $values
 }
@@ -71,13 +74,12 @@ proc uctile::char::ramp {parameter} {
 # name, so the value written is never on the failing side.
 proc uctile::char::bisection {name parameter fail pass steps probe} {
     variable bisection_steps
-    if {![string is integer -strict $steps] || $steps < 1 || $steps > $bisection_steps} {
+    set count [uctile::number char "the steps of $name" $steps whole]
+    if {$count < 1 || $count > $bisection_steps} {
         error "char: a search takes 1 to $bisection_steps steps, not '$steps'"
     }
     foreach {end value} [list failing $fail passing $pass] {
-        if {![string is double -strict $value]} {
-            error "char: the $end end of $name is no number: '$value'"
-        }
+        uctile::number char "the $end end of $name" $value
     }
     if {$fail == $pass} {
         error "char: the bracket of $name is empty"
@@ -120,18 +122,28 @@ proc uctile::char::read_table {output prefix rows columns {scale 1.0}} {
     set values [uctile::ngspice::measures $output [table_names $prefix $rows $columns]]
     if {$columns eq {}} {
         return [list [lmap name [table_names $prefix $rows {}] {
-            expr {[dict get $values $name] * $scale}
+            Scaled $name [dict get $values $name] $scale
         }]]
     }
     set table {}
     for {set row 0} {$row < $rows} {incr row} {
         set line {}
         for {set column 0} {$column < $columns} {incr column} {
-            lappend line [expr {[dict get $values ${prefix}_${row}_$column] * $scale}]
+            set name ${prefix}_${row}_$column
+            lappend line [Scaled $name [dict get $values $name] $scale]
         }
         lappend table $line
     }
     return $table
+}
+
+# A printed figure times its scale; a figure that overflows on either
+# side fails with its name
+proc uctile::char::Scaled {name value scale} {
+    uctile::number char $name $value
+    set scaled [expr {$value * $scale}]
+    uctile::number char "$name times $scale" $scaled
+    return $scaled
 }
 
 # Top lines of a deck: models, netlist, supplies and the cell with its

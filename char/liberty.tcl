@@ -1,5 +1,7 @@
 # Liberty writer
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] magic number.tcl]
+
 namespace eval uctile::liberty {
     namespace export library
 
@@ -404,15 +406,11 @@ proc uctile::liberty::Optional {item key} {
 
 # Write a number with six significant digits, and zero without a sign
 proc uctile::liberty::Number {value where} {
-    if {![string is double -strict $value]
-            || [catch {format %.6g $value} text]
-            || [regexp -nocase {inf|nan} $text]} {
-        error "liberty: $where is not a finite number: '$value'"
-    }
-    if {$value == 0} {
+    set number [uctile::number liberty $where $value]
+    if {$number == 0} {
         return 0
     }
-    return $text
+    format %.6g $number
 }
 
 proc uctile::liberty::Quantity {value where} {

@@ -1,10 +1,16 @@
 # Verilog timing from Liberty
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] magic number.tcl]
+
 namespace eval uctile::specify {
-    namespace export read_liberty groups attribute cell pin timing table block rewrite write_timing
+    namespace export read_liberty groups attribute cell pin timing table check_tables block rewrite write_timing
 
     variable start_pattern "// Timing from *, written by char/specify.tcl"
     variable end_marker "// End of generated timing"
+
+    # Tables of delays and transitions, whose entries cannot be negative.
+    # Setup and hold can be, so their tables are not listed.
+    variable delay_tables {cell_rise cell_fall rise_transition fall_transition}
 }
 
 # Read the Liberty that char/liberty.tcl writes. Every group is returned as
@@ -245,8 +251,9 @@ proc uctile::specify::timing {pin related type} {
 
 # A table of a timing or power group, as char/liberty.tcl takes it:
 # variables, index lists and values (a flat list for one variable, rows over
-# index_1 for two)
-proc uctile::specify::table {library group name} {
+# index_1 for two). Where names the group's cell and pin in a refusal.
+proc uctile::specify::table {library group name {where {}}} {
+    variable delay_tables
     set table [groups $group $name]
     if {[llength $table] != 1} {
         error "specify: [Label $group] has [llength $table] $name tables"
@@ -259,6 +266,7 @@ proc uctile::specify::table {library group name} {
     }
     set template [lindex $found 0]
 
+    set place [string trim "$where $name"]
     set variables {}
     set index {}
     foreach axis {1 2} {
@@ -269,12 +277,13 @@ proc uctile::specify::table {library group name} {
         if {![dict exists $table complex index_$axis]} {
             error "specify: $name table has no index_$axis"
         }
-        lappend index [Numbers [dict get $table complex index_$axis] "$name index_$axis"]
+        lappend index [Numbers [dict get $table complex index_$axis] "$place index_$axis" finite]
     }
     if {![dict exists $table complex values]} {
         error "specify: $name table has no values"
     }
-    set rows [lmap row [dict get $table complex values] {Numbers [list $row] "$name values"}]
+    set kind [expr {$name in $delay_tables ? "nonnegative" : "finite"}]
+    set rows [lmap row [dict get $table complex values] {Numbers [list $row] "$place values" $kind}]
     set shape [lmap row $rows {llength $row}]
     if {[llength $variables] == 1} {
         set rows [lindex $rows 0]
@@ -288,19 +297,58 @@ proc uctile::specify::table {library group name} {
     return [dict create variables $variables index $index values $rows]
 }
 
-# Numbers of comma-separated strings
-proc uctile::specify::Numbers {strings where} {
+# Numbers of comma-separated strings, each kept as written once it reads
+# as a number of the kind
+proc uctile::specify::Numbers {strings where kind} {
     set numbers {}
     foreach string $strings {
         foreach value [split $string ,] {
             set value [string trim $value]
-            if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value]} {
-                error "specify: $where has '$value', which is not a number"
-            }
+            uctile::number specify $where $value $kind
             lappend numbers $value
         }
     }
     return $numbers
+}
+
+# Read every table of a cell, so that a bad entry fails even in a table
+# that the block does not use
+proc uctile::specify::check_tables {library cell name} {
+    foreach pin [groups $cell pin] {
+        set place "cell $name pin [lindex [dict get $pin args] 0]"
+        foreach group [dict get $pin groups] {
+            switch -- [dict get $group type] {
+                timing {
+                    set where "$place [Arc $group]"
+                }
+                internal_power {
+                    set where "$place internal_power"
+                }
+                default {
+                    continue
+                }
+            }
+            foreach child [dict get $group groups] {
+                if {[dict exists $child complex values]} {
+                    table $library $group [dict get $child type] $where
+                }
+            }
+        }
+    }
+}
+
+# Timing type and related pin of a timing group, as far as it gives them
+proc uctile::specify::Arc {group} {
+    set words {}
+    if {[dict exists $group simple timing_type]} {
+        lappend words [dict get $group simple timing_type]
+    } else {
+        lappend words timing
+    }
+    if {[dict exists $group simple related_pin]} {
+        lappend words from [dict get $group simple related_pin]
+    }
+    join $words " "
 }
 
 # Table entry at the middle index of each axis
@@ -325,6 +373,7 @@ proc uctile::specify::Largest {table} {
 proc uctile::specify::block {text name} {
     set library [read_liberty $text]
     set cell [cell $library $name]
+    check_tables $library $cell $name
     set ff [groups $cell ff]
     if {![llength $ff]} {
         return [Combinational $library $cell $name]
@@ -471,10 +520,19 @@ proc uctile::specify::rewrite {verilog block libpath} {
 
 # Write a Verilog file with the timing of a cell, and say what was done.
 # The block names the library by its file name, so that a model written
-# from build/lib equals the committed one written from lib/.
+# from build/lib equals the committed one written from lib/. The folder of
+# the output must exist, because a mistyped path would otherwise leave a
+# model where nothing reads it.
 proc uctile::specify::write_timing {libpath name source {output {}}} {
     if {$output eq {}} {
         set output $source
+    }
+    set folder [file dirname $output]
+    if {[file exists $folder] && ![file isdirectory $folder]} {
+        error "specify: the output folder $folder is a file, not a folder"
+    }
+    if {![file isdirectory $folder]} {
+        error "specify: the output folder $folder does not exist"
     }
     set old [Read $source]
     set label [file tail $libpath]
@@ -482,7 +540,6 @@ proc uctile::specify::write_timing {libpath name source {output {}}} {
     if {$output eq $source && $new eq $old} {
         return "specify: $output already holds the timing of $name from $label"
     }
-    file mkdir [file dirname $output]
     set channel [open $output w]
     puts -nonewline $channel $new
     close $channel
@@ -522,10 +579,8 @@ proc uctile::specify::lef_size {lef name} {
         error "lef: MACRO $name in the LEF has [expr {[llength $sizes] / 3}] SIZE lines"
     }
     lassign $sizes -> width height
-    foreach value [list $width $height] {
-        if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value] || $value <= 0} {
-            error "lef: MACRO $name in the LEF has SIZE $width BY $height, which is not a size"
-        }
+    foreach side {width height} {
+        uctile::number lef "MACRO $name SIZE $side" [set $side] positive
     }
     return [list $width $height]
 }

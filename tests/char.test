@@ -60,11 +60,26 @@ test char-1.5 {a falling point fails} -body {
     uctile::char::grid_check load {0.1 0.01} 3
 } -returnCodes error -result {char: the load index is not increasing at 0.01}
 
-foreach {name value} {1.6 abc 1.7 0 1.8 -0.01 1.9 Inf 1.10 010 1.11 0x10} {
+foreach {name value result} {
+    1.6 abc {char: the load index point must be a finite decimal number, got "abc"}
+    1.7 0 {char: the load index point must be greater than 0, got 0}
+    1.8 -0.01 {char: the load index point must be greater than 0, got -0.01}
+    1.9 Inf {char: the load index point must be a finite decimal number, got "Inf"}
+    1.10 010 {char: the load index point must be a finite decimal number, got "010", whose leading zero Tcl reads as octal}
+    1.11 0x10 {char: the load index point must be a finite decimal number, got "0x10"}
+    1.12 1e400 {char: the load index point must be a finite decimal number, got "1e400", which overflows to Inf}
+    1.13 1e-400 {char: the load index point must be a finite decimal number, got "1e-400", which underflows to 0}
+    1.14 +0.1 {char: the load index holds '+0.1', which is not written as a bare decimal}
+    1.15 1E-3 {char: the load index holds '1E-3', which is not written as a bare decimal}
+} {
     test char-$name "a point of $value fails" -body {
         uctile::char::grid_check load [list $value 0.2] 3
-    } -returnCodes error -result "char: the load index holds '$value', which is no positive number"
+    } -returnCodes error -result $result
 }
+
+test char-1.16 {the smallest and largest doubles are points} -body {
+    uctile::char::grid_check load {4.9e-324 1.7976931348623157e308} 3
+} -result {4.9e-324 1.7976931348623157e308}
 
 puts "char.test: bisection in ngspice"
 # Build a deck of a source on a resistor, whose level is the parameter searched
@@ -126,7 +141,23 @@ test char-2.9 {an empty bracket is refused} -body {
 
 test char-2.10 {an end that is no number is refused} -body {
     uctile::char::bisection knee level 0 1x 6 {op "let pass = 1"}
-} -returnCodes error -result {char: the passing end of knee is no number: '1x'}
+} -returnCodes error -result {char: the passing end of knee must be a finite decimal number, got "1x"}
+
+test char-2.11 {an infinite end is refused} -body {
+    uctile::char::bisection knee level Inf 1 6 {op "let pass = 1"}
+} -returnCodes error -result {char: the failing end of knee must be a finite decimal number, got "Inf"}
+
+test char-2.12 {an overflowing end is refused} -body {
+    uctile::char::bisection knee level 0 1e400 6 {op "let pass = 1"}
+} -returnCodes error -result {char: the passing end of knee must be a finite decimal number, got "1e400", which overflows to Inf}
+
+test char-2.13 {a step count with a leading zero is refused} -body {
+    uctile::char::bisection knee level 0 1 06 {op "let pass = 1"}
+} -returnCodes error -result {char: the steps of knee must be a whole number of at least 0, got "06", whose leading zero Tcl reads as octal}
+
+test char-2.14 {a fractional step count is refused} -body {
+    uctile::char::bisection knee level 0 1 1.5 {op "let pass = 1"}
+} -returnCodes error -result {char: the steps of knee must be a whole number of at least 0, got "1.5"}
 
 puts "char.test: reading tables"
 test char-3.1 {a 2x2 table is read in rows and scaled} -body {
@@ -150,6 +181,14 @@ test char-3.3 {a missing entry fails} -body {
 test char-3.4 {a garbled entry fails} -body {
     uctile::char::read_table "cell_rise_0_0 = 1e-10\ncell_rise_0_1 = 2e-10\ncell_rise_1_0 = abc\ncell_rise_1_1 = 4e-10" cell_rise 2 2 1e9
 } -returnCodes error -result {ngspice: cell_rise_1_0 is not a number: 'abc'}
+
+test char-3.5 {an entry that overflows once scaled fails with its name} -body {
+    uctile::char::read_table "cell_rise_0_0 = 1e-10\ncell_rise_0_1 = 1e300\ncell_rise_1_0 = 3e-10\ncell_rise_1_1 = 4e-10" cell_rise 2 2 1e9
+} -returnCodes error -result {char: cell_rise_0_1 times 1e9 must be a finite decimal number, got "Inf"}
+
+test char-3.6 {the largest entry that stays finite once scaled is read} -body {
+    uctile::char::read_table "pulse_high_0 = 1e299\npulse_high_1 = 1e-10" pulse_high 2 {} 1e9
+} -result {{1e+308 0.1}}
 
 puts "char.test: energy and clock charge"
 # 5 fC from VDD over 2 ns, less 0.1 uA of leakage for 2 ns, is 4.8 fC,
@@ -470,5 +509,162 @@ test char-8.3 {a driver whose CKP does not follow CK in a leakage state fails} -
     }
     uctile::char::driver_cell drv [dict create delay [join $rows \n] leakage $leakage] 1.2
 } -returnCodes error -result {char: CKP of drv does not follow CK at 1}
+
+puts "char.test: refused runs leave build/char as it was"
+# Copy the scripts to a scratch root whose build/char holds a sentinel and
+# an old run folder, dated in the past so that a rewrite shows. With
+# inputs, the root also holds the netlist and abstract of every cell, so
+# that only the check under test can stop the run.
+proc scratch_root {name {inputs 0}} {
+    set top [file join $::scratch $name]
+    file delete -force $top
+    file mkdir $top
+    foreach folder {char benches magic study} {
+        file copy [file join $::root $folder] [file join $top $folder]
+    }
+    if {$inputs} {
+        file mkdir [file join $top build extracted] [file join $top build lef]
+        dict for {cell kind} $::uctile::char::cells {
+            file copy [file join $::root build extracted $cell.spice] [file join $top build extracted]
+            file copy [file join $::root build lef $cell.lef] [file join $top build lef]
+        }
+    }
+    set run [file join $top build char typ_1p20V_25C uctile_dff]
+    file mkdir $run
+    foreach {path text} [list [file join $top build char sentinel.txt] "kept\n" \
+            [file join $run header.spice] "* kept\n" [file join $run delay.spice] "* kept deck\n"] {
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+        file mtime $path 1000000000
+    }
+    return $top
+}
+
+# Every file and folder under a folder, with size, date and text
+proc listing {folder} {
+    set entries {}
+    foreach path [glob -nocomplain -directory $folder * .*] {
+        if {[file tail $path] in {. ..}} {
+            continue
+        }
+        set name [string range $path [string length $folder] end]
+        if {[file isdirectory $path]} {
+            lappend entries [list $name folder [file mtime $path]]
+            foreach entry [listing $path] {
+                lappend entries [list $name[lindex $entry 0] {*}[lrange $entry 1 end]]
+            }
+        } else {
+            lappend entries [list $name [file size $path] [file mtime $path] [read_text $path]]
+        }
+    }
+    lsort -index 0 $entries
+}
+
+# Run char.tcl in a scratch root and return its exit status and what it printed
+proc run_char {top environment args} {
+    set status [catch {
+        exec env {*}$environment [info nameofexecutable] [file join $top char char.tcl] {*}$args 2>@1
+    } output options]
+    set code 0
+    if {$status} {
+        set reason [dict get $options -errorcode]
+        if {[lindex $reason 0] ne "CHILDSTATUS"} {
+            error $output
+        }
+        set code [lindex $reason 2]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    list $code $output
+}
+
+# Refuse a run, and give its status, message, and whether build is untouched
+proc refused {name environment args} {
+    set top [scratch_root $name 1]
+    set before [listing [file join $top build]]
+    lassign [run_char $top $environment {*}$args] code output
+    set after [listing [file join $top build]]
+    list $code $output [expr {$before eq $after}] [expr {[llength $before] > 0}]
+}
+
+set usage {usage: tclsh char/char.tcl ?--corner NAME ...? ?--jobs N?}
+set corner_list {typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C}
+foreach {name arguments message} [list \
+    jobs_word {--jobs abc} {char: --jobs must be a whole number of at least 1, got "abc"} \
+    jobs_zero {--jobs 0} {char: --jobs must be a whole number of at least 1, got "0"} \
+    jobs_negative {--jobs -1} {char: --jobs must be a whole number of at least 1, got "-1"} \
+    jobs_fraction {--jobs 1.5} {char: --jobs must be a whole number of at least 1, got "1.5"} \
+    jobs_octal {--jobs 010} {char: --jobs must be a whole number of at least 1, got "010", whose leading zero Tcl reads as octal} \
+    jobs_hex {--jobs 0x2} {char: --jobs must be a whole number of at least 1, got "0x2"} \
+    jobs_empty {--jobs {}} {char: --jobs must be a whole number of at least 1, got ""} \
+    jobs_after_corner {--corner typ_1p20V_25C --jobs abc} {char: --jobs must be a whole number of at least 1, got "abc"} \
+    jobs_twice {--jobs 1 --jobs 2} {char: --jobs is given twice} \
+    jobs_alone {--jobs} "char: --jobs needs a value\n$usage" \
+    corner_unknown {--corner nocorner} "char: unknown corner 'nocorner', expected one of $corner_list" \
+    corner_twice {--corner typ_1p20V_25C --corner typ_1p20V_25C} {char: corner typ_1p20V_25C is given twice} \
+    corner_alone {--jobs 1 --corner} "char: --corner needs a value\n$usage" \
+    option_unknown {--speed 2} $usage \
+    word_alone {typ_1p20V_25C} $usage \
+] {
+    test char-9.$name "refused: [list tclsh char/char.tcl {*}$arguments]" -body {
+        refused $name {} {*}$arguments
+    } -result [list 1 $message 1 1]
+}
+
+# Inputs are read after the options; each case passes one worker and one
+# corner so that a check that let it through would start few runs
+test char-9.kit {a kit that is not there is refused} -body {
+    refused kit [list PDK_ROOT=[file join $scratch nokit]] --jobs 1 --corner typ_1p20V_25C
+} -match glob -result [list 1 "char: cannot read the kit file [file join $scratch nokit ihp-sg13g2 libs.tech ngspice .spiceinit]: *" 1 1]
+
+test char-9.no_netlist {a missing netlist is refused} -setup {
+    set top [scratch_root no_netlist]
+} -body {
+    set before [listing [file join $top build]]
+    lassign [run_char $top {} --jobs 1 --corner typ_1p20V_25C] code output
+    list $code $output [expr {$before eq [listing [file join $top build]]}]
+} -match glob -result [list 1 "char: no extracted netlist of uctile_dff *" 1]
+
+# Before, the first cell's run folders were deleted before the second
+# cell's netlist was found missing
+test char-9.second_netlist {a netlist missing after the first cell's is refused} -setup {
+    set top [scratch_root second_netlist]
+    file mkdir [file join $top build extracted] [file join $top build lef]
+    file copy $netlist_path [file join $top build extracted]
+    file copy [file join $root build lef uctile_dff.lef] [file join $top build lef]
+} -body {
+    set before [listing [file join $top build]]
+    lassign [run_char $top {} --jobs 1 --corner typ_1p20V_25C] code output
+    list $code $output [expr {$before eq [listing [file join $top build]]}]
+} -match glob -result {1 {char: no extracted netlist of uctile_ckdrv_finger_x1 *} 1}
+
+# Before, a missing abstract failed only after every run
+test char-9.no_abstract {a missing abstract is refused before a run} -setup {
+    set top [scratch_root no_abstract 1]
+    file delete [file join $top build lef uctile_dff.lef]
+} -body {
+    set before [listing [file join $top build]]
+    lassign [run_char $top {} --jobs 1 --corner typ_1p20V_25C] code output
+    list $code $output [expr {$before eq [listing [file join $top build]]}]
+} -match glob -result [list 1 "char: cannot read the abstract of uctile_dff: *" 1]
+
+test char-9.garbled_abstract {an abstract whose SIZE overflows is refused before a run} -setup {
+    set top [scratch_root garbled_abstract 1]
+    set channel [open [file join $top build lef uctile_dff.lef] w]
+    puts $channel "MACRO uctile_dff\n  SIZE 2.4 BY 1e400 ;\nEND uctile_dff"
+    close $channel
+} -body {
+    set before [listing [file join $top build]]
+    lassign [run_char $top {} --jobs 1 --corner typ_1p20V_25C] code output
+    list $code $output [expr {$before eq [listing [file join $top build]]}]
+} -result {1 {lef: MACRO uctile_dff SIZE height must be a finite decimal number, got "1e400", which overflows to Inf} 1}
+
+test char-9.listing {the listing sees a changed date} -setup {
+    set top [scratch_root listing]
+} -body {
+    set before [listing [file join $top build]]
+    file mtime [file join $top build char sentinel.txt] 1000000001
+    expr {$before eq [listing [file join $top build]]}
+} -result 0
 
 cleanupTests

@@ -288,7 +288,23 @@ foreach {name maps cell result} [list \
     garbled {fast {{area : 18.144;} {area 18.144;}}} uctile_dff \
         "datasheet: fast Liberty: specify: line $area_line cannot be read: 'area 18.144;'" \
     not_number {typ {{"0.094, 0.138"} {"0.094, 0.1x8"}}} uctile_dff \
-        "datasheet: typ Liberty, pin Q, rising_edge from CKP: specify: cell_fall values has '0.1x8', which is not a number" \
+        "datasheet: typ Liberty, pin Q, rising_edge from CKP: specify: cell_fall values must be a finite decimal number, got \"0.1x8\"" \
+    overflow {typ {{"0.094, 0.138"} {"0.094, 1e400"}}} uctile_dff \
+        "datasheet: typ Liberty, pin Q, rising_edge from CKP: specify: cell_fall values must be a finite decimal number, got \"1e400\", which overflows to Inf" \
+    negative_delay {slow {{"0.094, 0.138"} {"0.094, -0.138"}}} uctile_dff \
+        "datasheet: slow Liberty, pin Q, rising_edge from CKP: specify: cell_fall values must not be negative, got -0.138" \
+    capacitance_overflow {fast {{capacitance : 0.0023;} {capacitance : 1e400;}}} uctile_dff \
+        "datasheet: fast Liberty, pin CKP: capacitance must be a finite decimal number, got \"1e400\", which overflows to Inf" \
+    capacitance_word {typ {{capacitance : 0.0012;} {capacitance : low;}}} uctile_dff \
+        "datasheet: typ Liberty, pin D: capacitance must be a finite decimal number, got \"low\"" \
+    voltage_octal {slow {{nom_voltage : 1.2;} {nom_voltage : 01;}}} uctile_dff \
+        "datasheet: slow Liberty: nom_voltage must be a finite decimal number, got \"01\", whose leading zero Tcl reads as octal" \
+    leakage_infinity {typ {{cell_leakage_power : 13.875;} {cell_leakage_power : Inf;}}} uctile_dff \
+        "datasheet: typ Liberty: cell_leakage_power must be a finite decimal number, got \"Inf\"" \
+    transition_hex {fast {{max_transition : 0.5;} {max_transition : 0x1;}}} uctile_dff \
+        "datasheet: fast Liberty, pin CKP: max_transition must be a finite decimal number, got \"0x1\"" \
+    load_nan {typ {{max_capacitance : 0.05;} {max_capacitance : NaN;}}} uctile_dff \
+        "datasheet: typ Liberty, pin Q: max_capacitance must be a finite decimal number, got \"NaN\"" \
     unit {typ {{time_unit : "1ns";} {time_unit : "1ps";}}} uctile_dff \
         "datasheet: typ Liberty has time_unit 1ps, expected 1ns" \
     corners_apart {fast {{0.001, 0.01} {0.001, 0.017}}} uctile_dff \
@@ -296,13 +312,19 @@ foreach {name maps cell result} [list \
     no_size {lef {{  SIZE 2.400 BY 3.780 ;} {}}} uctile_dff \
         "lef: MACRO uctile_dff in the LEF has no SIZE" \
     bad_size {lef {{BY 3.780} {BY x}}} uctile_dff \
-        "lef: MACRO uctile_dff in the LEF has SIZE 2.400 BY x, which is not a size" \
+        "lef: MACRO uctile_dff SIZE height must be a finite decimal number, got \"x\"" \
+    size_overflow {lef {{BY 3.780} {BY 3e400}}} uctile_dff \
+        "lef: MACRO uctile_dff SIZE height must be a finite decimal number, got \"3e400\", which overflows to Inf" \
     no_macro {lef {{MACRO uctile_dff} {MACRO uctile_dff_array}}} uctile_dff \
         "lef: the LEF has no MACRO uctile_dff" \
     no_skew {template {race_skew_bound_ps race_skew}} uctile_dff \
         "datasheet: the template has no race_skew_bound_ps" \
     bad_skew {template {{45 } {4x5 }}} uctile_dff \
-        "datasheet: the template's race_skew_bound_ps is '4x5', which is not a skew" \
+        "datasheet: the template's race_skew_bound_ps must be a finite decimal number, got \"4x5\"" \
+    zero_skew {template {{45 } {0 }}} uctile_dff \
+        "datasheet: the template's race_skew_bound_ps must be greater than 0, got 0" \
+    octal_skew {template {{45 } {045 }}} uctile_dff \
+        "datasheet: the template's race_skew_bound_ps must be a finite decimal number, got \"045\", whose leading zero Tcl reads as octal" \
 ] {
     test datasheet-4.$name "refused: $name" -body {
         sheet $maps $cell
