@@ -1,6 +1,7 @@
 # Drain capacitance bench
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root magic number.tcl]
 source [file join $root magic formulas.tcl]
 source [file join $root magic cells.tcl]
 source [file join $root study extraction.tcl]
@@ -58,7 +59,7 @@ proc uctile::drain_bench::strip_drain_wiring {text cell} {
             }
             lassign $words name a b value
             if {[uctile::extraction::on_net $a D] || [uctile::extraction::on_net $b D]} {
-                set farads [uctile::extraction::number $value]
+                set farads [uctile::extraction::number $value $name]
                 set wiring [expr {$wiring + $farads * 1e15}]
                 set other [expr {[uctile::extraction::on_net $a D] ? $b : $a}]
                 regsub {__.*$} $other {} other
@@ -147,11 +148,10 @@ proc uctile::drain_bench::tech_section {text name} {
 # writes GDS with
 proc uctile::drain_bench::lambda_um {text} {
     set body [tech_section $text cifoutput]
-    if {![regexp -line {^\s*scalefactor\s+(\S+)\s+nanometers\s*$} $body -> value]
-            || ![string is double -strict $value] || $value <= 0} {
+    if {![regexp -line {^\s*scalefactor\s+(\S+)\s+nanometers\s*$} $body -> value]} {
         error "drain_cap: the cifoutput section has no scalefactor in nanometers"
     }
-    return [expr {$value * 1e-3}]
+    return [expr {[uctile::number drain_cap "the cifoutput scalefactor" $value positive] * 1e-3}]
 }
 
 # Return the Metal1 and Metal2 capacitance to substrate per um2 of area and
@@ -189,10 +189,7 @@ proc uctile::drain_bench::metal_coefficients {extract} {
             if {[llength $found] != 2} {
                 error "drain_cap: expected one '$keyword $types $metal' line in the extract section, found [expr {[llength $found] / 2}]"
             }
-            set value [lindex $found 1]
-            if {![string is double -strict $value] || ![regexp {^[0-9.eE+-]+$} $value] || $value <= 0} {
-                error "drain_cap: '$keyword $types $metal' is not a positive number: '$value'"
-            }
+            set value [uctile::number drain_cap "'$keyword $types $metal'" [lindex $found 1] positive]
             dict set coefficients $metal $key [expr {$value * 1e-3}]
         }
     }
@@ -226,12 +223,18 @@ proc uctile::drain_bench::read_mag {path} {
                 if {[llength $words] != 5 || [lsearch -not -regexp $box {^-?[0-9]+$}] >= 0} {
                     error "drain_cap: $path:$number: rect not read: $line"
                 }
+                foreach value $box {
+                    uctile::number "drain_cap: $path:$number" "a rect coordinate" $value
+                }
                 dict lappend mag rects [list $layer {*}$box]
             }
             rlabel {
                 set box [lrange $words 2 5]
                 if {[llength $words] < 8 || [lsearch -not -regexp $box {^-?[0-9]+$}] >= 0} {
                     error "drain_cap: $path:$number: label not read: $line"
+                }
+                foreach value $box {
+                    uctile::number "drain_cap: $path:$number" "a label coordinate" $value
                 }
                 dict lappend mag labels [list [lindex $words 7] [lindex $words 1] {*}$box]
             }
@@ -415,9 +418,8 @@ proc uctile::drain_bench::predict_wiring {mag coefficients lambda} {
 
 # Signed miss of a prediction in percent of the extraction
 proc uctile::drain_bench::miss {predicted extracted} {
-    if {![string is double -strict $extracted] || $extracted <= 0} {
-        error "drain_cap: the extracted value '$extracted' is not positive"
-    }
+    set predicted [uctile::number drain_cap "the predicted value" $predicted]
+    set extracted [uctile::number drain_cap "the extracted value" $extracted positive]
     expr {100.0 * ($predicted - $extracted) / $extracted}
 }
 
@@ -522,31 +524,25 @@ proc uctile::drain_bench::deck {cell type finger L header full devices vdd} {
 # the device part is set beside the formula, whose coefficients come from
 # single kit devices of the cell's finger width in the same run.
 proc uctile::drain_bench::run {root cell} {
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            error "drain_cap: $name is not set"
-        }
-    }
+    set settings [uctile::ngspice::settings drain_cap]
+    dict with settings {}
     if {![dict exists $::uctile_device_cells $cell]} {
         error "drain_cap: $cell is not a unit-device cell"
     }
     lassign [dict get $::uctile_device_cells $cell] type W L units d style
-    set vdd $::env(SIGNOFF_VDD)
-    set dir [file normalize $::env(SIGNOFF_DIR)]
 
     # Copy the cell without its drain wiring
-    set channel [open $::env(SIGNOFF_NETLIST) r]
+    set channel [open $netlist r]
     set text [read $channel]
     close $channel
     if {[string first ".subckt $cell " $text] < 0} {
-        error "drain_cap: $::env(SIGNOFF_NETLIST) holds no subcircuit $cell"
+        error "drain_cap: $netlist holds no subcircuit $cell"
     }
-    lassign [strip_drain_wiring $text $cell] kept wiring nets
+    if {[catch {strip_drain_wiring $text $cell} stripped]} {
+        error "drain_cap: $netlist: $stripped"
+    }
+    lassign $stripped kept wiring nets
     set kept [regsub -all -line "^(\\.subckt|\\.ends)\\s+$cell\\M" $kept "\\1 ${cell}_devices"]
-    set devices [file join $dir devices.spice]
-    set channel [open $devices w]
-    puts $channel $kept
-    close $channel
 
     # Predict the drain wiring from the cell's own metal
     set rail [expr {$type eq "nmos" ? "VSS" : "VDD"}]
@@ -554,9 +550,16 @@ proc uctile::drain_bench::run {root cell} {
 
     # Simulate
     set finger [uctile::formulas::finger_width $W $units]
-    set text [deck $cell $type $finger $L $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $devices $vdd]
+    set devices [file join $folder devices.spice]
+    set text [deck $cell $type $finger $L $header $netlist $devices $vdd]
+
+    # Write the copy only now, once every input has been read and checked,
+    # so that a refused run leaves the run folder as it was
+    set channel [open $devices w]
+    puts $channel $kept
+    close $channel
     puts "drain_cap: simulating $cell"
-    set output [uctile::ngspice::run $dir drain_cap $text]
+    set output [uctile::ngspice::run $folder drain_cap $text]
     set charges [uctile::ngspice::measures $output {q_total q_devices q_bare q_area q_perimeter}]
 
     # Turn charge into capacitance (fF); the source current is negative

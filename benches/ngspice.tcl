@@ -1,7 +1,13 @@
 # Ngspice runner
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] magic number.tcl]
+
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+    error "ngspice: PDK_ROOT is not set"
+}
+
 namespace eval uctile::ngspice {
-    namespace export run run_all measures header corner cdl_to_spice ports pwl_ps
+    namespace export run run_all measures header corner cdl_to_spice ports pwl_ps settings
 
     variable kit_init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     variable models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
@@ -64,9 +70,8 @@ proc uctile::ngspice::run {folder name deck} {
 # that fails fails the whole call, after the others have ended.
 proc uctile::ngspice::run_all {jobs count} {
     variable Pool
-    if {![string is integer -strict $count] || $count < 1} {
-        error "ngspice: the number of parallel runs must be a whole number of at least 1, got '$count'"
-    }
+    set count [uctile::number ngspice "the number of parallel runs" $count count]
+
     # Each run starts by reading the start-up file of its folder, which
     # the next run into that folder rewrites, so a folder serves one job
     set names {}
@@ -134,12 +139,12 @@ proc uctile::ngspice::Collect {channel folder name path text} {
 
 proc uctile::ngspice::Prepare {folder name deck} {
     variable kit_init
-    file mkdir $folder
     if {[catch {open $kit_init r} channel]} {
         error "ngspice: cannot read the kit's start-up file: $channel"
     }
     set init [read $channel]
     close $channel
+    file mkdir $folder
     set channel [open [file join $folder .spiceinit] w]
     puts $channel $init
     puts $channel "set num_threads=1"
@@ -174,7 +179,7 @@ proc uctile::ngspice::Tail {text} {
 }
 
 # Read "name = number" lines that meas, print or echo wrote. A missing
-# name, a name printed twice, or a value that is no number fails.
+# name, a name printed twice, or a value that is no finite number fails.
 proc uctile::ngspice::measures {output names} {
     set values [dict create]
     foreach name $names {
@@ -186,12 +191,10 @@ proc uctile::ngspice::measures {output names} {
             error "ngspice: $name was printed [expr {[llength $found] / 2}] times"
         }
         set value [lindex $found 1]
-        if {![string is double -strict $value]
-                || [string match -nocase *nan* $value]
-                || [string match -nocase *inf* $value]} {
+        if {[catch {uctile::number ngspice $name $value} number]} {
             error "ngspice: $name is not a number: '$value'"
         }
-        dict set values $name [expr {double($value)}]
+        dict set values $name $number
     }
     return $values
 }
@@ -242,6 +245,39 @@ proc uctile::ngspice::ports {text cell expected} {
         error "ngspice: $cell has ports '[join $order { }]', expected [join $expected { }] in any order"
     }
     return $order
+}
+
+# Read the settings that signoff gives a bench, and check every one before
+# the bench writes anything. Paths are normalised, because the decks run in
+# their own folders, and the headers and netlists must exist. Signoff makes
+# the run folder before it starts a bench, so a missing one is refused
+# rather than made.
+proc uctile::ngspice::settings {caller} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+        if {![info exists ::env($name)]} {
+            error "$caller: $name is not set"
+        }
+    }
+    set settings [dict create \
+        vdd [uctile::number $caller SIGNOFF_VDD $::env(SIGNOFF_VDD) positive] \
+        corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unnamed"}]]
+
+    # Check the paths
+    foreach {name key} {SIGNOFF_HEADER header SIGNOFF_NETLIST netlist SIGNOFF_DIR folder} {
+        if {$::env($name) eq ""} {
+            error "$caller: $name is empty"
+        }
+        set path [file normalize $::env($name)]
+        if {$key eq "folder"} {
+            if {![file isdirectory $path] || ![file writable $path]} {
+                error "$caller: $name names no writable folder: $path"
+            }
+        } elseif {![file isfile $path] || ![file readable $path]} {
+            error "$caller: $name names no readable file: $path"
+        }
+        dict set settings $key $path
+    }
+    return $settings
 }
 
 # A piecewise-linear source from pairs of a time in ps and a level

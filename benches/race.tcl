@@ -1,6 +1,7 @@
 # Race bench of the bit slice
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root magic number.tcl]
 source [file join $root benches ngspice.tcl]
 
 namespace eval uctile::race {
@@ -65,8 +66,8 @@ proc uctile::race::waveforms {case skew vdd} {
     variable data_delay_ps
     variable data_ramp_ps
     dict with case {}
-    if {![string is double -strict $skew] || abs($skew) > [range_ps $edge]} {
-        error "race: skew '$skew' is not a number of ps within the range of [range_ps $edge] ps"
+    if {abs([uctile::number race skew $skew]) > [range_ps $edge]} {
+        error "race: skew $skew ps is not within the range of [range_ps $edge] ps"
     }
     set half [expr {[ramp_ps $edge] / 2.0}]
     set high [expr {$period_ps / 2}]
@@ -147,10 +148,8 @@ proc uctile::race::holds {output value vdd} {
 # and that bracket is bisected. A case that holds at every point is
 # reported as at least the range; one that fails at zero as failing.
 proc uctile::race::search {probe range {resolution 1} {points 16}} {
-    foreach {name value least} [list range $range 1 resolution $resolution 1 points $points 1] {
-        if {![string is integer -strict $value] || $value < $least} {
-            error "race: the $name must be a whole number of at least $least, got '$value'"
-        }
+    foreach {name value} [list range $range resolution $resolution points $points] {
+        uctile::number race "the $name" $value count
     }
     set steps 1
     if {![Probe $probe 0]} {
@@ -209,10 +208,7 @@ proc uctile::race::least {results} {
     }
     set best {}
     dict for {name result} $results {
-        set margin [dict get $result margin_ps]
-        if {![string is double -strict $margin]} {
-            error "race: case $name has no margin: '$margin'"
-        }
+        set margin [uctile::number race "the margin of case $name" [dict get $result margin_ps]]
         if {[dict get $result result] eq "fails"} {
             set margin -1
         }
@@ -273,11 +269,11 @@ proc uctile::race::read_results {text} {
                 error "race: case $name has no $key"
             }
         }
-        if {[dict get $result result] ni {found at_least fails}
-                || ![string is integer -strict [dict get $result margin_ps]]
-                || ![string is integer -strict [dict get $result steps]]} {
+        if {[dict get $result result] ni {found at_least fails}} {
             error "race: garbled result for $name: '$result'"
         }
+        uctile::number race "margin_ps of case $name" [dict get $result margin_ps] whole
+        uctile::number race "steps of case $name" [dict get $result steps] count
         dict set results $name $result
     }
     set ordered [dict create]
@@ -292,8 +288,8 @@ proc uctile::race::read_results {text} {
 
 # Number of workers: the processors, but no more than the cases
 proc uctile::race::worker_count {} {
-    if {[catch {exec nproc} processors] || ![string is integer -strict $processors]
-            || $processors < 1} {
+    if {[catch {exec nproc} processors]
+            || [catch {uctile::number race "nproc's count" $processors count} processors]} {
         puts "race: nproc gave no count, so the cases run in one worker"
         set processors 1
     }
@@ -307,6 +303,7 @@ proc uctile::race::margins {setup {count {}}} {
     if {$count eq {}} {
         set count [worker_count]
     }
+    set count [uctile::number race "the number of workers" $count count]
     set channels {}
     for {set index 0} {$index < $count} {incr index} {
         set own [dict replace $setup folder [file join [dict get $setup folder] worker_$index]]
@@ -352,26 +349,15 @@ proc uctile::race::confirm {setup case result} {
 
 # Run the bench as signoff does, at the corner it set
 proc uctile::race::bench {cell} {
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            error "race: $name is not set"
-        }
-    }
-    set vdd $::env(SIGNOFF_VDD)
-    if {![string is double -strict $vdd] || $vdd <= 0} {
-        error "race: SIGNOFF_VDD is not a positive number: '$vdd'"
-    }
-    if {[catch {open $::env(SIGNOFF_NETLIST) r} channel]} {
-        error "race: cannot read the netlist: $channel"
-    }
+    set settings [uctile::ngspice::settings race]
+    set channel [open [dict get $settings netlist] r]
     set text [read $channel]
     close $channel
-    set setup [dict create header [file normalize $::env(SIGNOFF_HEADER)] \
-        netlist [file normalize $::env(SIGNOFF_NETLIST)] cell $cell \
-        order [ports $text $cell] vdd $vdd folder [file normalize $::env(SIGNOFF_DIR)]]
+    set setup [dict create header [dict get $settings header] netlist [dict get $settings netlist] \
+        cell $cell order [ports $text $cell] vdd [dict get $settings vdd] folder [dict get $settings folder]]
 
     # Search every case
-    set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unnamed"}]
+    set corner [dict get $settings corner]
     set count [worker_count]
     puts "race: $cell at corner $corner, [llength [cases]] cases in $count workers"
     set start [clock milliseconds]
@@ -408,7 +394,14 @@ proc uctile::race::bench {cell} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[lindex $argv 0] eq "--worker" && [llength $argv] == 4} {
         lassign $argv flag setup index count
-        if {[catch {uctile::race::worker $setup $index $count} message]} {
+        if {[catch {
+            set count [uctile::number race "the worker count" $count count]
+            set index [uctile::number race "the worker index" $index whole]
+            if {$index >= $count} {
+                error "race: the worker index must be below the worker count $count, got $index"
+            }
+            uctile::race::worker $setup $index $count
+        } message]} {
             puts stderr $message
             exit 1
         }

@@ -1,6 +1,7 @@
 # Skew bench of the clock driver slices
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root magic number.tcl]
 source [file join $root benches ngspice.tcl]
 
 namespace eval uctile::skew {
@@ -9,6 +10,7 @@ namespace eval uctile::skew {
     variable ck_transitions_ns {0.01 0.03 0.1 0.2 0.3}
     variable drive_bits {x1 4 x2 8}
     variable rows 2
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable slice_path build/extracted/uctile_dff.spice
     variable slice_width_um 7.68
     variable track_width_um 0.20
@@ -48,9 +50,7 @@ proc uctile::skew::track_ohm {} {
 # Smallest and largest CK transition of the index (ns)
 proc uctile::skew::transitions {index} {
     foreach value $index {
-        if {![string is double -strict $value] || $value <= 0} {
-            error "skew: the CK index holds '$value', not a positive number of ns"
-        }
+        uctile::number skew "a transition of the CK index (ns)" $value positive
     }
     if {![llength $index]} {
         error "skew: the CK index is empty"
@@ -81,10 +81,7 @@ proc uctile::skew::name {case} {
 proc uctile::skew::waveform {transition vdd} {
     variable half_period_ps
     variable first_edge_ps
-    if {![string is double -strict $transition] || $transition <= 0} {
-        error "skew: the CK transition must be a positive number of ps, got '$transition'"
-    }
-    set ramp [expr {$transition / 0.6}]
+    set ramp [expr {[uctile::number skew "the CK transition (ps)" $transition positive] / 0.6}]
     if {$ramp >= $half_period_ps} {
         error "skew: a CK transition of $transition ps ramps for [format %.0f $ramp] ps, not within the half period of $half_period_ps ps"
     }
@@ -239,9 +236,7 @@ proc uctile::skew::worst {values} {
     }
     set best {}
     dict for {name value} $values {
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-            error "skew: $name is not a number: '$value'"
-        }
+        uctile::number skew $name $value
         if {$best eq {} || abs($value) > $largest} {
             set best $name
             set largest [expr {abs($value)}]
@@ -261,32 +256,25 @@ proc uctile::skew::Read {path what} {
 
 # Run the bench as signoff does, at the corner it set
 proc uctile::skew::bench {cell} {
+    variable root
     variable slice_path
     variable driver_ports
     variable slice_ports
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            error "skew: $name is not set"
-        }
-    }
-    set vdd $::env(SIGNOFF_VDD)
-    if {![string is double -strict $vdd] || $vdd <= 0} {
-        error "skew: SIGNOFF_VDD is not a positive number: '$vdd'"
-    }
+    set settings [uctile::ngspice::settings skew]
     set bits [bits $cell]
-    set driver [Read $::env(SIGNOFF_NETLIST) "driver's netlist"]
-    set slice [file normalize $slice_path]
+    set driver [Read [dict get $settings netlist] "driver's netlist"]
+    set slice [file normalize [file join $root $slice_path]]
     set bit [Read $slice "extracted bit slice (make builds it)"]
-    set setup [dict create header [file normalize $::env(SIGNOFF_HEADER)] \
-        netlist [file normalize $::env(SIGNOFF_NETLIST)] slice $slice cell $cell \
+    set setup [dict create header [dict get $settings header] netlist [dict get $settings netlist] \
+        slice $slice cell $cell \
         driver_order [ports $driver $cell $driver_ports] \
         slice_order [ports $bit uctile_dff $slice_ports] \
-        bits $bits vdd $vdd]
+        bits $bits vdd [dict get $settings vdd]]
 
     # Simulate each transition
-    set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unnamed"}]
+    set corner [dict get $settings corner]
     puts "skew: $cell at corner $corner, $bits bits, [format %.2f [track_ohm]] ohm of spine per slice"
-    set folder [file normalize $::env(SIGNOFF_DIR)]
+    set folder [dict get $settings folder]
     set jobs {}
     foreach transition [lsort -unique [lmap case [cases] {dict get $case transition}]] {
         lappend jobs [list [file join $folder ck_${transition}ps] ck_${transition}ps [deck $setup $transition]]

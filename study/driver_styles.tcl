@@ -1,6 +1,7 @@
 # Clock driver styles study
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root magic number.tcl]
 source [file join $root magic formulas.tcl]
 source [file join $root magic cells.tcl]
 source [file join $root study extraction.tcl]
@@ -175,10 +176,7 @@ proc uctile::driver_styles::pin_cap {library cell pin} {
     }
     set group [uctile::specify::pin $cell $pin]
     set value [uctile::specify::attribute $group capacitance]
-    if {![string is double -strict $value] || $value <= 0} {
-        Fail "pin $pin has capacitance '$value'"
-    }
-    expr {$value * 1e3}
+    expr {[uctile::number driver_styles "the capacitance of pin $pin" $value positive] * 1e3}
 }
 
 # Load of a drive on each phase: its bits' clock pin capacitance (fF)
@@ -411,9 +409,7 @@ proc uctile::driver_styles::style_difference {finger tiled coefficients d} {
 # counts as a crossover.
 proc uctile::driver_styles::crossover {command low high step resolution} {
     foreach {name value} [list low $low high $high step $step resolution $resolution] {
-        if {![string is double -strict $value]} {
-            Fail "the crossover $name '$value' is not a number"
-        }
+        uctile::number driver_styles "the crossover $name" $value
     }
     if {$low >= $high || $step <= 0 || $resolution <= 0} {
         Fail "the crossover range $low to $high in steps of $step is empty"

@@ -1,5 +1,7 @@
 # Extracted netlist reader
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] magic number.tcl]
+
 namespace eval uctile::extraction {
     namespace export read_netlist read_parasitics drain_sums zero_area on_net number
 
@@ -8,7 +10,11 @@ namespace eval uctile::extraction {
 }
 
 proc uctile::extraction::read_netlist {path} {
-    dict get [Parse $path] devices
+    set devices [dict get [Parse $path] devices]
+    if {![llength $devices]} {
+        error "netlist $path holds no MOS device"
+    }
+    return $devices
 }
 
 proc uctile::extraction::read_parasitics {path} {
@@ -21,6 +27,11 @@ proc uctile::extraction::Parse {path} {
     }
     set text [read $channel]
     close $channel
+
+    # refuse an empty file
+    if {[string trim $text] eq ""} {
+        error "netlist $path is empty"
+    }
 
     # join continuation lines
     set cards {}
@@ -41,8 +52,14 @@ proc uctile::extraction::Parse {path} {
         lappend cards [list $number $line]
     }
 
+    # refuse a file of comments only
+    if {![llength $cards]} {
+        error "netlist $path holds nothing but comments"
+    }
+
     # read each card
     set netlist {devices {} capacitors {} resistors {}}
+    set subcircuits 0
     foreach card $cards {
         lassign $card number line
         if {[catch {ReadCard $line} item]} {
@@ -51,6 +68,19 @@ proc uctile::extraction::Parse {path} {
         if {[llength $item]} {
             dict lappend netlist {*}$item
         }
+        incr subcircuits [regexp -nocase {^\.subckt\s} $line]
+    }
+
+    # refuse a netlist with nothing to read
+    if {!$subcircuits} {
+        error "netlist $path holds no subcircuit"
+    }
+    set elements 0
+    dict for {kind items} $netlist {
+        incr elements [llength $items]
+    }
+    if {!$elements} {
+        error "netlist $path holds no element"
     }
     return $netlist
 }
@@ -109,7 +139,7 @@ proc uctile::extraction::Device {words} {
         if {![regexp {^([^=]+)=(.+)$} $word -> key text]} {
             error "device $name: parameter $word is not KEY=VALUE"
         }
-        if {[catch {number $text} value]} {
+        if {[catch {number $text $key} value]} {
             error "device $name: $value"
         }
         switch -- [string tolower $key] {
@@ -132,20 +162,30 @@ proc uctile::extraction::Parasitic {words unit factor} {
         error "[lindex $words 0] needs two nets and a value"
     }
     lassign $words name a b text
-    dict create name $name a $a b $b $unit [expr {[number $text] * $factor}]
+    dict create name $name a $a b $b $unit [expr {[number $text $name] * $factor}]
 }
 
-proc uctile::extraction::number {text} {
+proc uctile::extraction::number {text {name value}} {
     variable multipliers
     set pattern {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)(meg|[kmunpf])?$}
     if {![regexp -nocase $pattern $text -> mantissa suffix]} {
         error "$text is not a number"
     }
 
-    # Scan rather than expr, which reads a leading zero as octal.
-    scan $mantissa %g value
+    # Only the part before the unit suffix is a plain decimal, so the reader
+    # is given that part, and its message is given the whole text
+    if {[catch {uctile::number extraction $name $mantissa} value]} {
+        error [string map [list "extraction: " "" "got \"$mantissa\"" "got \"$text\""] $value]
+    }
     if {$suffix ne ""} {
-        set value [expr {$value * [dict get $multipliers [string tolower $suffix]]}]
+        set scaled [expr {$value * [dict get $multipliers [string tolower $suffix]]}]
+        if {abs($scaled) > 1.7976931348623157e308} {
+            error "$name must be a finite decimal number, got \"$text\", which overflows to Inf"
+        }
+        if {$scaled == 0 && $value != 0} {
+            error "$name must be a finite decimal number, got \"$text\", which underflows to 0"
+        }
+        set value $scaled
     }
     return $value
 }

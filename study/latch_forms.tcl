@@ -1,6 +1,7 @@
 # Latch form study
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root magic number.tcl]
 source [file join $root benches race.tcl]
 source [file join $root study report.tcl]
 
@@ -122,10 +123,8 @@ proc uctile::latch_study::least_margin {results} {
 proc uctile::latch_study::larger_margin {rows} {
     set margins [dict create]
     foreach row $rows {
-        set margin [dict get $row margin_ps]
-        if {![string is integer -strict $margin]} {
-            error "latch study: [dict get $row form] at [dict get $row corner] has no margin: '$margin'"
-        }
+        set margin [uctile::number "latch study" "the margin of [dict get $row form] at [dict get $row corner]" \
+            [dict get $row margin_ps] whole]
         dict set margins [dict get $row corner] [dict get $row form] $margin
     }
     set wins [dict create]

@@ -1,6 +1,7 @@
 # Unit-device study
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root magic number.tcl]
 source [file join $root magic formulas.tcl]
 source [file join $root magic cells.tcl]
 source [file join $root study extraction.tcl]
@@ -28,9 +29,7 @@ proc uctile::study::read_size {path} {
     set size [dict create]
     foreach key {width_um height_um} {
         set value [dict get $text $key]
-        if {![string is double -strict $value] || $value <= 0} {
-            error "$path: $key is not a positive number: '$value'"
-        }
+        uctile::number $path $key $value positive
         dict set size $key $value
     }
     return $size
@@ -38,14 +37,8 @@ proc uctile::study::read_size {path} {
 
 # Signed miss of a prediction, in percent of the measurement
 proc uctile::study::miss_percent {predicted measured} {
-    foreach value [list $predicted $measured] {
-        if {![string is double -strict $value]} {
-            error "miss_percent: '$value' is not a number"
-        }
-    }
-    if {$measured <= 0} {
-        error "miss_percent: measured value $measured is not positive"
-    }
+    uctile::number miss_percent "the predicted value" $predicted
+    uctile::number miss_percent "the measured value" $measured positive
     return [expr {100.0 * ($predicted - $measured) / $measured}]
 }
 
@@ -116,9 +109,10 @@ proc uctile::study::read_figures {path names} {
     close $channel
     set figures [dict create]
     foreach name $names {
-        if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+        if {![regexp -line "^$name = (\\S+)\$" $text -> value]} {
             error "$path: no figure $name"
         }
+        uctile::number $path $name $value
         dict set figures $name $value
     }
     return $figures

@@ -61,6 +61,10 @@ test drain_cap-1.4 {a garbled capacitance fails} -body {
     uctile::drain_bench::strip_drain_wiring ".subckt cell G D VSS\nCw0 D G 1x5\n.ends cell" cell
 } -returnCodes error -match glob -result {*not a number*}
 
+test drain_cap-1.8 {a capacitance that overflows to Inf fails, naming the capacitor} -body {
+    uctile::drain_bench::strip_drain_wiring ".subckt cell G D VSS\nCw0 D G 1e400f\n.ends cell" cell
+} -returnCodes error -result {Cw0 must be a finite decimal number, got "1e400f", which overflows to Inf}
+
 puts "drain_cap.test: the kit's Metal1 and Metal2 coefficients"
 set techPath [uctile::drain_bench::tech_file]
 set kitTech [uctile::drain_bench::tech_text $techPath]
@@ -100,7 +104,17 @@ test drain_cap-5.3 {a missing coefficient fails} -body {
 
 test drain_cap-5.4 {a garbled coefficient fails} -body {
     uctile::drain_bench::metal_coefficients [extract_text {} {"defaultareacap allm1" " defaultareacap allm1 metal1 35,015"}]
-} -returnCodes error -result {drain_cap: 'defaultareacap allm1 metal1' is not a positive number: '35,015'}
+} -returnCodes error -result {drain_cap: 'defaultareacap allm1 metal1' must be a finite decimal number, got "35,015"}
+
+test drain_cap-5.10 {a coefficient that overflows or is zero fails} -body {
+    list [catch {uctile::drain_bench::metal_coefficients [extract_text {} {"defaultareacap allm1" " defaultareacap allm1 metal1 1e400"}]} one] $one \
+        [catch {uctile::drain_bench::metal_coefficients [extract_text {} {"defaultperimeter allm2" " defaultperimeter allm2 metal2 0"}]} two] $two
+} -result {1 {drain_cap: 'defaultareacap allm1 metal1' must be a finite decimal number, got "1e400", which overflows to Inf} 1 {drain_cap: 'defaultperimeter allm2 metal2' must be greater than 0, got 0}}
+
+test drain_cap-5.11 {a scalefactor read as octal or of zero fails} -body {
+    list [catch {uctile::drain_bench::lambda_um "cifoutput\nstyle gdsii\n scalefactor 010 nanometers\nend\n"} one] $one \
+        [catch {uctile::drain_bench::lambda_um "cifoutput\nstyle gdsii\n scalefactor 0 nanometers\nend\n"} two] $two
+} -result {1 {drain_cap: the cifoutput scalefactor must be a finite decimal number, got "010", whose leading zero Tcl reads as octal} 1 {drain_cap: the cifoutput scalefactor must be greater than 0, got 0}}
 
 test drain_cap-5.5 {a coefficient given twice fails} -body {
     uctile::drain_bench::metal_coefficients [extract_text {} {"defaultareacap allm1" " defaultareacap allm1 metal1 35.015\n defaultareacap allm1 metal1 36.0"}]
@@ -177,6 +191,11 @@ test drain_cap-6.8 {a garbled box, a missing magscale and a missing file fail} -
         [catch {uctile::drain_bench::read_mag [file join $scratch absent.mag]} three] [string match "drain_cap: cannot read*" $three]
 } -match glob -result {1 {drain_cap: */garbled.mag:5: rect not read: rect 0 0 2x0 60} 1 {drain_cap: */noscale.mag has no magscale line} 1 1}
 
+test drain_cap-6.9 {a box or label coordinate with a leading zero fails, as Tcl would read it as octal} -body {
+    list [catch {uctile::drain_bench::read_mag [write octal.mag [mag {"<< metal2 >>" "rect 0 0 010 60"}]]} one] $one \
+        [catch {uctile::drain_bench::read_mag [write octal_label.mag [mag {"<< metal2 >>" "rect 0 0 200 60"} {"rlabel metal2 0 0 200 060 0 D"}]]} two] $two
+} -match glob -result {1 {drain_cap: */octal.mag:5: a rect coordinate must be a finite decimal number, got "010", whose leading zero Tcl reads as octal} 1 {drain_cap: */octal_label.mag:7: a label coordinate must be a finite decimal number, got "060", whose leading zero Tcl reads as octal}}
+
 puts "drain_cap.test: wiring misses on both sides of the limit"
 test drain_cap-7.1 {a miss just past 10 % in either direction is printed, one within is not} -body {
     lmap miss {9.9 10.1 -9.9 -10.1} {
@@ -191,7 +210,12 @@ test drain_cap-7.2 {the miss is signed and in percent of the extraction} -body {
 
 test drain_cap-7.3 {an extraction of zero fails} -body {
     uctile::drain_bench::miss 0.1 0
-} -returnCodes error -match glob -result {*not positive}
+} -returnCodes error -result {drain_cap: the extracted value must be greater than 0, got 0}
+
+test drain_cap-7.4 {an extraction just above zero is taken, a prediction of NaN fails} -body {
+    list [format %.1f [uctile::drain_bench::miss 2e-300 1e-300]] \
+        [catch {uctile::drain_bench::miss NaN 1.0} message] $message
+} -result {100.0 1 {drain_cap: the predicted value must be a finite decimal number, got "NaN"}}
 
 puts "drain_cap.test: signoff's settings"
 test drain_cap-2.1 {the bench refuses to run without signoff's settings} -setup {
@@ -264,6 +288,7 @@ set status [catch {
         [info nameofexecutable] [file join $root benches drain_cap.tcl] uctile_ndev_finger 2>@1
 } printed]
 puts $printed
+set absolute_printed $printed
 
 test drain_cap-4.1 {the bench ran its deck through the runner} -body {
     list $status [lmap name {.spiceinit drain_cap.spice drain_cap.out} {file exists [file join $bench $name]}]
@@ -294,6 +319,137 @@ test drain_cap-4.3 {the total is the devices plus the wiring left out, to 0.1 %}
     dict with figures {}
     expr {abs($cdrain_ff + $cwire_ff - $ctotal_ff) < 1e-3 * $ctotal_ff}
 } -result 1
+
+# Run the bench as signoff does, with some settings changed (a value of
+# "unset" leaves the setting out), and return its exit code and what it
+# printed. The run folder holds a sentinel file.
+set extracted [file join $root build extracted uctile_ndev_finger.spice]
+proc run_bench {folder changes} {
+    file mkdir $folder
+    set channel [open [file join $folder sentinel] w]
+    puts $channel sentinel
+    close $channel
+    set settings [dict merge [dict create SIGNOFF_HEADER $::header SIGNOFF_NETLIST $::extracted \
+        SIGNOFF_DIR $folder SIGNOFF_VDD 1.2 SIGNOFF_CORNER typ_1p20V_25C] $changes]
+    set unset {}
+    set words {}
+    dict for {name value} $settings {
+        if {$value eq "unset"} {
+            lappend unset -u $name
+        } else {
+            lappend words $name=$value
+        }
+    }
+    set words [concat $unset $words]
+    set status [catch {
+        exec env {*}$words [info nameofexecutable] [file join $::root benches drain_cap.tcl] uctile_ndev_finger 2>@1
+    } printed options]
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 2]
+        regsub {\n?child process exited abnormally$} $printed {} printed
+    }
+    list $code $printed
+}
+
+# Every file under a folder, with the sentinel's text
+proc contents {folder} {
+    set found {}
+    foreach path [lsort [exec find $folder -mindepth 1]] {
+        lappend found [string range $path [string length $folder/] end]
+    }
+    set channel [open [file join $folder sentinel] r]
+    lappend found [string trim [read $channel]]
+    close $channel
+    return $found
+}
+
+puts "drain_cap.test: refusing signoff's settings before anything is written"
+set number 0
+foreach {changes message} {
+    {SIGNOFF_VDD -1.2} {drain_cap: SIGNOFF_VDD must be greater than 0, got -1.2}
+    {SIGNOFF_VDD 0} {drain_cap: SIGNOFF_VDD must be greater than 0, got 0}
+    {SIGNOFF_VDD Inf} {drain_cap: SIGNOFF_VDD must be a finite decimal number, got "Inf"}
+    {SIGNOFF_VDD NaN} {drain_cap: SIGNOFF_VDD must be a finite decimal number, got "NaN"}
+    {SIGNOFF_VDD 1e400} {drain_cap: SIGNOFF_VDD must be a finite decimal number, got "1e400", which overflows to Inf}
+    {SIGNOFF_VDD abc} {drain_cap: SIGNOFF_VDD must be a finite decimal number, got "abc"}
+    {SIGNOFF_VDD {}} {drain_cap: SIGNOFF_VDD must be a finite decimal number, got ""}
+    {SIGNOFF_VDD unset} {drain_cap: SIGNOFF_VDD is not set}
+    {SIGNOFF_NETLIST unset} {drain_cap: SIGNOFF_NETLIST is not set}
+    {SIGNOFF_NETLIST {}} {drain_cap: SIGNOFF_NETLIST is empty}
+    {SIGNOFF_NETLIST absent.spice} {drain_cap: SIGNOFF_NETLIST names no readable file: @/absent.spice}
+    {SIGNOFF_HEADER absent_header.spice} {drain_cap: SIGNOFF_HEADER names no readable file: @/absent_header.spice}
+} {
+    incr number
+    set message [string map [list @ [pwd]] $message]
+    test drain_cap-8.$number "the bench refuses [list $changes], naming it, and leaves the run folder as it was" -body {
+        set folder [file join $scratch refused_$number]
+        lassign [run_bench $folder $changes] code printed
+        list $code $printed [contents $folder]
+    } -result [list 1 $message {sentinel sentinel}]
+}
+
+test drain_cap-8.13 {a run folder that does not exist is refused, not made} -body {
+    set folder [file join $scratch refused_folder]
+    lassign [run_bench $folder [list SIGNOFF_DIR [file join $folder none]]] code printed
+    list $code $printed [file exists [file join $folder none]]
+} -result [list 1 "drain_cap: SIGNOFF_DIR names no writable folder: [file join $scratch refused_folder none]" 0]
+
+test drain_cap-8.14 {a cell that is not a unit-device cell is refused before anything is written} -body {
+    set folder [file join $scratch refused_cell]
+    file mkdir $folder
+    set status [catch {
+        exec env SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$extracted SIGNOFF_DIR=$folder SIGNOFF_VDD=1.2 \
+            [info nameofexecutable] [file join $root benches drain_cap.tcl] uctile_dff 2>@1
+    } printed]
+    list $status [string match "drain_cap: uctile_dff is not a unit-device cell*" $printed] [glob -nocomplain -directory $folder *]
+} -result {1 1 {}}
+
+test drain_cap-8.15 {a wiring capacitance that overflows fails the bench, naming the netlist, before the copy is written} -body {
+    set channel [open $extracted r]
+    set text [read $channel]
+    close $channel
+    if {![regsub -line {^(C\S+ D \S+) \S+$} $text {\1 1e400f} text]} {
+        error "no wiring capacitor on D in $extracted"
+    }
+    set broken [write overflow.spice $text]
+    set folder [file join $scratch refused_overflow]
+    lassign [run_bench $folder [list SIGNOFF_NETLIST $broken]] code printed
+    list $code [regsub {: C\S+ must} $printed {: C must}] [contents $folder]
+} -result [list 1 "drain_cap: [file join $scratch overflow.spice]: C must be a finite decimal number, got \"1e400f\", which overflows to Inf" {sentinel sentinel}]
+
+# Return the path of target relative to a folder
+proc relative {folder target} {
+    set from [file split [file normalize $folder]]
+    set to [file split [file normalize $target]]
+    while {[llength $from] && [llength $to] && [lindex $from 0] eq [lindex $to 0]} {
+        set from [lrange $from 1 end]
+        set to [lrange $to 1 end]
+    }
+    file join {*}[lrepeat [llength $from] ..] {*}$to
+}
+
+puts "drain_cap.test: the bench with relative paths from another working folder"
+set work [file join $scratch work deeper]
+file mkdir $work
+set here [pwd]
+cd $work
+lassign [run_bench relative [list SIGNOFF_NETLIST [relative $work $extracted] \
+    SIGNOFF_HEADER [relative $work $header] SIGNOFF_DIR relative]] code relative_printed
+cd $here
+puts $relative_printed
+
+test drain_cap-9.1 {a relative netlist is found, and the figures are those of the absolute run} -body {
+    list $code [string match "..*" [relative $work $extracted]] [expr {$relative_printed eq $absolute_printed}]
+} -result {0 1 1}
+
+test drain_cap-9.2 {the deck includes the netlist, the header and the copy by their absolute paths} -body {
+    set channel [open [file join $work relative drain_cap.spice] r]
+    set deck [read $channel]
+    close $channel
+    regexp -all -inline -line {^\.include .*$} $deck
+} -result [list ".include [file normalize $header]" ".include [file normalize $extracted]" \
+    ".include [file join [file normalize $work] relative devices.spice]"]
 
 removeDirectory drain_cap_scratch
 cleanupTests

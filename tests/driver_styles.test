@@ -105,6 +105,12 @@ test driver_styles-2.6 {an empty range fails} -body {
     uctile::driver_styles::crossover {line 1.0} 2.0 0.11 0.01 1e-4
 } -returnCodes error -result {driver_styles: the crossover range 2.0 to 0.11 in steps of 0.01 is empty}
 
+test driver_styles-2.10 {a crossover bound of NaN, Inf or with a leading zero fails} -body {
+    list [catch {uctile::driver_styles::crossover {line 1.0} 0.11 NaN 0.01 1e-4} one] $one \
+        [catch {uctile::driver_styles::crossover {line 1.0} -Inf 2.0 0.01 1e-4} two] $two \
+        [catch {uctile::driver_styles::crossover {line 1.0} 0.11 2.0 0.01 01} three] $three
+} -result {1 {driver_styles: the crossover high must be a finite decimal number, got "NaN"} 1 {driver_styles: the crossover low must be a finite decimal number, got "-Inf"} 1 {driver_styles: the crossover resolution must be a finite decimal number, got "01", whose leading zero Tcl reads as octal}}
+
 # One NMOS of W 1.2 um as one unit (two 0.6 um fingers) or two (four
 # 0.3 um fingers). With the narrower finger 0.1 fF/um cheaper in width,
 # the tiled stage is below by 0.12 fF less 2 x 0.02 (2d + 0.16) fF, which
@@ -263,6 +269,13 @@ test driver_styles-4.7 {a Liberty counting capacitance in fF fails} -body {
     set library [uctile::specify::read_liberty [liberty ff]]
     uctile::driver_styles::pin_cap $library [uctile::specify::cell $library uctile_dff] CKP
 } -returnCodes error -result {driver_styles: the Liberty counts capacitance in '1 ff', not 1 pF}
+
+test driver_styles-4.20 {a pin capacitance of zero, of one that overflows or with a leading zero fails} -body {
+    lmap value {0 1e400 010} {
+        set library [uctile::specify::read_liberty [string map [list 0.00286547 $value] [liberty pf]]]
+        list [catch {uctile::driver_styles::pin_cap $library [uctile::specify::cell $library uctile_dff] CKP} message] $message
+    }
+} -result {{1 {driver_styles: the capacitance of pin CKP must be greater than 0, got 0}} {1 {driver_styles: the capacitance of pin CKP must be a finite decimal number, got "1e400", which overflows to Inf}} {1 {driver_styles: the capacitance of pin CKP must be a finite decimal number, got "010", whose leading zero Tcl reads as octal}}}
 
 test driver_styles-4.8 {the CK internal energy is rise plus fall in fJ, on a grid point and between two} -body {
     set library [uctile::specify::read_liberty [liberty pf]]

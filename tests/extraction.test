@@ -162,4 +162,58 @@ test extraction-4.10 {capacitor with one net} -body {
     read_parasitics [case short_capacitor]
 } -returnCodes error -match glob -result {*/short_capacitor.spice:4: Cw0 needs two nets and a value}
 
+test extraction-4.11 {empty netlist} -body {
+    read_netlist [case empty]
+} -returnCodes error -match glob -result {netlist */tests/cases/empty.spice is empty}
+
+test extraction-4.12 {netlist of comments only} -body {
+    read_netlist [case comments_only]
+} -returnCodes error -match glob -result {netlist */tests/cases/comments_only.spice holds nothing but comments}
+
+test extraction-4.13 {empty and comment-only netlists are refused for parasitics too} -body {
+    list [catch {read_parasitics [case empty]} one] [string match "netlist */empty.spice is empty" $one] \
+        [catch {read_parasitics [case comments_only]} two] [string match "netlist */comments_only.spice holds nothing but comments" $two]
+} -result {1 1 1 1}
+
+test extraction-4.14 {devices outside any subcircuit} -body {
+    read_netlist [case no_subcircuit]
+} -returnCodes error -match glob -result {netlist */tests/cases/no_subcircuit.spice holds no subcircuit}
+
+test extraction-4.15 {subcircuit with no element} -body {
+    read_parasitics [case no_element]
+} -returnCodes error -match glob -result {netlist */tests/cases/no_element.spice holds no element}
+
+test extraction-4.16 {wiring without devices gives parasitics but no device list} -body {
+    list [llength [dict get [read_parasitics [case wiring_only]] capacitors]] \
+        [catch {read_netlist [case wiring_only]} message] [string match "netlist */wiring_only.spice holds no MOS device" $message]
+} -result {1 1 1}
+
+test extraction-4.17 {width that overflows to Inf} -body {
+    read_netlist [case overflow]
+} -returnCodes error -match glob -result {*/overflow.spice:3: device X0: w must be a finite decimal number, got "1e400u", which overflows to Inf}
+
+test extraction-4.18 {width with a leading zero} -body {
+    read_netlist [case octal]
+} -returnCodes error -match glob -result {*/octal.spice:3: device X0: w must be a finite decimal number, got "074u", whose leading zero Tcl reads as octal}
+
+# read SPICE numbers at and past the limits of a double
+puts "extraction.test: SPICE numbers at the limits"
+test extraction-5.1 {suffixes scale a plain decimal, and a bare zero is zero} -body {
+    list [number 2u] [number 1.5F] [number 3meg] [number .5k] [number 0] [number 0.0f]
+} -match near -result {2e-6 1.5e-15 3e6 500 0 0}
+
+test extraction-5.2 {a value just below the largest double is read, one whose suffix takes it past fails} -body {
+    list [number 1.7e308] [catch {number 1.7e308meg w} message] $message
+} -result {1.7e+308 1 {w must be a finite decimal number, got "1.7e308meg", which overflows to Inf}}
+
+test extraction-5.3 {a value that its suffix takes below the smallest double fails} -body {
+    list [expr {[number 1e-300f] > 0}] [catch {number 1e-310f ad} message] $message
+} -result {1 1 {ad must be a finite decimal number, got "1e-310f", which underflows to 0}}
+
+test extraction-5.4 {Inf, NaN and a hexadecimal value are not numbers} -body {
+    lmap text {Inf NaN 0x2 1e400} {
+        list [catch {number $text} message] $message
+    }
+} -result {{1 {Inf is not a number}} {1 {NaN is not a number}} {1 {0x2 is not a number}} {1 {value must be a finite decimal number, got "1e400", which overflows to Inf}}}
+
 cleanupTests

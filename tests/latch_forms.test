@@ -95,7 +95,13 @@ test latch_forms-3.5 {a corner with one form fails} -body {
 
 test latch_forms-3.6 {a garbled margin fails} -body {
     larger_margin [list [row C2MOS typ 8l] [row TG typ 81]]
-} -returnCodes error -result {latch study: C2MOS at typ has no margin: '8l'}
+} -returnCodes error -result {latch study: the margin of C2MOS at typ must be a whole number of at least 0, got "8l"}
+
+test latch_forms-3.7 {a margin of 0 is taken, one of -1 or with a leading zero fails} -body {
+    list [larger_margin [list [row C2MOS typ 0] [row TG typ 1]]] \
+        [catch {larger_margin [list [row C2MOS typ -1] [row TG typ 81]]} one] $one \
+        [catch {larger_margin [list [row C2MOS typ 81] [row TG typ 081]]} two] $two
+} -result {{C2MOS 0 TG 1} 1 {latch study: the margin of C2MOS at typ must be a whole number of at least 0, got "-1"} 1 {latch study: the margin of TG at typ must be a whole number of at least 0, got "081", whose leading zero Tcl reads as octal}}
 
 test latch_forms-4.1 {the alternative form has the bench's ports} -body {
     set channel [open [file join $root study uctile_dff_tg.spice] r]

@@ -26,6 +26,16 @@ test ngspice-1.4 {a value of nan fails} -body {
     uctile::ngspice::measures "q_a = nan" {q_a}
 } -returnCodes error -result {ngspice: q_a is not a number: 'nan'}
 
+test ngspice-1.10 {a value of inf, -inf or one that overflows or underflows fails} -body {
+    lmap value {inf -inf 1e400 -1e400 1e-400} {
+        list [catch {uctile::ngspice::measures "q_a = $value" {q_a}} message] $message
+    }
+} -result {{1 {ngspice: q_a is not a number: 'inf'}} {1 {ngspice: q_a is not a number: '-inf'}} {1 {ngspice: q_a is not a number: '1e400'}} {1 {ngspice: q_a is not a number: '-1e400'}} {1 {ngspice: q_a is not a number: '1e-400'}}}
+
+test ngspice-1.11 {the largest and smallest doubles and a zero are read} -body {
+    uctile::ngspice::measures "q_a = 1.7976931348623157e308\nq_b = -2.2250738585072014e-308\nq_c = 0.00000e+00" {q_a q_b q_c}
+} -result {q_a 1.7976931348623157e+308 q_b -2.2250738585072014e-308 q_c 0.0}
+
 test ngspice-1.5 {a name printed twice fails} -body {
     uctile::ngspice::measures "q_a = 1e-15\nq_b = 2e-15\nq_a = 1e-15" {q_a q_b}
 } -returnCodes error -result {ngspice: q_a was printed 2 times}
@@ -162,7 +172,95 @@ test ngspice-4.5 {two jobs in one run folder are refused} -body {
 
 test ngspice-4.4 {no parallel runs at all is refused} -body {
     uctile::ngspice::run_all {} 0
-} -returnCodes error -result {ngspice: the number of parallel runs must be a whole number of at least 1, got '0'}
+} -returnCodes error -result {ngspice: the number of parallel runs must be a whole number of at least 1, got "0"}
+
+test ngspice-4.6 {a count of parallel runs that is not whole, overflows or has a leading zero is refused} -body {
+    lmap count {1.5 Inf 02} {
+        list [catch {uctile::ngspice::run_all {} $count} message] $message
+    }
+} -result {{1 {ngspice: the number of parallel runs must be a whole number of at least 1, got "1.5"}} {1 {ngspice: the number of parallel runs must be a whole number of at least 1, got "Inf"}} {1 {ngspice: the number of parallel runs must be a whole number of at least 1, got "02", whose leading zero Tcl reads as octal}}}
+
+test ngspice-4.7 {a run whose kit start-up file is missing fails before its folder is made} -setup {
+    set saved $uctile::ngspice::kit_init
+    set uctile::ngspice::kit_init [file join $::env(PDK_ROOT) nokit libs.tech ngspice .spiceinit]
+} -body {
+    list [catch {uctile::ngspice::run [file join $scratch nokit] inverter x} message] \
+        [string match "ngspice: cannot read the kit's start-up file: *" $message] \
+        [file exists [file join $scratch nokit]]
+} -cleanup {
+    set uctile::ngspice::kit_init $saved
+} -result {1 1 0}
+
+puts "ngspice.test: signoff's settings"
+# Set signoff's settings for one call, leaving out those given as unset
+proc with_settings {changes script} {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    set folder [file join $::scratch settings]
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    set channel [open $header w]
+    puts $channel "* header"
+    close $channel
+    dict for {name value} [dict merge [dict create SIGNOFF_HEADER $header SIGNOFF_NETLIST $header \
+            SIGNOFF_DIR $folder SIGNOFF_VDD 1.2] $changes] {
+        if {$value ne "unset"} {
+            set ::env($name) $value
+        }
+    }
+    set status [catch {uplevel 1 $script} result]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    array set ::env $saved
+    return -code $status $result
+}
+
+test ngspice-5.1 {the settings come back checked, with paths made absolute and the supply a number} -body {
+    set here [pwd]
+    cd $scratch
+    set settings [with_settings {SIGNOFF_NETLIST settings/header.spice SIGNOFF_DIR settings SIGNOFF_VDD 1.08} {
+        uctile::ngspice::settings bench
+    }]
+    cd $here
+    list [dict get $settings vdd] [dict get $settings corner] \
+        [expr {[dict get $settings netlist] eq [file join $scratch settings header.spice]}] \
+        [expr {[dict get $settings folder] eq [file join $scratch settings]}]
+} -result {1.08 unnamed 1 1}
+
+test ngspice-5.2 {the corner is passed on} -body {
+    dict get [with_settings {SIGNOFF_CORNER typ_1p20V_25C} {uctile::ngspice::settings bench}] corner
+} -result typ_1p20V_25C
+
+set number 2
+foreach {changes message} {
+    {SIGNOFF_HEADER unset} {bench: SIGNOFF_HEADER is not set}
+    {SIGNOFF_DIR unset} {bench: SIGNOFF_DIR is not set}
+    {SIGNOFF_VDD -0.001} {bench: SIGNOFF_VDD must be greater than 0, got -0.001}
+    {SIGNOFF_VDD 1e-400} {bench: SIGNOFF_VDD must be a finite decimal number, got "1e-400", which underflows to 0}
+    {SIGNOFF_VDD 01} {bench: SIGNOFF_VDD must be a finite decimal number, got "01", whose leading zero Tcl reads as octal}
+    {SIGNOFF_VDD { 1.2}} {bench: SIGNOFF_VDD must be a finite decimal number, got " 1.2"}
+    {SIGNOFF_HEADER {}} {bench: SIGNOFF_HEADER is empty}
+    {SIGNOFF_DIR {}} {bench: SIGNOFF_DIR is empty}
+} {
+    incr number
+    test ngspice-5.$number "the settings [list $changes] are refused" -body {
+        with_settings $changes {uctile::ngspice::settings bench}
+    } -returnCodes error -result $message
+}
+
+test ngspice-5.11 {a header that is a folder, and a run folder that is a file, are refused} -body {
+    set folder [file join $scratch settings]
+    list [catch {with_settings [list SIGNOFF_HEADER $folder] {uctile::ngspice::settings bench}} one] $one \
+        [catch {with_settings [list SIGNOFF_DIR [file join $folder header.spice]] {uctile::ngspice::settings bench}} two] $two
+} -result [list 1 "bench: SIGNOFF_HEADER names no readable file: [file join $scratch settings]" \
+    1 "bench: SIGNOFF_DIR names no writable folder: [file join $scratch settings header.spice]"]
+
+test ngspice-5.12 {a supply just above zero is taken} -body {
+    dict get [with_settings {SIGNOFF_VDD 1e-9} {uctile::ngspice::settings bench}] vdd
+} -result 1e-9
 
 removeDirectory ngspice_scratch
 cleanupTests

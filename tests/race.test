@@ -72,15 +72,19 @@ test race-1.6 {a probe that gives garbage fails} -body {
 
 test race-1.7 {a range of 0 fails} -body {
     uctile::race::search {threshold 10} 0
-} -returnCodes error -result {race: the range must be a whole number of at least 1, got '0'}
+} -returnCodes error -result {race: the range must be a whole number of at least 1, got "0"}
 
 test race-1.8 {a range that is not a whole number fails} -body {
     uctile::race::search {threshold 10} 950.5
-} -returnCodes error -result {race: the range must be a whole number of at least 1, got '950.5'}
+} -returnCodes error -result {race: the range must be a whole number of at least 1, got "950.5"}
 
 test race-1.9 {a resolution of 0 fails} -body {
     uctile::race::search {threshold 10} 950 0
-} -returnCodes error -result {race: the resolution must be a whole number of at least 1, got '0'}
+} -returnCodes error -result {race: the resolution must be a whole number of at least 1, got "0"}
+
+test race-1.13 {a count of scan points with a leading zero fails} -body {
+    uctile::race::search {threshold 10} 950 1 016
+} -returnCodes error -result {race: the points must be a whole number of at least 1, got "016", whose leading zero Tcl reads as octal}
 
 test race-1.10 {a non-monotone probe ends within the bounded count of steps} -body {
     set ::calls 0
@@ -126,7 +130,11 @@ test race-2.5 {an empty dict fails} -body {
 
 test race-2.6 {a garbled margin fails} -body {
     uctile::race::least [dict create a [result found 80] b [dict create result found margin_ps 8x0]]
-} -returnCodes error -result {race: case b has no margin: '8x0'}
+} -returnCodes error -result {race: the margin of case b must be a finite decimal number, got "8x0"}
+
+test race-2.7 {a margin of Inf fails} -body {
+    uctile::race::least [dict create a [result found 80] b [dict create result found margin_ps Inf]]
+} -returnCodes error -result {race: the margin of case b must be a finite decimal number, got "Inf"}
 
 puts "race.test: reading Q"
 foreach {name output value expected} {
@@ -147,6 +155,12 @@ test race-3.5 {a missing q_end fails} -body {
 test race-3.6 {a garbled q_end fails} -body {
     uctile::race::holds "q_end = 1.2.3" 1 1.2
 } -returnCodes error -result {ngspice: q_end is not a number: '1.2.3'}
+
+test race-3.7 {a q_end of inf, nan or one that overflows fails} -body {
+    lmap value {inf -nan 1e400} {
+        list [catch {uctile::race::holds "q_end = $value" 1 1.2} message] $message
+    }
+} -result {{1 {ngspice: q_end is not a number: 'inf'}} {1 {ngspice: q_end is not a number: '-nan'}} {1 {ngspice: q_end is not a number: '1e400'}}}
 
 puts "race.test: waveforms"
 # Pair up the time and value of each point of a wave
@@ -218,7 +232,7 @@ test race-4.6 {the range end is allowed, a skew 1 ps past it fails, in both sign
 
 test race-4.7 {a garbled skew fails} -body {
     uctile::race::waveforms [case 1 rise 1 30] 1O0 1.2
-} -returnCodes error -result {race: skew '1O0' is not a number of ps within the range of 950 ps}
+} -returnCodes error -result {race: skew must be a finite decimal number, got "1O0"}
 
 test race-4.8 {the range is half the period less one full ramp, at both spine edges} -body {
     list [uctile::race::range_ps 30] [uctile::race::range_ps 150]
@@ -280,7 +294,12 @@ test race-5.10 {a result without its flip point fails} -body {
 
 test race-5.11 {a margin that is not a whole number fails} -body {
     uctile::race::read_results [string map {{margin_ps 100} {margin_ps 1e2}} [lines $names]]
-} -returnCodes error -match glob -result {race: garbled result for d1_rise_late_30ps*}
+} -returnCodes error -result {race: margin_ps of case d1_rise_late_30ps must be a whole number of at least 0, got "1e2"}
+
+test race-5.12 {a count of steps of 0 or with a leading zero fails} -body {
+    list [catch {uctile::race::read_results [string map {{steps 10} {steps 0}} [lines $names]]} one] $one \
+        [catch {uctile::race::read_results [string map {{steps 10} {steps 010}} [lines $names]]} two] $two
+} -result {1 {race: steps of case d1_rise_late_30ps must be a whole number of at least 1, got "0"} 1 {race: steps of case d1_rise_late_30ps must be a whole number of at least 1, got "010", whose leading zero Tcl reads as octal}}
 
 # Simulate the schematic at the typical corner. The 150 ps late rising
 # case loses its race near 160 ps, so 80 ps must hold and 240 ps flip,
@@ -318,6 +337,98 @@ proc bench {folder header netlist} {
             [info nameofexecutable] [file join $::root benches race.tcl] uctile_dff 2>@1
     } printed]
     list $status $printed
+}
+
+# Run the bench with some settings changed (a value of "unset" leaves the
+# setting out), from a run folder that holds a sentinel file, and return
+# the exit code and what it printed
+proc run_bench {folder changes {arguments uctile_dff}} {
+    file mkdir $folder
+    set channel [open [file join $folder sentinel] w]
+    puts $channel sentinel
+    close $channel
+    set settings [dict merge [dict create SIGNOFF_HEADER $::header SIGNOFF_NETLIST $::netlist \
+        SIGNOFF_DIR $folder SIGNOFF_VDD 1.2 SIGNOFF_CORNER typ_1p20V_25C] $changes]
+    set unset {}
+    set words {}
+    dict for {name value} $settings {
+        if {$value eq "unset"} {
+            lappend unset -u $name
+        } else {
+            lappend words $name=$value
+        }
+    }
+    set status [catch {
+        exec env {*}$unset {*}$words [info nameofexecutable] [file join $::root benches race.tcl] {*}$arguments 2>@1
+    } printed options]
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 2]
+        regsub {\n?child process exited abnormally$} $printed {} printed
+    }
+    list $code $printed
+}
+
+# Every file under a folder, with the sentinel's text
+proc contents {folder} {
+    set found {}
+    foreach path [lsort [exec find $folder -mindepth 1]] {
+        lappend found [string range $path [string length $folder/] end]
+    }
+    set channel [open [file join $folder sentinel] r]
+    lappend found [string trim [read $channel]]
+    close $channel
+    return $found
+}
+
+puts "race.test: refusing signoff's settings before any worker starts"
+set number 0
+foreach {changes message} {
+    {SIGNOFF_VDD -1.2} {race: SIGNOFF_VDD must be greater than 0, got -1.2}
+    {SIGNOFF_VDD 0} {race: SIGNOFF_VDD must be greater than 0, got 0}
+    {SIGNOFF_VDD Inf} {race: SIGNOFF_VDD must be a finite decimal number, got "Inf"}
+    {SIGNOFF_VDD NaN} {race: SIGNOFF_VDD must be a finite decimal number, got "NaN"}
+    {SIGNOFF_VDD 1e400} {race: SIGNOFF_VDD must be a finite decimal number, got "1e400", which overflows to Inf}
+    {SIGNOFF_VDD abc} {race: SIGNOFF_VDD must be a finite decimal number, got "abc"}
+    {SIGNOFF_VDD {}} {race: SIGNOFF_VDD must be a finite decimal number, got ""}
+    {SIGNOFF_VDD unset} {race: SIGNOFF_VDD is not set}
+    {SIGNOFF_NETLIST unset} {race: SIGNOFF_NETLIST is not set}
+    {SIGNOFF_NETLIST {}} {race: SIGNOFF_NETLIST is empty}
+    {SIGNOFF_NETLIST absent.spice} {race: SIGNOFF_NETLIST names no readable file: @/absent.spice}
+    {SIGNOFF_HEADER absent_header.spice} {race: SIGNOFF_HEADER names no readable file: @/absent_header.spice}
+} {
+    incr number
+    set message [string map [list @ [pwd]] $message]
+    test race-9.$number "the bench refuses [list $changes], naming it, with no worker started" -body {
+        set folder [file join $scratch refused_$number]
+        lassign [run_bench $folder $changes] code printed
+        list $code $printed [contents $folder]
+    } -result [list 1 $message {sentinel sentinel}]
+}
+
+test race-9.13 {a run folder that does not exist is refused, not made} -body {
+    set folder [file join $scratch refused_folder]
+    lassign [run_bench $folder [list SIGNOFF_DIR [file join $folder none]]] code printed
+    list $code $printed [contents $folder]
+} -result [list 1 "race: SIGNOFF_DIR names no writable folder: [file join $scratch refused_folder none]" {sentinel sentinel}]
+
+# A worker's own folder lies in the run folder, so a refused worker must
+# leave it unmade
+set number 13
+foreach {index count message} {
+    x 2 {race: the worker index must be a whole number of at least 0, got "x"}
+    -1 2 {race: the worker index must be a whole number of at least 0, got "-1"}
+    2 2 {race: the worker index must be below the worker count 2, got 2}
+    0 0 {race: the worker count must be a whole number of at least 1, got "0"}
+    0 02 {race: the worker count must be a whole number of at least 1, got "02", whose leading zero Tcl reads as octal}
+} {
+    incr number
+    test race-9.$number "a worker of index [list $index] of [list $count] is refused before it simulates" -body {
+        set folder [file join $scratch worker_$number]
+        set own [dict replace $setup folder [file join $folder worker]]
+        lassign [run_bench $folder {} [list --worker $own $index $count]] code printed
+        list $code $printed [contents $folder]
+    } -result [list 1 $message {sentinel sentinel}]
 }
 
 puts "race.test: the bench on the schematic"

@@ -70,11 +70,17 @@ test skew-1.6 {an empty dict fails} -body {
 
 test skew-1.7 {a garbled value fails} -body {
     uctile::skew::worst {a 10 b 3O}
-} -returnCodes error -result {skew: b is not a number: '3O'}
+} -returnCodes error -result {skew: b must be a finite decimal number, got "3O"}
 
 test skew-1.8 {a value of nan fails} -body {
     uctile::skew::worst {a NaN b 10}
-} -returnCodes error -result {skew: a is not a number: 'NaN'}
+} -returnCodes error -result {skew: a must be a finite decimal number, got "NaN"}
+
+test skew-1.9 {a value of Inf or one that overflows fails, in either order} -body {
+    lmap values {{a 10 b -Inf} {b 1e400 a 10}} {
+        list [catch {uctile::skew::worst $values} message] $message
+    }
+} -result {{1 {skew: b must be a finite decimal number, got "-Inf"}} {1 {skew: b must be a finite decimal number, got "1e400", which overflows to Inf}}}
 
 puts "skew.test: reading a run's output"
 test skew-2.1 {a rising CK edge gives CKN less CKP at both bits and the far edges} -body {
@@ -172,7 +178,7 @@ test skew-3.11 {an index with a garbled or a zero transition, or an empty one, f
     list [catch {uctile::skew::transitions {0.01 O.3}} one] $one \
         [catch {uctile::skew::transitions {0 0.3}} two] $two \
         [catch {uctile::skew::transitions {}} three] $three
-} -result {1 {skew: the CK index holds 'O.3', not a positive number of ns} 1 {skew: the CK index holds '0', not a positive number of ns} 1 {skew: the CK index is empty}}
+} -result {1 {skew: a transition of the CK index (ns) must be a finite decimal number, got "O.3"} 1 {skew: a transition of the CK index (ns) must be greater than 0, got 0} 1 {skew: the CK index is empty}}
 
 test skew-3.12 {CK ramps for transition / 0.6, and the second cycle's edges are measured} -body {
     set wave [uctile::skew::waveform 60 1.2]
@@ -183,6 +189,12 @@ test skew-3.13 {a ramp just inside the half period is allowed, one of exactly th
     list [dict exists [uctile::skew::waveform 899 1.2] points] \
         [catch {uctile::skew::waveform 900 1.2} message] $message
 } -result {1 1 {skew: a CK transition of 900 ps ramps for 1500 ps, not within the half period of 1500 ps}}
+
+test skew-3.16 {a CK transition of zero, NaN or one that overflows fails} -body {
+    lmap transition {0 NaN 1e400} {
+        list [catch {uctile::skew::waveform $transition 1.2} message] $message
+    }
+} -result {{1 {skew: the CK transition (ps) must be greater than 0, got 0}} {1 {skew: the CK transition (ps) must be a finite decimal number, got "NaN"}} {1 {skew: the CK transition (ps) must be a finite decimal number, got "1e400", which overflows to Inf}}}
 
 test skew-3.14 {a driver netlist without the cell fails} -body {
     uctile::skew::ports ".subckt other CK CKP CKN VDD VSS\n.ends" uctile_ckdrv_tiled_x1 $uctile::skew::driver_ports
@@ -228,6 +240,7 @@ test skew-4.1 {the bench refuses to run without signoff's settings} -setup {
 
 test skew-4.2 {a missing bit slice fails the bench, naming it} -setup {
     set saved [array get ::env SIGNOFF_*]
+    file mkdir [file join $scratch missing]
     array set ::env [settings [file join $scratch missing] $header $netlist]
     set path $uctile::skew::slice_path
     set uctile::skew::slice_path [file join $scratch none uctile_dff.spice]
@@ -248,6 +261,80 @@ test skew-4.4 {a header of a kit that is not installed fails the bench with a no
     lassign [bench [file join $scratch nokit] $wrong $netlist] status printed
     list $status [string match "*ngspice*" $printed] [string match "*skew_near_ps*" $printed]
 } -result {1 1 0}
+
+# Run the bench from the project root with some settings changed (a value
+# of "unset" leaves the setting out), from a run folder that holds a
+# sentinel file, and return the exit code and what it printed
+proc run_bench {folder changes} {
+    file mkdir $folder
+    set channel [open [file join $folder sentinel] w]
+    puts $channel sentinel
+    close $channel
+    set unset {}
+    set words {}
+    dict for {name value} [dict merge [settings $folder $::header $::netlist] $changes] {
+        if {$value eq "unset"} {
+            lappend unset -u $name
+        } else {
+            lappend words $name=$value
+        }
+    }
+    set here [pwd]
+    cd $::root
+    set status [catch {
+        exec env {*}$unset {*}$words [info nameofexecutable] [file join $::root benches skew.tcl] uctile_ckdrv_tiled_x1 2>@1
+    } printed options]
+    cd $here
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 2]
+        regsub {\n?child process exited abnormally$} $printed {} printed
+    }
+    list $code $printed
+}
+
+# Every file under a folder, with the sentinel's text
+proc contents {folder} {
+    set found {}
+    foreach path [lsort [exec find $folder -mindepth 1]] {
+        lappend found [string range $path [string length $folder/] end]
+    }
+    set channel [open [file join $folder sentinel] r]
+    lappend found [string trim [read $channel]]
+    close $channel
+    return $found
+}
+
+puts "skew.test: refusing signoff's settings before any run starts"
+set number 0
+foreach {changes message} {
+    {SIGNOFF_VDD -1.2} {skew: SIGNOFF_VDD must be greater than 0, got -1.2}
+    {SIGNOFF_VDD 0} {skew: SIGNOFF_VDD must be greater than 0, got 0}
+    {SIGNOFF_VDD Inf} {skew: SIGNOFF_VDD must be a finite decimal number, got "Inf"}
+    {SIGNOFF_VDD NaN} {skew: SIGNOFF_VDD must be a finite decimal number, got "NaN"}
+    {SIGNOFF_VDD 1e400} {skew: SIGNOFF_VDD must be a finite decimal number, got "1e400", which overflows to Inf}
+    {SIGNOFF_VDD abc} {skew: SIGNOFF_VDD must be a finite decimal number, got "abc"}
+    {SIGNOFF_VDD {}} {skew: SIGNOFF_VDD must be a finite decimal number, got ""}
+    {SIGNOFF_VDD unset} {skew: SIGNOFF_VDD is not set}
+    {SIGNOFF_NETLIST unset} {skew: SIGNOFF_NETLIST is not set}
+    {SIGNOFF_NETLIST {}} {skew: SIGNOFF_NETLIST is empty}
+    {SIGNOFF_NETLIST absent.spice} {skew: SIGNOFF_NETLIST names no readable file: @/absent.spice}
+    {SIGNOFF_HEADER absent_header.spice} {skew: SIGNOFF_HEADER names no readable file: @/absent_header.spice}
+} {
+    incr number
+    set message [string map [list @ $root] $message]
+    test skew-6.$number "the bench refuses [list $changes], naming it, and leaves the run folder as it was" -body {
+        set folder [file join $scratch refused_$number]
+        lassign [run_bench $folder $changes] code printed
+        list $code $printed [contents $folder]
+    } -result [list 1 $message {sentinel sentinel}]
+}
+
+test skew-6.13 {a run folder that does not exist is refused, not made} -body {
+    set folder [file join $scratch refused_folder]
+    lassign [run_bench $folder [list SIGNOFF_DIR [file join $folder none]]] code printed
+    list $code $printed [contents $folder]
+} -result [list 1 "skew: SIGNOFF_DIR names no writable folder: [file join $scratch refused_folder none]" {sentinel sentinel}]
 
 puts "skew.test: the bench on the tiled x1 schematic at typ_1p20V_25C"
 lassign [bench [file join $scratch bench] $header $netlist] status printed

@@ -32,11 +32,16 @@ test study-1.2 {a prediction below gives a negative miss} -body {
 
 test study-1.3 {a measurement of zero fails} -body {
     miss_percent 1.0 0
-} -returnCodes error -match glob -result {*not positive*}
+} -returnCodes error -result {miss_percent: the measured value must be greater than 0, got 0}
 
 test study-1.4 {a garbled value fails} -body {
     miss_percent 1.0 x1
-} -returnCodes error -match glob -result {*not a number*}
+} -returnCodes error -result {miss_percent: the measured value must be a finite decimal number, got "x1"}
+
+test study-1.5 {a prediction of NaN or Inf fails, and a measurement just above zero is taken} -body {
+    list [catch {miss_percent NaN 1.0} one] $one [catch {miss_percent 1.0 Inf} two] $two \
+        [format %.1f [miss_percent 2e-300 1e-300]]
+} -result {1 {miss_percent: the predicted value must be a finite decimal number, got "NaN"} 1 {miss_percent: the measured value must be a finite decimal number, got "Inf"} 100.0}
 
 puts "study.test: misses at and past the limit"
 test study-2.1 {a miss at the limit is not listed, one just past is} -body {
@@ -80,7 +85,13 @@ test study-4.3 {a garbled size file fails} -body {
 
 test study-4.4 {a size of zero fails} -body {
     read_size [write zero.size "width_um 0 height_um 2.03\n"]
-} -returnCodes error -match glob -result {*not a positive number*}
+} -returnCodes error -match glob -result {*/zero.size: width_um must be greater than 0, got 0}
+
+test study-4.5 {a size that overflows, is Inf or has a leading zero fails} -body {
+    lmap text {"width_um 2.88 height_um 1e400" "width_um Inf height_um 2.03" "width_um 02 height_um 2.03"} {
+        list [catch {read_size [write bad.size $text]} message] [regsub {^.*/bad.size: } $message {}]
+    }
+} -result {{1 {height_um must be a finite decimal number, got "1e400", which overflows to Inf}} {1 {width_um must be a finite decimal number, got "Inf"}} {1 {width_um must be a finite decimal number, got "02", whose leading zero Tcl reads as octal}}}
 
 puts "study.test: one cell against a hand calculation"
 # Two fingers of w 0.5 at d 0.11: the drain strip is 0.38 wide, so
@@ -109,7 +120,13 @@ test study-6.2 {a missing figure fails} -body {
 
 test study-6.3 {a garbled figure fails} -body {
     read_figures [write garbled.log "cdrain_ff = nan(x)\n"] {cdrain_ff}
-} -returnCodes error -match glob -result {*no figure cdrain_ff}
+} -returnCodes error -match glob -result {*/garbled.log: cdrain_ff must be a finite decimal number, got "nan(x)"}
+
+test study-6.5 {a figure of inf or one that overflows fails} -body {
+    lmap value {inf -1e400} {
+        list [catch {read_figures [write bad.log "cdrain_ff = $value\n"] {cdrain_ff}} message] [regsub {^.*/bad.log: } $message {}]
+    }
+} -result {{1 {cdrain_ff must be a finite decimal number, got "inf"}} {1 {cdrain_ff must be a finite decimal number, got "-1e400", which overflows to Inf}}}
 
 test study-6.4 {a missing bench output fails} -body {
     read_figures [file join $scratch absent.log] {cdrain_ff}
@@ -138,7 +155,7 @@ test study-7.3 {a wiring miss needs its study:wiring row on the pending list} -b
 
 test study-7.4 {a garbled wiring figure fails} -body {
     wiring a 0.1 x0.2
-} -returnCodes error -match glob -result {*not a number*}
+} -returnCodes error -result {miss_percent: the measured value must be a finite decimal number, got "x0.2"}
 
 puts "study.test: cells of the drain-capacitance benches"
 test study-8.1 {the cells are read from the benches' commands, in order} -body {

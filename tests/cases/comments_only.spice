@@ -1,0 +1,4 @@
+* case_comments_only, a netlist of comments and blank lines
+
+* no card follows
+   

@@ -1,0 +1,2 @@
+* case_no_subcircuit, devices outside any subcircuit
+X0 Y A VSS VSS sg13_lv_nmos ad=0.2516p pd=2.16u as=0.1406p ps=1.12u w=0.74u l=0.13u pre_layout=0
