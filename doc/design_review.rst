@@ -217,3 +217,28 @@ Small schematic benches of a flip-flop and a draft configuration were run, and t
      - The patch is rewritten to open one unit's gate in any tiled device of two or more units, and no driver is sized to suit it.
        It now leaves out the Via1 that joins the upper band's gate bar to the Metal2 gate strap of the crossing column, so one unit floats in a two-unit device.
      - The ``[[fault]]`` unit_gate_open of ``signoff/devices.toml`` (``uctile_ndev_tiled``, four units) and of ``signoff/uctile.toml`` (``uctile_ckdrv_tiled_x1``, two units), each failing LVS on device count.
+
+Bad-input repair
+----------------
+
+Input that no test used was tried before the refusals were written.
+It crashed Magic (an L or d of 1e7), overflowed to Inf (``1e400`` read as a number and written into a Verilog model), was read as another number (``010`` as 8) or deleted build output before it was checked.
+Every number is now read by ``uctile::number`` in ``magic/number.tcl``, and every argument and environment value is checked before a file is deleted, written or created.
+A review of that repair found that two of its refusals would break a correct build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR33
+     - ``char/specify.tcl`` creates ``build/verilog`` on a clean clone, so refusing an output folder that does not exist fails ``make abstracts``.
+       Holds of -0.250 ns are correct, so refusing every negative table entry rejects a correct Liberty.
+     - medium
+     - The Makefile creates each output folder before the rule that writes into it.
+       Negative entries are refused in delay and transition tables (``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``) only.
+     - ``tests/specify.test``, which refuses a negative delay and a missing output folder and accepts a negative hold, and a clean-clone run of ``.ci/run``.

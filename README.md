@@ -54,6 +54,8 @@ make test
 
 `make abstracts` writes the LEF abstract of every slice (now `uctile_dff`) to `build/lef/CELL.lef` with Magic's `lef write`, characterises every slice at typ, slow and fast into `build/lib/uctile_CORNER.lib` (`make lib`, `tclsh char/char.tcl`, see `doc/characterisation.rst`), and writes `build/verilog/CELL.v`, the Verilog model with a specify block that `char/specify.tcl` takes from the typical Liberty. `make views` does the same and copies the three kinds of file to the committed `lef/`, `lib/` and `verilog/`, so that `signoff run signoff/uctile.toml` compares the committed files with fresh ones. `tclsh char/datasheet.tcl CELL` writes the datasheet `doc/datasheets/CELL.md` from the committed Liberty and LEF. An abstract is CLASS BLOCK, and its SIZE is the slice boundary that the drawing sets with `uctile::set_boundary`, not the bounding box of the paint, over which the NWell reaches. The rail halo is OBS on Metal2 and Metal3. `magic/views.tcl` paints it just before `lef write` and never saves it, because Magic's DRC would space the slice's own metal from obstruction paint as from Metal2 (M2.b).
 
+Every number that a procedure or script is given, whether an argument, an environment value such as `SIGNOFF_VDD`, or a figure read from a Liberty, netlist or ngspice output, is read by `uctile::number` in `magic/number.tcl`. It takes only plain finite decimals, so `Inf`, `NaN`, `1e400`, `0x2` and `010` (which Tcl itself would read as octal 8) are refused with the name of the value. The scripts check every argument and environment value before they delete, write or create a file, so a refused call leaves `build/` as it was. `uctile::unit_device` draws L up to 10 um (the kit's largest) and d up to `largest_d` of the template, and refuses a device cell wider than `widest_device_cell`.
+
 The whole check is `.ci/run`. It installs the Debian packages it needs that are missing, checks every tool it calls, builds every cell from a clean `build/`, writes the abstracts, Liberty and timed models with `make abstracts`, runs `make test` and `make study`, runs `signoff run signoff/devices.toml` and `signoff run signoff/uctile.toml` whole and prints `signoff/pending`.
 
 | run | 8 cores | 2 cores (`taskset -c 0,1`) |
@@ -87,7 +89,7 @@ Each report names the command and the commit that made it.
 
 | folder | contents |
 |---|---|
-| `magic/` | template numbers (`template.tcl`), the drawing helpers that every slice sources (`draw.tcl`), the papers' formulas in pure Tcl (`formulas.tcl`), `uctile::unit_device`, the bit slice (`dff.tcl`), the clock drivers (`ckdrv.tcl`), slice placement for macros and the test array (`macro.tcl`), the halo test cell, the list of cells (`cells.tcl`), the build entry point and the LEF writer (`views.tcl`) |
+| `magic/` | template numbers (`template.tcl`), the drawing helpers that every slice sources (`draw.tcl`), the papers' formulas in pure Tcl (`formulas.tcl`), the number reader that every script and procedure uses (`number.tcl`), `uctile::unit_device`, the bit slice (`dff.tcl`), the clock drivers (`ckdrv.tcl`), slice placement for macros and the test array (`macro.tcl`), the halo test cell, the list of cells (`cells.tcl`), the build entry point and the LEF writer (`views.tcl`) |
 | `cells/` | CDL schematic of every cell |
 | `lef/` | committed LEF abstracts, written by `make views` |
 | `lib/` | committed Liberty of every slice at each corner, written by `make views` |
