@@ -60,10 +60,10 @@ The whole check is `.ci/run`. It installs the Debian packages it needs that are 
 
 | run | 8 cores | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
-| `.ci/run` | 271 s | 691 s |
-| characterisation (`tclsh char/char.tcl`, inside `make abstracts`) | 56 s | 217 s |
+| `.ci/run` | 310 s | 763 s |
+| characterisation (`tclsh char/char.tcl`, inside `make abstracts`) | 65 s | 243 s |
 
-These are wall-clock times on this machine from a clean clone at commit 8271cea with an empty HOME, with `time .ci/run` (the 2-core run under `taskset -c 0,1`). On 2 cores `signoff run signoff/uctile.toml` takes most of the rest: the race and skew benches 313 s, arcs 297 s and logic 202 s, partly at the same time.
+These are wall-clock times on this machine from a clean clone at commit 72db125 with an empty HOME, with `time .ci/run` (the 2-core run under `taskset -c 0,1`). On 2 cores `signoff run signoff/uctile.toml` takes most of the rest: the race and skew benches 319 s, arcs 310 s and logic 247 s, partly at the same time.
 
 ## Sign-off
 
