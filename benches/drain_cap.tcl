@@ -416,11 +416,12 @@ proc uctile::drain_bench::predict_wiring {mag coefficients lambda} {
     return $result
 }
 
-# Signed miss of a prediction in percent of the extraction
-proc uctile::drain_bench::miss {predicted extracted} {
-    set predicted [uctile::number drain_cap "the predicted value" $predicted]
-    set extracted [uctile::number drain_cap "the extracted value" $extracted positive]
-    expr {100.0 * ($predicted - $extracted) / $extracted}
+# Signed miss of a prediction in percent of the measurement, for this
+# bench and the unit-device study
+proc uctile::drain_bench::miss {predicted measured} {
+    set predicted [uctile::number miss "the predicted value" $predicted]
+    set measured [uctile::number miss "the measured value" $measured positive]
+    expr {100.0 * ($predicted - $measured) / $measured}
 }
 
 # Set the substrate prediction of a cell's drain metal beside its extracted

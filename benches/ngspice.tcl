@@ -191,10 +191,7 @@ proc uctile::ngspice::measures {output names} {
             error "ngspice: $name was printed [expr {[llength $found] / 2}] times"
         }
         set value [lindex $found 1]
-        if {[catch {uctile::number ngspice $name $value} number]} {
-            error "ngspice: $name is not a number: '$value'"
-        }
-        dict set values $name $number
+        dict set values $name [uctile::number ngspice $name $value]
     }
     return $values
 }

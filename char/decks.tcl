@@ -137,10 +137,9 @@ proc uctile::char::read_table {output prefix rows columns {scale 1.0}} {
     return $table
 }
 
-# A printed figure times its scale; a figure that overflows on either
-# side fails with its name
+# A printed figure times its scale, which fails with its name where the
+# product overflows
 proc uctile::char::Scaled {name value scale} {
-    uctile::number char $name $value
     set scaled [expr {$value * $scale}]
     uctile::number char "$name times $scale" $scaled
     return $scaled

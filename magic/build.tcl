@@ -53,10 +53,8 @@ proc build_cell {root name} {
         uctile::ckdrv::remember $name $prediction
     } elseif {$name eq "uctile_halo_test"} {
         set prediction [uctile::halo_test]
-    } elseif {[dict exists $uctile_slice_cells $name]} {
-        set prediction [{*}[dict get $uctile_slice_cells $name]]
     } else {
-        error "no procedure draws $name"
+        set prediction [{*}[dict get $uctile_slice_cells $name]]
     }
     puts "build: $name predicted $prediction"
 

@@ -1,6 +1,7 @@
 # Clock driver slices
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
+source [file join $uctile::here cells.tcl]
 
 namespace eval uctile::ckdrv {
     namespace path ::uctile
@@ -140,25 +141,11 @@ proc uctile::ckdrv::Check {style drive} {
     if {$style ni [dict keys $units]} {
         error "ckdrv: unknown style '$style', expected [Choices [dict keys $units]]"
     }
-
-    # Take a drive that every stage of the template sizes
-    set drives {}
-    foreach name [dict keys [dict get $units $style]] {
-        if {[dict exists [template::get driver_first] $name]
-                && [dict exists [template::get driver_ckp] $name]
-                && [dict exists [template::get driver_ckn] $name]} {
-            lappend drives $name
-        }
-    }
+    set drives [dict keys [dict get $units $style]]
     if {$drive ni $drives} {
         error "ckdrv: unknown drive '$drive', expected [Choices $drives]"
     }
-
-    set cells [list uctile_ckdrv_${drive}_first_n uctile_ckdrv_${drive}_first_p]
-    foreach device {n p ckn_n ckn_p} {
-        lappend cells uctile_ckdrv_${style}_${drive}_$device
-    }
-    foreach cell $cells {
+    foreach cell [dict get $::uctile_cell_needs uctile_ckdrv_${style}_$drive] {
         if {![dict exists $device_pins $cell]} {
             error "ckdrv: draw the device cell $cell first, because the $style $drive driver places it"
         }

@@ -9,7 +9,7 @@ source [file join $root study report.tcl]
 source [file join $root benches drain_cap.tcl]
 
 namespace eval uctile::study {
-    namespace export read_size miss_percent misses pending_keys unlisted compare read_figures wiring_row \
+    namespace export read_size misses pending_keys unlisted compare read_figures wiring_row \
         drain_bench_cells
     # Largest miss that the statement of work allows, in percent
     variable limit 10.0
@@ -33,13 +33,6 @@ proc uctile::study::read_size {path} {
         dict set size $key $value
     }
     return $size
-}
-
-# Signed miss of a prediction, in percent of the measurement
-proc uctile::study::miss_percent {predicted measured} {
-    uctile::number miss_percent "the predicted value" $predicted
-    uctile::number miss_percent "the measured value" $measured positive
-    return [expr {100.0 * ($predicted - $measured) / $measured}]
 }
 
 # Print a miss below half a hundredth as zero
@@ -142,7 +135,7 @@ proc uctile::study::wiring_row {cell figures} {
     set predicted [dict get $figures wiring_predicted_ff]
     set measured [dict get $figures wiring_ff]
     dict create cell $cell figure wiring_ff key study:wiring:$cell \
-        predicted $predicted measured $measured miss [miss_percent $predicted $measured]
+        predicted $predicted measured $measured miss [uctile::drain_bench::miss $predicted $measured]
 }
 
 # Compare one cell's prediction with its extraction and drawn size
@@ -162,7 +155,7 @@ proc uctile::study::compare {cell prediction devices size} {
         set predicted [dict get $prediction $figure]
         set value [dict get $measured $figure]
         lappend rows [dict create cell $cell figure $figure predicted $predicted \
-            measured $value miss [miss_percent $predicted $value]]
+            measured $value miss [uctile::drain_bench::miss $predicted $value]]
     }
     return $rows
 }
@@ -227,7 +220,7 @@ proc uctile::study::main {root} {
         set figures [read_figures $log $terms]
         lappend rows [dict create cell $name figure cdrain_ff \
             predicted [dict get $figures predicted_ff] measured [dict get $figures cdrain_ff] \
-            miss [miss_percent [dict get $figures predicted_ff] [dict get $figures cdrain_ff]]]
+            miss [uctile::drain_bench::miss [dict get $figures predicted_ff] [dict get $figures cdrain_ff]]]
         dict set drainDevice $name [dict get $figures cdrain_ff]
         dict set drainTotal $name [expr {[dict get $figures cdrain_ff] + [dict get $figures cwire_ff]}]
         lappend capacitance [format "| %s | %.3f | %.3f | %.3f | %.3f | %.3f | %.3f |" $name \

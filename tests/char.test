@@ -180,7 +180,7 @@ test char-3.3 {a missing entry fails} -body {
 
 test char-3.4 {a garbled entry fails} -body {
     uctile::char::read_table "cell_rise_0_0 = 1e-10\ncell_rise_0_1 = 2e-10\ncell_rise_1_0 = abc\ncell_rise_1_1 = 4e-10" cell_rise 2 2 1e9
-} -returnCodes error -result {ngspice: cell_rise_1_0 is not a number: 'abc'}
+} -returnCodes error -result {ngspice: cell_rise_1_0 must be a finite decimal number, got "abc"}
 
 test char-3.5 {an entry that overflows once scaled fails with its name} -body {
     uctile::char::read_table "cell_rise_0_0 = 1e-10\ncell_rise_0_1 = 1e300\ncell_rise_1_0 = 3e-10\ncell_rise_1_1 = 4e-10" cell_rise 2 2 1e9

@@ -210,12 +210,12 @@ test drain_cap-7.2 {the miss is signed and in percent of the extraction} -body {
 
 test drain_cap-7.3 {an extraction of zero fails} -body {
     uctile::drain_bench::miss 0.1 0
-} -returnCodes error -result {drain_cap: the extracted value must be greater than 0, got 0}
+} -returnCodes error -result {miss: the measured value must be greater than 0, got 0}
 
 test drain_cap-7.4 {an extraction just above zero is taken, a prediction of NaN fails} -body {
     list [format %.1f [uctile::drain_bench::miss 2e-300 1e-300]] \
         [catch {uctile::drain_bench::miss NaN 1.0} message] $message
-} -result {100.0 1 {drain_cap: the predicted value must be a finite decimal number, got "NaN"}}
+} -result {100.0 1 {miss: the predicted value must be a finite decimal number, got "NaN"}}
 
 puts "drain_cap.test: signoff's settings"
 test drain_cap-2.1 {the bench refuses to run without signoff's settings} -setup {

@@ -31,7 +31,7 @@ test latch_forms-1.4 {a missing measure fails} -body {
 
 test latch_forms-1.5 {a garbled measure fails} -body {
     pin_charge "q_ckp_1 = -9e-16\nq_ckp_2 = failed" {q_ckp_1 q_ckp_2}
-} -returnCodes error -result {ngspice: q_ckp_2 is not a number: 'failed'}
+} -returnCodes error -result {ngspice: q_ckp_2 must be a finite decimal number, got "failed"}
 
 test latch_forms-1.6 {no measure named fails} -body {
     pin_charge "q_ckp_1 = -9e-16" {}

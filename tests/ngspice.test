@@ -20,17 +20,17 @@ test ngspice-1.2 {a missing name fails} -body {
 
 test ngspice-1.3 {a value that is a word fails} -body {
     uctile::ngspice::measures "q_a = abc" {q_a}
-} -returnCodes error -result {ngspice: q_a is not a number: 'abc'}
+} -returnCodes error -result {ngspice: q_a must be a finite decimal number, got "abc"}
 
 test ngspice-1.4 {a value of nan fails} -body {
     uctile::ngspice::measures "q_a = nan" {q_a}
-} -returnCodes error -result {ngspice: q_a is not a number: 'nan'}
+} -returnCodes error -result {ngspice: q_a must be a finite decimal number, got "nan"}
 
 test ngspice-1.10 {a value of inf, -inf or one that overflows or underflows fails} -body {
     lmap value {inf -inf 1e400 -1e400 1e-400} {
         list [catch {uctile::ngspice::measures "q_a = $value" {q_a}} message] $message
     }
-} -result {{1 {ngspice: q_a is not a number: 'inf'}} {1 {ngspice: q_a is not a number: '-inf'}} {1 {ngspice: q_a is not a number: '1e400'}} {1 {ngspice: q_a is not a number: '-1e400'}} {1 {ngspice: q_a is not a number: '1e-400'}}}
+} -result {{1 {ngspice: q_a must be a finite decimal number, got "inf"}} {1 {ngspice: q_a must be a finite decimal number, got "-inf"}} {1 {ngspice: q_a must be a finite decimal number, got "1e400", which overflows to Inf}} {1 {ngspice: q_a must be a finite decimal number, got "-1e400", which overflows to Inf}} {1 {ngspice: q_a must be a finite decimal number, got "1e-400", which underflows to 0}}}
 
 test ngspice-1.11 {the largest and smallest doubles and a zero are read} -body {
     uctile::ngspice::measures "q_a = 1.7976931348623157e308\nq_b = -2.2250738585072014e-308\nq_c = 0.00000e+00" {q_a q_b q_c}

@@ -154,13 +154,13 @@ test race-3.5 {a missing q_end fails} -body {
 
 test race-3.6 {a garbled q_end fails} -body {
     uctile::race::holds "q_end = 1.2.3" 1 1.2
-} -returnCodes error -result {ngspice: q_end is not a number: '1.2.3'}
+} -returnCodes error -result {ngspice: q_end must be a finite decimal number, got "1.2.3"}
 
 test race-3.7 {a q_end of inf, nan or one that overflows fails} -body {
     lmap value {inf -nan 1e400} {
         list [catch {uctile::race::holds "q_end = $value" 1 1.2} message] $message
     }
-} -result {{1 {ngspice: q_end is not a number: 'inf'}} {1 {ngspice: q_end is not a number: '-nan'}} {1 {ngspice: q_end is not a number: '1e400'}}}
+} -result {{1 {ngspice: q_end must be a finite decimal number, got "inf"}} {1 {ngspice: q_end must be a finite decimal number, got "-nan"}} {1 {ngspice: q_end must be a finite decimal number, got "1e400", which overflows to Inf}}}
 
 puts "race.test: waveforms"
 # Pair up the time and value of each point of a wave

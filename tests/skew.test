@@ -98,7 +98,7 @@ test skew-2.3 {a missing figure fails} -body {
 test skew-2.4 {a garbled figure fails} -body {
     set text [regsub -line {^(rise_far_ckp_20\s*=\s*)\S+} [output rise $rising] {\1 4.0x-09}]
     uctile::skew::read_case $text {transition 10 edge rise}
-} -returnCodes error -result {ngspice: rise_far_ckp_20 is not a number: '4.0x-09'}
+} -returnCodes error -result {ngspice: rise_far_ckp_20 must be a finite decimal number, got "4.0x-09"}
 
 test skew-2.5 {the figures of the other CK edge do not stand in} -body {
     uctile::skew::read_case [output fall $falling] {transition 10 edge rise}

@@ -23,25 +23,25 @@ proc row {cell figure miss} {
 
 puts "study.test: miss arithmetic"
 test study-1.1 {a prediction above the measurement gives a positive miss} -body {
-    miss_percent 1.1 1.0
+    uctile::drain_bench::miss 1.1 1.0
 } -match glob -result {10.0000*}
 
 test study-1.2 {a prediction below gives a negative miss} -body {
-    format %.3f [miss_percent 0.5 1.0]
+    format %.3f [uctile::drain_bench::miss 0.5 1.0]
 } -result -50.000
 
 test study-1.3 {a measurement of zero fails} -body {
-    miss_percent 1.0 0
-} -returnCodes error -result {miss_percent: the measured value must be greater than 0, got 0}
+    uctile::drain_bench::miss 1.0 0
+} -returnCodes error -result {miss: the measured value must be greater than 0, got 0}
 
 test study-1.4 {a garbled value fails} -body {
-    miss_percent 1.0 x1
-} -returnCodes error -result {miss_percent: the measured value must be a finite decimal number, got "x1"}
+    uctile::drain_bench::miss 1.0 x1
+} -returnCodes error -result {miss: the measured value must be a finite decimal number, got "x1"}
 
 test study-1.5 {a prediction of NaN or Inf fails, and a measurement just above zero is taken} -body {
-    list [catch {miss_percent NaN 1.0} one] $one [catch {miss_percent 1.0 Inf} two] $two \
-        [format %.1f [miss_percent 2e-300 1e-300]]
-} -result {1 {miss_percent: the predicted value must be a finite decimal number, got "NaN"} 1 {miss_percent: the measured value must be a finite decimal number, got "Inf"} 100.0}
+    list [catch {uctile::drain_bench::miss NaN 1.0} one] $one [catch {uctile::drain_bench::miss 1.0 Inf} two] $two \
+        [format %.1f [uctile::drain_bench::miss 2e-300 1e-300]]
+} -result {1 {miss: the predicted value must be a finite decimal number, got "NaN"} 1 {miss: the measured value must be a finite decimal number, got "Inf"} 100.0}
 
 puts "study.test: misses at and past the limit"
 test study-2.1 {a miss at the limit is not listed, one just past is} -body {
@@ -155,7 +155,7 @@ test study-7.3 {a wiring miss needs its study:wiring row on the pending list} -b
 
 test study-7.4 {a garbled wiring figure fails} -body {
     wiring a 0.1 x0.2
-} -returnCodes error -result {miss_percent: the measured value must be a finite decimal number, got "x0.2"}
+} -returnCodes error -result {miss: the measured value must be a finite decimal number, got "x0.2"}
 
 puts "study.test: cells of the drain-capacitance benches"
 test study-8.1 {the cells are read from the benches' commands, in order} -body {
