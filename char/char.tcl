@@ -92,7 +92,7 @@ proc uctile::char::jobs {setup corner kind} {
         lappend jobs [list $folder pulse_$level \
             [pulse_deck $setup $level $constraint_ck_ns [dict get $bracket pulse]]]
     }
-    lappend jobs [list $folder input [input_deck $setup $input_transition_ns]] \
+    lappend jobs [list $folder input [input_deck $setup $input_transition_ns $d_transition_ns]] \
         [list $folder leakage [leakage_deck $setup]]
     return $jobs
 }
@@ -102,6 +102,28 @@ proc uctile::char::jobs {setup corner kind} {
 # them, negative while VDD supplies
 proc uctile::char::window_energy {integral leakage duration vdd} {
     expr {-($integral - $leakage * $duration) * $vdd * 1e12}
+}
+
+# Internal power groups of D from the input deck: the energy drawn from
+# VDD over each D edge, less leakage, with the master open (CKP low) and
+# shut (CKP high), over the D transition
+proc uctile::char::input_power {output transitions vdd} {
+    set groups {}
+    foreach {state when} {low "!CKP" high "CKP"} {
+        set tables [dict create]
+        foreach edge {rise fall} {
+            set values {}
+            for {set row 0} {$row < [llength $transitions]} {incr row} {
+                set names [list supply_d_${edge}_${state}_$row leak_d_${edge}_${state}_$row]
+                set measured [uctile::ngspice::measures $output $names]
+                lappend values [window_energy [lindex $measured 1] [lindex $measured 3] 1e-9 $vdd]
+            }
+            dict set tables ${edge}_power [dict create variables input_transition_time \
+                index [list $transitions] values $values]
+        }
+        lappend groups [dict create when $when tables $tables]
+    }
+    return $groups
 }
 
 # Charge of each CKP edge kind and pin at one point of the delay deck,
@@ -182,15 +204,16 @@ proc uctile::char::flop_cell {cell outputs vdd} {
         dict lappend power rise_power $rise_row
         dict lappend power fall_power $fall_row
     }
+    set power_variables {input_transition_time total_output_net_capacitance}
     set q_power [dict create]
     foreach group {rise_power fall_power} {
-        dict set q_power $group [dict create variables $delay_variables index $delay_index \
+        dict set q_power $group [dict create variables $power_variables index $delay_index \
             values [dict get $power $group]]
     }
     set clock_index [list $ck_transition_ns]
     set clock_power [dict create \
-        rise_power [dict create variables input_net_transition index $clock_index values $clock_rise] \
-        fall_power [dict create variables input_net_transition index $clock_index values $clock_fall]]
+        rise_power [dict create variables input_transition_time index $clock_index values $clock_rise] \
+        fall_power [dict create variables input_transition_time index $clock_index values $clock_fall]]
 
     # Clock pin charges at the reported transition
     set charges [edge_charges $delay ${report_transition}_0]
@@ -225,6 +248,9 @@ proc uctile::char::flop_cell {cell outputs vdd} {
     set d_rise [expr {([lindex $d_charge 0] + [lindex $d_charge 2]) / 2 / $vdd * 1e12}]
     set d_fall [expr {([lindex $d_charge 1] + [lindex $d_charge 3]) / 2 / $vdd * 1e12}]
 
+    # Energy of D's edges with the master open and shut
+    set d_power [input_power [dict get $outputs input] $d_transition_ns $vdd]
+
     # Leakage of each state
     set leakage {}
     foreach state [leakage_states] {
@@ -237,14 +263,14 @@ proc uctile::char::flop_cell {cell outputs vdd} {
         }
         dict with state {}
         set when [join [list [expr {$D ? "D" : "!D"}] [expr {$CKP ? "CKP" : "!CKP"}] \
-            [expr {$CKP ? "!CKN" : "CKN"}] [expr {$Q ? "Q" : "!Q"}]] " & "]
+            [expr {$Q ? "Q" : "!Q"}]] " & "]
         lappend leakage [dict create when $when value [expr {-[dict get $values leak_$name] * $vdd * 1e12}]]
     }
 
     set pins [list \
         [dict create name D direction input capacitance [expr {($d_rise + $d_fall) / 2}] \
             rise_capacitance $d_rise fall_capacitance $d_fall \
-            max_transition [lindex $d_transition_ns end] timing $constraints] \
+            max_transition [lindex $d_transition_ns end] timing $constraints internal_power $d_power] \
         [dict create name CKP direction input clock true capacitance $ckp_capacitance \
             max_transition $spine_ns \
             timing [list [dict create related_pin CKP timing_type min_pulse_width tables $pulse]] \
@@ -302,8 +328,8 @@ proc uctile::char::driver_cell {cell outputs vdd} {
     set ck_capacitance [expr {(abs([dict get $charges ck_rise_1_0]) + abs([dict get $charges ck_fall_1_0])) / 2 / $vdd * 1e12}]
     set ck_index [list $driver_ck_ns]
     set power [dict create \
-        rise_power [dict create variables input_net_transition index $ck_index values $rise_power] \
-        fall_power [dict create variables input_net_transition index $ck_index values $fall_power]]
+        rise_power [dict create variables input_transition_time index $ck_index values $rise_power] \
+        fall_power [dict create variables input_transition_time index $ck_index values $fall_power]]
 
     # Leakage with CK low and high
     set leakage {}

@@ -143,6 +143,18 @@ proc uctile::datasheet::Table {library group name variables where} {
     return $table
 }
 
+# Rise plus fall entry at the first transition of a power group over the
+# input transition, and that transition
+proc uctile::datasheet::First {library power where} {
+    set sum 0.0
+    foreach group {rise_power fall_power} {
+        set table [Table $library $power $group input_transition_time $where]
+        set sum [expr {$sum + [lindex [dict get $table values] 0]}]
+        set start [lindex [dict get $table index] 0 0]
+    }
+    list $sum $start
+}
+
 # Entry of a two-variable table nearest the targets (ns and pF); the indices
 # it took come back through the variable named by taken
 proc uctile::datasheet::At {table taken targets} {
@@ -250,12 +262,8 @@ proc uctile::datasheet::Flop {library cell corner figures} {
     if {[llength $power] != 1} {
         error "datasheet: $where: CKP has [llength $power] internal_power groups, expected one"
     }
-    set sum 0.0
-    foreach group {rise_power fall_power} {
-        set table [Table $library [lindex $power 0] $group input_net_transition $where]
-        set sum [expr {$sum + [lindex [dict get $table values] 0]}]
-        dict set figures clock_transition [lindex [dict get $table index] 0 0]
-    }
+    lassign [First $library [lindex $power 0] $where] sum start
+    dict set figures clock_transition $start
     dict set figures clock_energy $sum
 
     set where "$corner Liberty, pin Q, internal_power"
@@ -265,9 +273,27 @@ proc uctile::datasheet::Flop {library cell corner figures} {
     }
     set sum 0.0
     foreach group {rise_power fall_power} {
-        set sum [expr {$sum + [At [Table $library [lindex $power 0] $group $delay_variables $where] taken $targets]}]
+        set sum [expr {$sum + [At [Table $library [lindex $power 0] $group {input_transition_time total_output_net_capacitance} $where] taken $targets]}]
     }
     dict set figures q_energy $sum
+
+    # Sum the D energies with the master open and shut
+    set where "$corner Liberty, pin D, internal_power"
+    set groups [Look $where {uctile::specify::groups $d internal_power}]
+    foreach {key when} {d_energy_open "!CKP" d_energy_shut "CKP"} {
+        set found {}
+        foreach group $groups {
+            if {[dict exists $group simple when] && [uctile::specify::attribute $group when] eq $when} {
+                lappend found $group
+            }
+        }
+        if {[llength $found] != 1} {
+            error "datasheet: $where: D has [llength $found] internal_power groups when $when, expected one"
+        }
+        lassign [First $library [lindex $found 0] $where] sum start
+        dict set figures data_transition $start
+        dict set figures $key $sum
+    }
 
     # Every table must give the same point
     set first [lindex $taken 0]
@@ -318,7 +344,7 @@ proc uctile::datasheet::Driver {library cell corner name figures} {
     set sum 0.0
     set starts {}
     foreach group {rise_power fall_power} {
-        set table [Table $library [lindex $power 0] $group input_net_transition $where]
+        set table [Table $library [lindex $power 0] $group input_transition_time $where]
         set sum [expr {$sum + [lindex [dict get $table values] 0]}]
         lappend starts [lindex [dict get $table index] 0 0]
     }
@@ -400,6 +426,10 @@ proc uctile::datasheet::page {name typ slow fast lef template {source "at an unn
         if {[dict get $figures $corner clock_transition] != $clock} {
             error "datasheet: the $corner Liberty starts its $clock_pin energy table at [dict get $figures $corner clock_transition] ns, the typ Liberty at $clock ns"
         }
+        if {[dict exists $typ_figures data_transition]
+                && [dict get $figures $corner data_transition] != [dict get $typ_figures data_transition]} {
+            error "datasheet: the $corner Liberty starts its D energy tables at [dict get $figures $corner data_transition] ns, the typ Liberty at [dict get $typ_figures data_transition] ns"
+        }
     }
     lassign $point picked_ns picked_pf
 
@@ -475,11 +505,15 @@ proc uctile::datasheet::page {name typ slow fast lef template {source "at an unn
             "CKN max_capacitance" fF {CKN max_capacitance} \
         ]
     } else {
+        set data_ps [significant [expr {[dict get $typ_figures data_transition] * 1000}]]
         lappend lines "" "## Figures" "" \
             "The corners are [lindex $conditions 0], [lindex $conditions 1] and [lindex $conditions 2].\
             Delays, transitions and the Q energy are taken at a CKP transition of $picked_ps ps\
             and a Q load of $picked_ff fF, the table entries nearest to $target_ps ps and $target_ff fF.\
+            Setup and hold are the data times at which CKP to Q has grown by 10 % over its value with D long settled.\
             Setup, hold and pulse width are the largest entry of each table, over every transition it holds.\
+            The D energies are the rise plus fall entry at the first D transition ($data_ps ps),\
+            with the master open (CKP low) and shut (CKP high).\
             The CKP energy is the rise plus fall entry at the first CKP transition ($clock_ps ps)\
             and counts only what VDD supplies on edges that leave Q quiet,\
             because the charge of CKP itself comes from the clock driver."
@@ -497,6 +531,8 @@ proc uctile::datasheet::page {name typ slow fast lef template {source "at an unn
             "CKP pulse width, low (largest)" ps {min_pulse_width fall_constraint} \
             "CKP internal energy per cycle" fJ {clock_energy} \
             "Q internal energy per capture pair" fJ {q_energy} \
+            "D internal energy per edge pair, master open" fJ {d_energy_open} \
+            "D internal energy per edge pair, master shut" fJ {d_energy_shut} \
             "mean leakage" pW {leakage} \
             "CKP max_transition" ps {max_transition} \
             "Q max_capacitance" fF {max_capacitance} \

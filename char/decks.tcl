@@ -19,6 +19,11 @@ namespace eval uctile::char {
     # Load on Q while a constraint or a pulse width is searched (pF)
     variable search_load_pf 0.004
 
+    # Data times of the push-out references (ns): setup from D moving at
+    # 0.7 ns, before the master opens, and hold from D never moving back
+    # before the run ends at 3.4 ns
+    variable settled_ns {setup 1.7 hold 1.5}
+
     # Times of the test edges (ns)
     variable half_period_ns 2.0
     variable data_edge_ns 0.02
@@ -250,17 +255,23 @@ proc uctile::char::delay_deck {setup transitions loads} {
 }
 
 # Setup or hold of D against the rising edge of CKP, in rows over the
-# CKP transition and columns over the D transition. A first rising edge at 0.2 ns stores the old value, and the
-# edge under test is at 2.4 ns. For setup, D moves to the new value tc
-# before that edge; for hold, D starts at the new value, takes the old
-# one at 0.7 ns while the master is shut, and moves back tc after the
-# edge. The criterion is the stored value: Q
-# 0.9 ns after the edge must lie within 10 % of the rail that a correct
-# capture gives (setup: the new value, hold: the old one).
+# CKP transition and columns over the D transition. A first rising edge
+# at 0.2 ns stores the old value, and the edge under test is at 2.4 ns.
+# For setup, D moves to the new value tc before that edge; for hold, D
+# starts at the new value, takes the old one at 0.7 ns while the master is
+# shut, and moves back tc after the edge. Each point is a push-out point:
+# the value written is the data time at which CK to Q has grown by 10 %
+# over its value with data long settled (setup: D moves at 0.7 ns; hold:
+# D never moves back within the run). A run in which Q does not end within
+# 10 % of the rail that a correct capture gives (setup: the new value,
+# hold: the old one) counts as failing, because that is what the failing
+# end of every search looks like. A reference in which Q does not switch
+# stops the run with an error.
 proc uctile::char::constraint_deck {setup kind edge data_transitions ck_transitions bracket} {
     variable constraint_points
     variable bisection_steps
     variable search_load_pf
+    variable settled_ns
     grid_check "D transition" $data_transitions $constraint_points
     grid_check "CKP transition" $ck_transitions $constraint_points
     if {$kind ni {setup hold} || $edge ni {rise fall}} {
@@ -269,6 +280,10 @@ proc uctile::char::constraint_deck {setup kind edge data_transitions ck_transiti
     lassign $bracket fail passing
     if {$kind eq "hold" && 0.7 + [lindex $data_transitions end] / 0.6 >= 2.4 + min($fail, $passing)} {
         error "char: a hold bracket from $fail ns would run the edges of D into each other"
+    }
+    set settled [dict get $settled_ns $kind]
+    if {max($fail, $passing) >= $settled} {
+        error "char: a $kind bracket up to [expr {max($fail, $passing)}] ns reaches the settled reference at $settled ns"
     }
     set vdd [dict get $setup vdd]
     set new [expr {$edge eq "rise" ? $vdd : 0}]
@@ -282,8 +297,6 @@ proc uctile::char::constraint_deck {setup kind edge data_transitions ck_transiti
         set data [list 0.7n $old "2.4n+tc" $new]
         set stored $old
     }
-    set pass [expr {$stored > 0 ? "qend gt [expr {0.9 * $vdd}]" : "qend lt [expr {0.1 * $vdd}]"}]
-    set probe [list "tran 1p 3.4n 0 5p" "meas tran qend find v(q) at=3.3n" "let pass = $pass"]
     set clocks [list 0.2n $vdd 1.2n 0 2.4n $vdd]
     set lines [Top $setup "$kind of D [expr {$edge eq "rise" ? "rising" : "falling"}] on [dict get $setup cell]" \
         [list tck [Ns [lindex $ck_transitions 0]] td [Ns [lindex $data_transitions 0]] \
@@ -293,15 +306,48 @@ proc uctile::char::constraint_deck {setup kind edge data_transitions ck_transiti
     foreach ck_transition $ck_transitions {
         set column 0
         foreach data_transition $data_transitions {
+            set name ${kind}_${edge}_${row}_$column
             lappend lines "alterparam td = [Ns $data_transition]" "alterparam tck = [Ns $ck_transition]"
-            lappend lines {*}[bisection ${kind}_${edge}_${row}_$column tc \
-                [expr {$fail * 1e-9}] [expr {$passing * 1e-9}] $bisection_steps $probe]
+            lappend lines {*}[pushout_reference $name $stored $vdd [expr {$settled * 1e-9}]]
+            lappend lines {*}[bisection $name tc \
+                [expr {$fail * 1e-9}] [expr {$passing * 1e-9}] $bisection_steps \
+                [pushout_probe $stored $vdd]]
             incr column
         }
         incr row
     }
     lappend lines ".endc" ".end"
     join $lines \n
+}
+
+# Control lines that run the capture and measure CK to Q from the 50 %
+# point of the CKP edge at 2.4 ns to Q's 50 % point, but only once Q has
+# ended within 10 % of the stored rail: a measure of an edge that never
+# came would be an error
+proc uctile::char::Capture {stored vdd found {first {}}} {
+    set half [expr {$vdd / 2.0}]
+    set direction [expr {$stored > 0 ? "rise" : "fall"}]
+    set ended [expr {$stored > 0 ? "qend gt [expr {0.9 * $vdd}]" : "qend lt [expr {0.1 * $vdd}]"}]
+    list "tran 1p 3.4n 0 5p" "meas tran qend find v(q) at=3.3n" {*}$first "if $ended" \
+        "meas tran ckq trig v(ckp) val=$half rise=1 td=2.0n targ v(q) val=$half $direction=1 td=2.0n" \
+        {*}$found
+}
+
+# Control lines of the reference run at the settled data time: CK to Q
+# there, times 1.1, is kept in the shell variable limit for the search
+proc uctile::char::pushout_reference {name stored vdd settled} {
+    set found [list "let limit = 1.1 * ckq" "set limit = \"\$&limit\"" \
+        "echo \"reference_$name = \$&ckq\"" "else" \
+        "echo \"Error: Q does not switch in the reference run of $name\"" "end"]
+    list "* reference of $name" "alterparam tc = $settled" "reset" {*}[Capture $stored $vdd $found]
+}
+
+# Probe lines of a push-out search: pass is 1 when Q ends on the stored
+# rail and CK to Q is within the limit of the reference. Each run makes a
+# new plot, so pass is set after the run.
+proc uctile::char::pushout_probe {stored vdd} {
+    set found [list "if ckq le \$limit" "let pass = 1" "end" "end"]
+    Capture $stored $vdd $found [list "let pass = 0"]
 }
 
 # Least width of a CKP pulse, high or low, over the CKP transition,
@@ -357,23 +403,44 @@ proc uctile::char::pulse_deck {setup level ck_transitions bracket} {
     join $lines \n
 }
 
-# Charge that D draws on each edge, with CKP high (master shut) and low
-# (master open): D rises at 1.0 ns and falls at 2.5 ns with CKP high,
-# and again at 5.0 ns and 6.5 ns after CKP falls at 4.2 ns
-proc uctile::char::input_deck {setup transition} {
+# Charge that D draws on each edge, and the energy that VDD gives over
+# it, with CKP high (master shut) and low (master open): D rises at 1.0 ns
+# and falls at 2.5 ns with CKP high, and again at 5.0 ns and 6.5 ns after
+# CKP falls at 4.2 ns. Each window runs 1 ns from just before the D edge,
+# so no clock edge falls inside it. The charges are taken at the first
+# transition, and the energies at each of the others.
+proc uctile::char::input_deck {setup transition energy_transitions} {
+    variable constraint_points
+    grid_check "D transition" $energy_transitions $constraint_points
     set vdd [dict get $setup vdd]
-    set ramp [expr {$transition / 0.6}]
-    set lines [Top $setup "input charge of [dict get $setup cell]" \
+    set lines [Top $setup "input charge and energy of [dict get $setup cell]" \
         [list tck [Ns 0.03] td [Ns $transition] cl 0.004p] \
         [list {*}[Clocks $vdd [list 0.2n $vdd 4.2n 0] [ramp tck]] \
             "Vd d 0 [pwl 0 [list 1.0n $vdd 2.5n 0 5.0n $vdd 6.5n 0] [ramp td]]"]]
-    lappend lines "tran 1p 7.6n 0 5p"
-    foreach {name time} {d_rise_high 1.0 d_fall_high 2.5 d_rise_low 5.0 d_fall_low 6.5} {
-        set from [expr {$time - $ramp / 2 - 0.01}]
-        lappend lines "meas tran $name integ i(vd) from=[Ns $from] to=[Ns [expr {$from + 1.0}]]"
+    set row {}
+    foreach point [list $transition {*}$energy_transitions] {
+        set ramp [expr {$point / 0.6}]
+        lappend lines "alterparam td = [Ns $point]" "reset" "tran 1p 7.6n 0 5p"
+        foreach {name time} [input_windows] {
+            set from [expr {$time - $ramp / 2 - 0.01}]
+            set to [expr {$from + 1.0}]
+            if {$row eq {}} {
+                lappend lines "meas tran $name integ i(vd) from=[Ns $from] to=[Ns $to]"
+                continue
+            }
+            lappend lines \
+                "meas tran supply_${name}_$row integ i(vvdd) from=[Ns $from] to=[Ns $to]" \
+                "meas tran leak_${name}_$row avg i(vvdd) from=[Ns [expr {$to - 0.2}]] to=[Ns $to]"
+        }
+        set row [expr {$row eq {} ? 0 : $row + 1}]
     }
     lappend lines ".endc" ".end"
     join $lines \n
+}
+
+# D edges of the input deck, by name and time (ns)
+proc uctile::char::input_windows {} {
+    return {d_rise_high 1.0 d_fall_high 2.5 d_rise_low 5.0 d_fall_low 6.5}
 }
 
 # Leakage in each state of D, CKP and Q from an operating point. The

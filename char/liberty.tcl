@@ -8,6 +8,7 @@ namespace eval uctile::liberty {
     variable variables {
         input_net_transition total_output_net_capacitance
         related_pin_transition constrained_pin_transition
+        input_transition_time
     }
 
     # Table groups and the kind of template each uses
@@ -22,11 +23,12 @@ namespace eval uctile::liberty {
     variable usual {
         delay {input_net_transition total_output_net_capacitance}
         constraint {related_pin_transition constrained_pin_transition}
-        power {input_net_transition total_output_net_capacitance}
+        power {input_transition_time total_output_net_capacitance}
     }
     variable tags {
         input_net_transition input total_output_net_capacitance load
         related_pin_transition related constrained_pin_transition constrained
+        input_transition_time transition
     }
 
     variable timing_types {
@@ -321,6 +323,14 @@ proc uctile::liberty::Table {group table where} {
         error "liberty: $where names [lindex $names 0] twice"
     }
 
+    # OpenSTA takes a power table only over the input's own transition
+    set kind [dict get $kinds $group]
+    foreach name $names {
+        if {$name ni [dict get $usual $kind]} {
+            error "liberty: $where is a $kind table, which cannot have the variable '$name'"
+        }
+    }
+
     # Check index lists as written, so that no two points print alike
     set index [dict get $table index]
     if {[llength $index] != $count} {
@@ -367,7 +377,6 @@ proc uctile::liberty::Table {group table where} {
     }
 
     # Name the template by kind, variables and sizes
-    set kind [dict get $kinds $group]
     set template ${kind}_template_[join $sizes x]
     if {$names ne [lrange [dict get $usual $kind] 0 $count-1]} {
         foreach name $names {

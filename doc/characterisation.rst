@@ -39,24 +39,34 @@ Table                      Index                                       Points
 CKP to Q delay, slew       CKP transition x Q load                     0.01 to 0.15 ns x 0.5 to 30 fF (5 x 5)
 Q internal energy          CKP transition x Q load                     as the delay
 CKP internal energy        CKP transition                              5
+D internal energy          D transition, master open and shut          0.01 to 0.3 ns (3)
 setup, hold of D           CKP transition x D transition               0.01 to 0.15 ns x 0.01 to 0.3 ns (3 x 3)
 pulse width of CKP         CKP transition                              3
 =========================  ==========================================  =====================================
 
+Delay and constraint tables are indexed over ``input_net_transition`` or the pin transitions, and power tables over ``input_transition_time``, the only transition variable that OpenSTA accepts on a power table.
 The CKP index ends at 0.15 ns, the slowest spine edge that the race bench passes, and that is ``max_transition`` on CKP and CKN.
 The load index ends at 30 fF, a routed macro pin with a PDK cell behind it.
 
 Setup, hold and pulse width
 ---------------------------
 
+Setup and hold are push-out points.
+The value written is the data time at which CKP to Q has grown by 10 % over its value with D long settled, at the same CKP transition, D transition and Q load (4 fF).
+CKP to Q is taken from the 50 % point of CKP to the 50 % point of Q.
+For setup, D moves to the new value the given time before the rising edge of CKP, and the reference run moves it at 0.7 ns, before the master opens.
+For hold, D moves away the given time after the edge, Q must take the old value, and in the reference run D stays until the run ends.
+A run counts as passing when Q ends within 10 % of the rail that a correct capture gives and CKP to Q is at most 1.1 times the reference.
+A run in which Q never reaches that rail counts as failing, because the failing end of every bracket looks like that.
+If Q does not switch in the reference run, the search stops with an error.
+
 Each point is a bracketed bisection of six steps.
 Both ends of the bracket are simulated first, and a bracket whose ends agree stops the run with an error.
-The value written is the passing end of the last bracket, so it is never on the failing side, and it lies within one sixty-fourth of the bracket of the true edge.
+The value written is the passing end of the last bracket, so it is never on the failing side, and it lies within one sixty-fourth of the bracket of the true push-out point.
+The reference CKP to Q of each point is printed beside the search as ``reference_KIND_EDGE_ROW_COLUMN``.
 
-The criterion is the stored value.
-For setup, D moves to the new value the given time before the rising edge of CKP, and Q must lie within 10 % of the new value's rail 0.9 ns after the edge.
-For hold, D moves away the given time after the edge, and Q must keep the old value.
-For the pulse width, a high pulse of CKP must pass a one from the master to Q, and a low pulse must let the master take a one that D set while CKP was high.
+The pulse width is the least width at which Q still takes the right value 0.9 ns after the edge.
+A high pulse of CKP must pass a one from the master to Q, and a low pulse must let the master take a one that D set while CKP was high.
 A pulse narrower than its ramp is drawn as a triangle through the same 50 % crossings.
 
 The brackets are set for each corner in ``char/char.tcl`` (setup 0 to 0.64 ns at typ, 0 to 1.28 ns at slow, 0 to 0.48 ns at fast, hold the negated ranges, with -1.0 ns at slow, and pulse widths 0 to 0.64, 0.96 and 0.48 ns).
@@ -75,6 +85,10 @@ Each CKP edge is given a window up to the next edge, in which the supply charge 
 * The capacitance of CKP and of CKN is the mean charge of these quiet edges over VDD.
   The characteriser prints the charge of each kind of edge (Q rising, Q falling, Q quiet) beside the value it writes.
 * The capacitance of D is the mean charge of four D edges over VDD, two with the master shut and two with it open.
+* D's internal energy is the energy drawn from VDD over a 1 ns window from just before each D edge, less the leakage current at the end of the window.
+  The input deck moves D with CKP high (master shut) and again with CKP low (master open), and no clock edge falls inside a window.
+  Both are written as ``internal_power`` groups of pin D, with ``when : "!CKP & CKN"`` for the open master and ``when : "CKP & !CKN"`` for the shut one, over the D transition.
+  With the master open, D's complement, the master node and its complement swing, and ``tests/char.test`` checks the written energy against V\ :sub:`DD`\ :sup:`2` times their extracted capacitance.
 * Leakage is the VDD current at the operating point of each of the eight states of D, CKP and Q, with the latches set by nodesets, and the state checked from Q.
 
 Clock-pin charge of the bit slice

@@ -88,6 +88,10 @@ proc write_view {root name} {
     if {![regexp "MACRO $name\n" $text] || ![regexp {SIZE ([0-9.]+) BY ([0-9.]+)} $text -> width height]} {
         error "Magic wrote no MACRO $name with a SIZE to build/lef/$name.lef"
     }
+
+    # Drop the header statement that LEF 5.6 made obsolete, on which
+    # OpenROAD warns at every read
+    regsub -line {^\s*NOWIREEXTENSIONATPIN\s+\S+\s*;\n} $text {} text
     set channel [open $path w]
     puts -nonewline $channel "# $name abstract, written by Magic's lef write from magic/views.tcl\n$text"
     close $channel

@@ -241,6 +241,163 @@ test char-5.7 {an unknown pulse level fails} -body {
     uctile::char::pulse_deck [dff_setup] middle {0.01} {0 0.64}
 } -returnCodes error -result {char: a pulse is high or low, not 'middle'}
 
+puts "char.test: push-out search on a fake cell"
+# The fake cell's Q rises 0.2 ns after CKP's edge at 2.4 ns, later by the
+# time by which D comes later than 0.305 ns before the edge, and never
+# when D comes later than 0.1 ns before the edge. With the reference at
+# 0.2 ns, CK to Q reaches 1.1 times it at a setup of 0.285 ns.
+proc fake_setup {name switches} {
+    set folder [file join $::scratch fake_$name]
+    file mkdir $folder
+    set level [expr {$switches ? "{tc >= 0.1n ? 1.2 : 0}" : 0}]
+    set netlist [file join $folder fake.spice]
+    set channel [open $netlist w]
+    puts $channel ".subckt fake D CKP CKN Q VDD VSS"
+    puts $channel "Vq q vss pwl(0 0 {2.6n+max(0,0.305n-tc)-5p} 0 {2.6n+max(0,0.305n-tc)+5p} $level)"
+    puts $channel ".ends fake"
+    close $channel
+    set header [file join $folder header.spice]
+    set channel [open $header w]
+    puts $channel "* no models"
+    close $channel
+    dict create header $header netlist $netlist cell fake order {D CKP CKN Q VDD VSS} vdd 1.2 folder $folder
+}
+
+# Run the reference, then the probe at each data time, printing pass
+proc fake_probe {name switches times} {
+    set setup [fake_setup $name $switches]
+    set deck [uctile::char::constraint_deck $setup setup rise {0.01} {0.01} {0 0.64}]
+    set head [lrange [split $deck \n] 0 [lsearch [split $deck \n] .control]]
+    set lines [concat $head [uctile::char::pushout_reference $name 1.2 1.2 1.7e-9]]
+    set names {}
+    foreach time $times {
+        set label [string map {. _ - m} pass_$time]
+        lappend lines "alterparam tc = ${time}n" reset {*}[uctile::char::pushout_probe 1.2 1.2] \
+            "echo \"$label = \$&pass\""
+        lappend names $label
+    }
+    lappend lines .endc .end
+    set output [uctile::ngspice::run [dict get $setup folder] probe [join $lines \n]]
+    lmap {name value} [uctile::ngspice::measures $output $names] {expr {int($value)}}
+}
+
+test char-10.1 {CK to Q at 1.095 times the reference passes and at 1.105 times it fails} -body {
+    fake_probe limit 1 {0.286 0.284}
+} -result {1 0}
+
+test char-10.2 {a point where Q never switches is the failing side, with no error} -body {
+    fake_probe never 1 {0.05 0.5}
+} -result {0 1}
+
+test char-10.3 {a reference in which Q never switches fails the search} -body {
+    fake_probe missing 0 {0.5}
+} -returnCodes error -match glob -result {*reported 'Error: Q does not switch in the reference run of missing'*}
+
+test char-10.4 {the search ends on the passing side within one step of the push-out point} -body {
+    set setup [fake_setup search 1]
+    set deck [uctile::char::constraint_deck $setup setup rise {0.01} {0.01} {0 0.64}]
+    set output [uctile::ngspice::run [dict get $setup folder] setup $deck]
+    set values [uctile::ngspice::measures $output {reference_setup_rise_0_0 setup_rise_0_0}]
+    set found [expr {[dict get $values setup_rise_0_0] * 1e9}]
+    puts "char.test: fake reference [dict get $values reference_setup_rise_0_0] s, push-out setup found $found ns against 0.285 ns"
+    expr {$found >= 0.285 && $found - 0.285 <= 0.01}
+} -result 1
+
+test char-10.5 {a bracket that reaches the settled reference is refused} -body {
+    uctile::char::constraint_deck [dff_setup] setup rise {0.01} {0.01} {0 1.7}
+} -returnCodes error -result {char: a setup bracket up to 1.7 ns reaches the settled reference at 1.7 ns}
+
+# The written setup and hold of the slice at typ, at the first CKP and D
+# transitions, are simulated again: each must pass the push-out probe,
+# and one search step to the failing side must not
+proc library_constraint {kind edge} {
+    set library [uctile::specify::read_liberty [read_text $::library_path]]
+    set pin [uctile::specify::pin [uctile::specify::cell $library uctile_dff] D]
+    set timing [uctile::specify::timing $pin CKP ${kind}_rising]
+    set table [uctile::specify::table $library $timing ${edge}_constraint]
+    lindex [dict get $table values] 0 0
+}
+
+foreach {name kind edge} {10.6 setup rise 10.7 setup fall 10.8 hold rise 10.9 hold fall} {
+    test char-$name "the written $kind of D ${edge}ing at typ is a push-out point" -body {
+        set setup [dff_setup]
+        lassign [dict get $uctile::char::brackets $corner $kind] fail passing
+        set step [expr {abs($passing - $fail) / 64.0}]
+        set written [library_constraint $kind $edge]
+        set short [expr {$written - $step}]
+        set vdd $::vdd
+        set new [expr {$edge eq "rise" ? $vdd : 0}]
+        set stored [expr {$kind eq "setup" ? $new : $vdd - $new}]
+        set deck [uctile::char::constraint_deck $setup $kind $edge {0.01} {0.01} [list $fail $passing]]
+        set lines [split $deck \n]
+        set lines [lrange $lines 0 [lsearch $lines .control]]
+        lappend lines {*}[uctile::char::pushout_reference point $stored $vdd \
+            [expr {[dict get $uctile::char::settled_ns $kind] * 1e-9}]]
+        foreach {label time} [list written $written short $short] {
+            lappend lines "alterparam tc = ${time}n" reset {*}[uctile::char::pushout_probe $stored $vdd] \
+                "echo \"pass_$label = \$&pass\"" "echo \"ckq_$label = \$&ckq\""
+        }
+        lappend lines .endc .end
+        set output [uctile::ngspice::run [file join $::scratch pushout_${kind}_$edge] point [join $lines \n]]
+        set values [uctile::ngspice::measures $output {reference_point pass_written pass_short}]
+        puts [format "char.test: %s %s written %.3f ns, CK to Q reference %.1f ps; passes %d there and %d at %.3f ns" \
+            $kind $edge $written [expr {[dict get $values reference_point] * 1e12}] \
+            [expr {int([dict get $values pass_written])}] [expr {int([dict get $values pass_short])}] $short]
+        list [expr {int([dict get $values pass_written])}] [expr {int([dict get $values pass_short])}]
+    } -result {1 0}
+}
+
+puts "char.test: energy of D's edges"
+proc input_text {rows {skip {}}} {
+    set lines {}
+    foreach state {low high} {
+        foreach edge {rise fall} {
+            for {set row 0} {$row < $rows} {incr row} {
+                set supply [expr {$edge eq "rise" ? -5e-15 : -8e-15}]
+                if {$state eq "high"} {
+                    set supply [expr {$supply / 10}]
+                }
+                foreach {kind value} [list supply $supply leak -2e-9] {
+                    set name ${kind}_d_${edge}_${state}_$row
+                    if {$name ne $skip} {
+                        lappend lines "$name = $value"
+                    }
+                }
+            }
+        }
+    }
+    join $lines \n
+}
+
+test char-11.1 {each D group is the supply energy of its windows less leakage} -body {
+    set groups [uctile::char::input_power [input_text 2] {0.01 0.1} 1.2]
+    lmap group $groups {
+        list [dict get $group when] [lmap value [dict get $group tables rise_power values] {format %.4g $value}] \
+            [lmap value [dict get $group tables fall_power values] {format %.4g $value}]
+    }
+} -result {{!CKP {0.005998 0.005998} {0.009598 0.009598}} {CKP {0.0005976 0.0005976} {0.0009576 0.0009576}}}
+
+test char-11.2 {a missing window fails} -body {
+    uctile::char::input_power [input_text 2 leak_d_fall_high_1] {0.01 0.1} 1.2
+} -returnCodes error -result {ngspice: no value for leak_d_fall_high_1}
+
+test char-11.3 {a garbled window fails} -body {
+    uctile::char::input_power [string map {"supply_d_rise_low_0 = -5e-15" "supply_d_rise_low_0 = -5e-15x"} [input_text 2]] {0.01 0.1} 1.2
+} -returnCodes error -match glob -result {ngspice: supply_d_rise_low_0 must be a finite decimal number*}
+
+test char-11.4 {every D window lies between two clock edges} -body {
+    set deck [uctile::char::input_deck [dff_setup] 0.05 {0.01 0.1 0.3}]
+    set inside {}
+    foreach {-> kind from to} [regexp -all -inline {meas tran supply_d_\w+?_(high|low)_\d+ integ i\(vvdd\) from=(\S+)n to=(\S+)n} $deck] {
+        lappend inside [expr {$kind eq "high" ? $from > 0.2 + 0.05 && $to < 4.2 - 0.05 : $from > 4.2 + 0.05 && $to < 7.6}]
+    }
+    list [llength $inside] [lsort -unique $inside]
+} -result {12 1}
+
+test char-11.5 {a fourth D transition is refused} -body {
+    uctile::char::input_deck [dff_setup] 0.05 {0.01 0.1 0.3 0.5}
+} -returnCodes error -result {char: the D transition index has 4 points, more than 3}
+
 puts "char.test: pin capacitance of D against a hand calculation"
 # Read a parameter of the kit's PSP card of a device at tt with
 # pre_layout 0. The card names the oxide thicknesses toxo and toxovo, and
@@ -348,7 +505,7 @@ test char-6.3 {a corner factor missing at tt fails} -body {
 
 test char-6.4 {the simulated pin capacitance of D is within 0.75 to 1.33 of the hand figure} -body {
     set setup [dff_setup]
-    set output [uctile::ngspice::run [dict get $setup folder] input [uctile::char::input_deck $setup 0.05]]
+    set output [uctile::ngspice::run [dict get $setup folder] input [uctile::char::input_deck $setup 0.05 {0.01}]]
     set names {d_rise_high d_fall_high d_rise_low d_fall_low}
     set charges [uctile::ngspice::measures $output $names]
     set sum 0.0
@@ -480,6 +637,114 @@ test char-7.3 {the CKP energy in the Liberty is under 5 % of C(CKP) VDD^2} -body
     expr {abs($written) < 0.05 * $charge}
 } -result 1
 
+
+puts "char.test: energy of D against a hand calculation"
+# Run the input deck at its first energy point and read every inner net
+# before and after the D edges with the master open. A net swings when it
+# starts within 10 % of one rail and ends within 10 % of the other on both
+# edges.
+proc swinging_on_d {} {
+    if {[info exists ::swinging_d]} {
+        return $::swinging_d
+    }
+    set setup [dff_setup]
+    set nets {}
+    foreach device [uctile::extraction::read_netlist $::netlist_path] {
+        foreach terminal {d g s} {
+            set net [dict get $device $terminal]
+            if {$net ni {D CKP CKN VDD VSS} && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    set probes {}
+    set names {}
+    foreach {kind time} {rise 5.0 fall 6.5} {
+        foreach net $nets {
+            set node [expr {$net eq "Q" ? "v(q)" : "v(xdut.[string tolower $net])"}]
+            foreach {when at} [list before [expr {$time - 0.1}] after [expr {$time + 0.9}]] {
+                set name [string tolower ${net}_${kind}_$when]
+                lappend probes "meas tran $name find $node at=${at}n"
+                lappend names $name
+            }
+        }
+    }
+    set deck [uctile::char::input_deck $setup 0.01 {0.01}]
+    set deck [string map [list \n.endc "\n[join $probes \n]\n.endc"] $deck]
+    set values [uctile::ngspice::measures [uctile::ngspice::run [dict get $setup folder] swing_d $deck] $names]
+    set band [expr {0.1 * $::vdd}]
+    set ::swinging_d {}
+    foreach net $nets {
+        set full 1
+        foreach kind {rise fall} {
+            set before [dict get $values [string tolower ${net}_${kind}_before]]
+            set after [dict get $values [string tolower ${net}_${kind}_after]]
+            if {!((abs($before) < $band && abs($after - $::vdd) < $band)
+                    || (abs($before - $::vdd) < $band && abs($after) < $band))} {
+                set full 0
+            }
+        }
+        if {$full} {
+            lappend ::swinging_d $net
+        }
+    }
+    return $::swinging_d
+}
+
+# First rise plus fall energy of the D group with the given when (pJ)
+proc d_energy {when} {
+    lassign [library_cell] library cell
+    set found {}
+    foreach group [uctile::specify::groups [uctile::specify::pin $cell D] internal_power] {
+        if {[uctile::specify::attribute $group when] eq $when} {
+            lappend found $group
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[llength $found] internal_power groups of D when $when"
+    }
+    set sum 0.0
+    foreach name {rise_power fall_power} {
+        set values [dict get [uctile::specify::table $library [lindex $found 0] $name] values]
+        set sum [expr {$sum + [lindex [concat {*}$values] 0]}]
+    }
+    return $sum
+}
+
+test char-12.1 {D moving with the master open swings its complement, the master and its complement, and no other net} -body {
+    lsort [swinging_on_d]
+} -result {dn m mb}
+
+# The Liberty's D energy with the master open is set beside VDD^2 times
+# the capacitance of the nets that swing, each charged once from VDD over
+# the rise and fall, with the same band as the Q energy
+test char-12.2 {the D energy with the master open is within 0.6 to 1.6 of the hand figure} -body {
+    set written [d_energy "!CKP"]
+    set devices [uctile::extraction::read_netlist $::netlist_path]
+    set capacitors [dict get [uctile::extraction::read_parasitics $::netlist_path] capacitors]
+    set kit [kit]
+    set total 0.0
+    set parts {}
+    foreach net [swinging_on_d] {
+        set capacitance [dict get [net_capacitance $net $devices $capacitors $kit] total]
+        set total [expr {$total + $capacitance}]
+        lappend parts [format "%s %.3f" $net $capacitance]
+    }
+    set hand [expr {$::vdd * $::vdd * $total * 1e-3}]
+    set ratio [expr {$written / $hand}]
+    puts [format "char.test: D rise plus fall energy with the master open written %.5f pJ, hand calculation %.5f pJ from %.3f fF (%s), ratio %.2f" \
+        $written $hand $total [join $parts {, }] $ratio]
+    expr {$ratio >= 0.6 && $ratio <= 1.6}
+} -result 1
+
+# With the master shut only DN and the inner nodes of the master's input
+# stack move, so the open state must cost more
+test char-12.3 {the D energy with the master open exceeds that with it shut} -body {
+    set open [d_energy "!CKP"]
+    set shut [d_energy "CKP"]
+    puts [format "char.test: D rise plus fall energy %.5f pJ with the master open, %.5f pJ shut" $open $shut]
+    expr {$open > $shut}
+} -result 1
 
 puts "char.test: the clock driver's decks and figures"
 test char-8.1 {a driver table of six CK points is refused} -body {

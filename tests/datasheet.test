@@ -27,7 +27,7 @@ set q_power {      internal_power () {
       }
 }
 set power_template {  power_lut_template (power_template_2x2) {
-    variable_1 : input_net_transition;
+    variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.2");
     index_2 ("0.001, 0.01");
@@ -97,7 +97,7 @@ set driver_cell {  lu_table_template (delay_template_4x3) {
     index_2 ("0.002, 0.01, 0.05");
   }
   power_lut_template (power_template_4) {
-    variable_1 : input_net_transition;
+    variable_1 : input_transition_time;
     index_1 ("0.005, 0.01, 0.035, 0.2");
   }
   cell (uctile_ckdrv_finger_x1) {
@@ -245,6 +245,21 @@ test datasheet-2.rest {area, energies, leakage and limits} -body {
     } {row $page $label}
 } -result {{um2 9.072 9.072 9.072} {fJ 3.23 3.23 3.23} {fJ 8.4 8.4 8.4} {pW 13.9 41.5 13.9} {ps 500 500 500} {fF 50 50 50}}
 
+test datasheet-2.data {D energies at the first D transition, the master open and shut apart, corners in order} -body {
+    set page_d [sheet {
+        slow {{"0.0093, 0.0089, 0.0079"} {"0.0193, 0.0089, 0.0079"}}
+        fast {{"0.0042, 0.00398, 0.00403"} {"0.0142, 0.00398, 0.00403"}}
+    }]
+    list [string match "*rise plus fall entry at the first D transition (10 ps), with the master open (CKP low) and shut (CKP high).*" $page_d] \
+        [string match "*Setup and hold are the data times at which CKP to Q has grown by 10 % over its value with D long settled.*" $page_d] \
+        [row $page_d "D internal energy per edge pair, master open"] [row $page_d "D internal energy per edge pair, master shut"]
+} -result {1 1 {fJ 20.7 30.7 20.7} {fJ 5.4 5.4 15.4}}
+
+test datasheet-2.when {the D groups are told apart by their when, not their order} -body {
+    set swapped [sheet {all {{when : "!CKP";} {when : "CKP";} {when : "CKP";} {when : "!CKP";}}}]
+    list [row $swapped "D internal energy per edge pair, master open"] [row $swapped "D internal energy per edge pair, master shut"]
+} -result {{fJ 5.4 5.4 5.4} {fJ 20.7 20.7 20.7}}
+
 test datasheet-2.tail {closing line and length} -body {
     list [lindex [split [string trimright $page] \n] end] [expr {[llength [split $page \n]] < 45}]
 } -result {{Made by `tclsh char/datasheet.tcl uctile_dff` from the Liberty files at commit abc1234.} 1}
@@ -279,6 +294,22 @@ foreach {name maps cell result} [list \
         "datasheet: typ Liberty, pin Q, rising_edge from CKP: specify: timing has 0 cell_fall tables" \
     no_power [list fast [list $q_power {}]] uctile_dff \
         "datasheet: fast Liberty, pin Q, internal_power: Q has 0 internal_power groups, expected one" \
+    no_open [list typ [list {        when : "!CKP";} {}]] uctile_dff \
+        "datasheet: typ Liberty, pin D, internal_power: D has 0 internal_power groups when !CKP, expected one" \
+    no_shut {fast {{when : "CKP";} {when : "CKP & CKN";}}} uctile_dff \
+        "datasheet: fast Liberty, pin D, internal_power: D has 0 internal_power groups when CKP, expected one" \
+    two_open {slow {{when : "CKP";} {when : "!CKP";}}} uctile_dff \
+        "datasheet: slow Liberty, pin D, internal_power: D has 2 internal_power groups when !CKP, expected one" \
+    garbled_d_energy {typ {{"0.0114, 0.0112, 0.0111"} {"0.01l4, 0.0112, 0.0111"}}} uctile_dff \
+        "datasheet: typ Liberty, pin D, internal_power: specify: fall_power values must be a finite decimal number, got \"0.01l4\"" \
+    d_start {slow {{index_1 ("0.01, 0.1, 0.3");} {index_1 ("0.02, 0.1, 0.3");}}} uctile_dff \
+        "datasheet: the slow Liberty starts its D energy tables at 0.02 ns, the typ Liberty at 0.01 ns" \
+    d_variable [list typ [list "(power_template_3) \{\n    variable_1 : input_transition_time;" "(power_template_3) \{\n    variable_1 : input_net_transition;"]] uctile_dff \
+        "datasheet: typ Liberty, pin D, internal_power: rise_power has variables input_net_transition, expected input_transition_time" \
+    ckp_variable [list slow [list "(power_template_2) \{\n    variable_1 : input_transition_time;" "(power_template_2) \{\n    variable_1 : input_net_transition;"]] uctile_dff \
+        "datasheet: slow Liberty, pin CKP, internal_power: rise_power has variables input_net_transition, expected input_transition_time" \
+    q_variable [list fast [list "(power_template_2x2) \{\n    variable_1 : input_transition_time;" "(power_template_2x2) \{\n    variable_1 : input_net_transition;"]] uctile_dff \
+        "datasheet: fast Liberty, pin Q, internal_power: rise_power has variables input_net_transition total_output_net_capacitance, expected input_transition_time total_output_net_capacitance" \
     no_attribute {typ {{max_capacitance : 0.05;} {}}} uctile_dff \
         "datasheet: typ Liberty, pin Q: specify: pin Q has no max_capacitance" \
     no_pin {slow {{pin (CKN)} {pin (CKX)}}} uctile_dff \
@@ -449,6 +480,8 @@ foreach {name maps result} [list \
         "datasheet: typ Liberty, pin CK, internal_power: CK has 0 internal_power groups, expected one" \
     no_fall_power {fast {{fall_power (} {fall_pow (}}} \
         "datasheet: fast Liberty, pin CK, internal_power: specify: internal_power has 0 fall_power tables" \
+    ck_variable [list typ [list "(power_template_4) \{\n    variable_1 : input_transition_time;" "(power_template_4) \{\n    variable_1 : input_net_transition;"]] \
+        "datasheet: typ Liberty, pin CK, internal_power: rise_power has variables input_net_transition, expected input_transition_time" \
     neither {all {{timing_type : combinational;} {timing_type : rising_edge;}}} \
         "datasheet: typ Liberty: cell uctile_ckdrv_finger_x1 has neither an ff group nor a combinational arc" \
     flop_at_slow [list slow [list {area : 61.6896;} $flop_group]] \

@@ -16,8 +16,8 @@ module uctile_dff (D, CKP, CKN, Q, VDD, VSS);
     // Timing from uctile_typ_1p20V_25C.lib, written by char/specify.tcl
     specify
         (posedge CKP => (Q +: D)) = (0.213, 0.248);
-        $setuphold(posedge CKP, posedge D, 0.400, -0.250);
-        $setuphold(posedge CKP, negedge D, 0.350, -0.170);
+        $setuphold(posedge CKP, posedge D, 0.470, -0.150);
+        $setuphold(posedge CKP, negedge D, 0.360, -0.090);
         $width(posedge CKP, 0.180);
         $width(negedge CKP, 0.300);
     endspecify

@@ -7,8 +7,8 @@ set liberty_cell {
     dont_use true
     ff {names {IQ IQN} clocked_on CKP next_state D}
     leakage {
-        {when "!D & !CKP & CKN & !Q" value 12.5}
-        {when "D & !CKP & CKN & Q" value 15.25}
+        {when "!D & !CKP & !Q" value 12.5}
+        {when "D & !CKP & Q" value 15.25}
     }
     pins {
         {
@@ -47,6 +47,38 @@ set liberty_cell {
                     }
                 }
             }
+            internal_power {
+                {
+                    when "!CKP"
+                    tables {
+                        rise_power {
+                            variables {input_transition_time}
+                            index {{0.01 0.1 0.3}}
+                            values {0.0093 0.0089 0.0079}
+                        }
+                        fall_power {
+                            variables {input_transition_time}
+                            index {{0.01 0.1 0.3}}
+                            values {0.0114 0.0112 0.0111}
+                        }
+                    }
+                }
+                {
+                    when "CKP"
+                    tables {
+                        rise_power {
+                            variables {input_transition_time}
+                            index {{0.01 0.1 0.3}}
+                            values {0.0012 0.00104 0.00107}
+                        }
+                        fall_power {
+                            variables {input_transition_time}
+                            index {{0.01 0.1 0.3}}
+                            values {0.0042 0.00398 0.00403}
+                        }
+                    }
+                }
+            }
         }
         {
             name CKP direction input clock true
@@ -73,12 +105,12 @@ set liberty_cell {
                 {
                     tables {
                         rise_power {
-                            variables {input_net_transition}
+                            variables {input_transition_time}
                             index {{0.02 0.2}}
                             values {0.00182 0.00197}
                         }
                         fall_power {
-                            variables {input_net_transition}
+                            variables {input_transition_time}
                             index {{0.02 0.2}}
                             values {0.00141 0.00153}
                         }
