@@ -32,12 +32,18 @@ proc bands {bands skew} {
     return 0
 }
 
+# One threshold a copy
+proc thresholds {limits skew} {
+    incr ::calls
+    lmap limit $limits {expr {$skew <= $limit}}
+}
+
 proc case {value clock sign edge} {
     dict create value $value clock $clock sign $sign edge $edge
 }
 
 proc result {result margin} {
-    dict create result $result margin_ps $margin flips_ps [expr {$margin + 1}] steps 10
+    dict create result $result margin_ps $margin flips_ps [expr {$margin + 1}] steps 10 data_ps 20
 }
 
 puts "race.test: bisection with fake probes"
@@ -106,6 +112,85 @@ test race-1.12 {a range shorter than the scan tries each skew once} -body {
     list [dict get $found result] [dict get $found margin_ps] $::calls
 } -result {found 2 4}
 
+puts "race.test: the joint search of several copies"
+proc brackets {found} {
+    lmap result $found {list [dict get $result result] [dict get $result margin_ps] [dict get $result flips_ps]}
+}
+
+test race-1.14 {copies failing at different skews are each found exactly, the later first} -body {
+    brackets [uctile::race::joint {thresholds {137 40}} 2 950]
+} -result {{found 137 138} {found 40 41}}
+
+test race-1.15 {copies failing at different skews are each found exactly, the earlier first} -body {
+    brackets [uctile::race::joint {thresholds {40 137}} 2 950]
+} -result {{found 40 41} {found 137 138}}
+
+test race-1.16 {the copies share their transients, fewer than two searches} -body {
+    set ::calls 0
+    uctile::race::search {threshold 40} 950
+    uctile::race::search {threshold 137} 950
+    set apart $::calls
+    set ::calls 0
+    set found [uctile::race::joint {thresholds {40 137}} 2 950]
+    list $apart $::calls [lsort -unique [lmap result $found {dict get $result steps}]]
+} -result {18 16 16}
+
+test race-1.17 {a copy failing at zero fails while the others are searched} -body {
+    brackets [uctile::race::joint {thresholds {137 -1 40}} 3 950]
+} -result {{found 137 138} {fails 0 0} {found 40 41}}
+
+test race-1.18 {a copy holding over the whole range is at least the range while the others are found} -body {
+    set ::calls 0
+    list [brackets [uctile::race::joint {thresholds {100000 137}} 2 950]] $::calls
+} -result {{{at_least 950 {}} {found 137 138}} 23}
+
+test race-1.19 {copies that all fail at zero take one step} -body {
+    set ::calls 0
+    set found [uctile::race::joint {thresholds {-1 -1 -1}} 3 950]
+    list [brackets $found] $::calls [dict get [lindex $found 0] steps]
+} -result {{{fails 0 0} {fails 0 0} {fails 0 0}} 1 1}
+
+test race-1.20 {a copy that holds again near the range end keeps the bracket of its first failure} -body {
+    brackets [uctile::race::joint [list apply {{skew} {
+        list [expr {$skew <= 118 || $skew >= 900}] [expr {$skew <= 500}]
+    }}] 2 950]
+} -result {{found 118 119} {found 500 501}}
+
+test race-1.21 {non-monotone copies end within the bounded count, each between a hold and a failure of its own} -body {
+    set ::calls 0
+    set ::seen [dict create]
+    expr {srand(11)}
+    set found [uctile::race::joint {apply {{skew} {
+        incr ::calls
+        set held [lmap copy {0 1 2} {expr {$skew == 0 || rand() < 0.6}}]
+        dict set ::seen $skew $held
+        return $held
+    }}} 3 950]
+    set bound [expr {1 + 16 + 3 * (int(ceil(log(950.0 / 16) / log(2))) + 1)}]
+    set wrong 0
+    set copy 0
+    foreach result $found {
+        if {[dict get $result result] eq "found"} {
+            set low [dict get $result margin_ps]
+            set high [dict get $result flips_ps]
+            if {$high - $low != 1 || ![lindex [dict get $::seen $low] $copy] || [lindex [dict get $::seen $high] $copy]} {
+                incr wrong
+            }
+        }
+        incr copy
+    }
+    list [expr {$::calls == [dict get [lindex $found 0] steps]}] [expr {$::calls <= $bound}] $wrong
+} -result {1 1 0}
+
+test race-1.22 {a probe giving too few values or one that is not 0 or 1 fails} -body {
+    list [catch {uctile::race::joint {apply {{skew} {list 1 1}}} 3 950} one] $one \
+        [catch {uctile::race::joint {apply {{skew} {list 1 2 1}}} 3 950} two] $two
+} -result {1 {race: probe at 0 ps gave '1 1', not 3 values of 0 or 1} 1 {race: probe at 0 ps gave '1 2 1', not 3 values of 0 or 1}}
+
+test race-1.23 {a count of copies of 0 fails} -body {
+    uctile::race::joint {thresholds {}} 0 950
+} -returnCodes error -result {race: the count of copies must be a whole number of at least 1, got "0"}
+
 puts "race.test: the least case"
 test race-2.1 {the smaller margin is picked, the smaller first} -body {
     uctile::race::least [dict create b [result found 80] a [result found 120]]
@@ -136,37 +221,67 @@ test race-2.7 {a margin of Inf fails} -body {
     uctile::race::least [dict create a [result found 80] b [dict create result found margin_ps Inf]]
 } -returnCodes error -result {race: the margin of case b must be a finite decimal number, got "Inf"}
 
+test race-2.8 {the least data edge is picked, the smaller first} -body {
+    uctile::race::summary [dict create a_at_0ps [result found 80] a_at_hold [result found 120]] {a_at_0ps a_at_hold}
+} -result {name a_at_0ps failing 0 margin_ps 80}
+
+test race-2.9 {the least data edge is picked, the smaller last} -body {
+    uctile::race::summary [dict create a_at_0ps [result found 120] a_at_hold [result found 80]] {a_at_0ps a_at_hold}
+} -result {name a_at_hold failing 0 margin_ps 80}
+
+test race-2.10 {a data edge failing at zero sets the margin to 0 and is counted} -body {
+    uctile::race::summary [dict create a [result found 40] a_at_0ps [result found 120] \
+        a_at_hold [result fails 0]] {a_at_0ps a_at_hold}
+} -result {name a_at_hold failing 1 margin_ps 0}
+
+test race-2.11 {only the named results are summed up} -body {
+    uctile::race::summary [dict create a [result found 40] a_at_0ps [result found 120]] a_at_0ps
+} -result {name a_at_0ps failing 0 margin_ps 120}
+
+test race-2.12 {a named result that is missing fails} -body {
+    uctile::race::summary [dict create a_at_0ps [result found 120]] {a_at_0ps a_at_hold}
+} -returnCodes error -result {race: no result for a_at_hold}
+
 puts "race.test: reading Q"
 foreach {name output value expected} {
-    3.1 "q_end = 1.081" 1 1
-    3.2 "q_end = 1.079" 1 0
-    3.3 "q_end = 0.119" 0 1
-    3.4 "q_end = 0.121" 0 0
+    3.1 "q_end0 = 1.081" 1 1
+    3.2 "q_end0 = 1.079" 1 0
+    3.3 "q_end0 = 0.119" 0 1
+    3.4 "q_end0 = 0.121" 0 0
 } {
     test race-$name "Q of $output against the 10 % band of data $value at 1.2 V" -body {
         uctile::race::holds $output $value 1.2
     } -result $expected
 }
 
-test race-3.5 {a missing q_end fails} -body {
+test race-3.5 {a missing q_end0 fails} -body {
     uctile::race::holds "q_other = 1.2" 1 1.2
-} -returnCodes error -result {ngspice: no value for q_end}
+} -returnCodes error -result {ngspice: no value for q_end0}
 
-test race-3.6 {a garbled q_end fails} -body {
-    uctile::race::holds "q_end = 1.2.3" 1 1.2
-} -returnCodes error -result {ngspice: q_end must be a finite decimal number, got "1.2.3"}
+test race-3.6 {a garbled q_end0 fails} -body {
+    uctile::race::holds "q_end0 = 1.2.3" 1 1.2
+} -returnCodes error -result {ngspice: q_end0 must be a finite decimal number, got "1.2.3"}
 
-test race-3.7 {a q_end of inf, nan or one that overflows fails} -body {
+test race-3.7 {a q_end0 of inf, nan or one that overflows fails} -body {
     lmap value {inf -nan 1e400} {
-        list [catch {uctile::race::holds "q_end = $value" 1 1.2} message] $message
+        list [catch {uctile::race::holds "q_end0 = $value" 1 1.2} message] $message
     }
-} -result {{1 {ngspice: q_end must be a finite decimal number, got "inf"}} {1 {ngspice: q_end must be a finite decimal number, got "-nan"}} {1 {ngspice: q_end must be a finite decimal number, got "1e400", which overflows to Inf}}}
+} -result {{1 {ngspice: q_end0 must be a finite decimal number, got "inf"}} {1 {ngspice: q_end0 must be a finite decimal number, got "-nan"}} {1 {ngspice: q_end0 must be a finite decimal number, got "1e400", which overflows to Inf}}}
+
+test race-3.8 {each copy's Q is judged on its own, in the order of the copies} -body {
+    uctile::race::holds "q_end2 = 0.5\nq_end0 = 1.1\nq_end1 = 1.19" 1 1.2 3
+} -result {1 1 0}
+
+test race-3.9 {a copy whose Q is missing fails} -body {
+    uctile::race::holds "q_end0 = 1.1\nq_end2 = 1.1" 1 1.2 3
+} -returnCodes error -result {ngspice: no value for q_end1}
 
 puts "race.test: waveforms"
 # Pair up the time and value of each point of a wave
 proc points {wave key} {
     set pairs {}
-    foreach {time value} [dict get $wave $key] {
+    set wave [expr {$key eq "d" ? [lindex [dict get $wave data] 0] : [dict get $wave $key]}]
+    foreach {time value} $wave {
         lappend pairs [list $time $value]
     }
     return $pairs
@@ -243,6 +358,22 @@ test race-4.9 {the cases cover both values, edges, signs and spine edges once ea
     list [llength $names] [llength [lsort -unique $names]] [lsearch -inline $names d0_fall_early_150ps]
 } -result {16 16 d0_fall_early_150ps}
 
+test race-4.10 {each data edge has its own D wave, turning at its delay after the capture} -body {
+    set wave [uctile::race::waveforms [case 1 rise 1 30] 0 1.2 {20 0 -142.5}]
+    lmap data [dict get $wave data] {lrange $data end-3 end}
+} -result {{2510.0 1.2 2530.0 0} {2490.0 1.2 2510.0 0} {2347.5 1.2 2367.5 0}}
+
+test race-4.11 {a data edge of 980 ps either side is allowed and 981 ps is refused} -body {
+    set case [case 0 rise 1 30]
+    list [llength [dict get [uctile::race::waveforms $case 0 1.2 {980 -980}] data]] \
+        [catch {uctile::race::waveforms $case 0 1.2 981} one] $one \
+        [catch {uctile::race::waveforms $case 0 1.2 -981} two] $two
+} -result {2 1 {race: a data edge of 981 ps after the capture is not within 980 ps of it} 1 {race: a data edge of -981 ps after the capture is not within 980 ps of it}}
+
+test race-4.12 {a garbled data edge fails} -body {
+    uctile::race::waveforms [case 1 rise 1 30] 0 1.2 {20 -1OO}
+} -returnCodes error -result {race: the data edge must be a finite decimal number, got "-1OO"}
+
 puts "race.test: ports and worker results"
 test race-5.1 {the port order of the subcircuit is followed, across a continuation line} -body {
     uctile::race::ports "* cell\n.subckt uctile_dff VSS Q d\n+ CKN CKP VDD\nX0 a b c\n.ends" uctile_dff
@@ -259,8 +390,33 @@ test race-5.3 {a netlist without the cell fails} -body {
 test race-5.4 {the deck instantiates the cell in its own port order} -body {
     set setup [dict create header h.spice netlist n.spice cell uctile_dff \
         order {VSS Q D CKN CKP VDD} vdd 1.2]
-    regexp -line -inline {^Xdut .*$} [uctile::race::deck $setup [case 1 rise 1 30] 10]
-} -result {{Xdut vss q d ckn ckp vdd uctile_dff}}
+    regexp -line -inline {^Xdut.*$} [uctile::race::deck $setup [case 1 rise 1 30] 10]
+} -result {{Xdut0 vss q0 d0 ckn ckp vdd uctile_dff}}
+
+# Hold limits of every case, as the bench passes them to its workers
+set hold_setup [dict create header h.spice netlist n.spice cell uctile_dff \
+    order {VSS Q D CKN CKP VDD} vdd 1.2 \
+    hold_ps [dict create {*}[concat {*}[lmap case [uctile::race::cases] {list [uctile::race::name $case] -142.5}]]]]
+
+test race-5.13 {with hold limits the deck holds three copies on shared clocks, each with its own D, Q, load and measure} -body {
+    set deck [uctile::race::deck $hold_setup [case 1 rise 1 30] 10]
+    list [regexp -all -line -inline {^(?:X|Cload|Vd|Vck|meas).*$} $deck] \
+        [regexp -all -line {pwl\(.* 2347\.500p 1\.2 2367\.500p 0\)$} $deck]
+} -result [list [list \
+    {Vckp ckp 0 pwl(0.000p 0 475.000p 0 525.000p 1.2 1475.000p 1.2 1525.000p 0 2475.000p 0 2525.000p 1.2 3475.000p 1.2 3525.000p 0 4475.000p 0 4525.000p 1.2 5475.000p 1.2 5525.000p 0)} \
+    {Vckn ckn 0 pwl(0.000p 1.2 475.000p 1.2 525.000p 0 1475.000p 0 1525.000p 1.2 2485.000p 1.2 2535.000p 0 3475.000p 0 3525.000p 1.2 4475.000p 1.2 4525.000p 0 5475.000p 0 5525.000p 1.2)} \
+    {Vd0 d0 0 pwl(0.000p 0 1490.000p 0 1510.000p 1.2 2510.000p 1.2 2530.000p 0)} \
+    {Xdut0 vss q0 d0 ckn ckp vdd uctile_dff} {Cload0 q0 0 5f} \
+    {Vd1 d1 0 pwl(0.000p 0 1490.000p 0 1510.000p 1.2 2490.000p 1.2 2510.000p 0)} \
+    {Xdut1 vss q1 d1 ckn ckp vdd uctile_dff} {Cload1 q1 0 5f} \
+    {Vd2 d2 0 pwl(0.000p 0 1490.000p 0 1510.000p 1.2 2347.500p 1.2 2367.500p 0)} \
+    {Xdut2 vss q2 d2 ckn ckp vdd uctile_dff} {Cload2 q2 0 5f} \
+    {meas tran q_end0 find v(q0) at=4400.0p} {meas tran q_end1 find v(q1) at=4400.0p} \
+    {meas tran q_end2 find v(q2) at=4400.0p}] 1]
+
+test race-5.14 {a setup without the hold limit of a case fails} -body {
+    uctile::race::deck [dict replace $hold_setup hold_ps {}] [case 1 rise 1 30] 10
+} -returnCodes error -result {race: the setup has no hold limit for case d1_rise_late_30ps}
 
 proc lines {names} {
     join [lmap name $names {list result $name [result found 100]}] \n
@@ -301,6 +457,184 @@ test race-5.12 {a count of steps of 0 or with a leading zero fails} -body {
         [catch {uctile::race::read_results [string map {{steps 10} {steps 010}} [lines $names]]} two] $two
 } -result {1 {race: steps of case d1_rise_late_30ps must be a whole number of at least 1, got "0"} 1 {race: steps of case d1_rise_late_30ps must be a whole number of at least 1, got "010", whose leading zero Tcl reads as octal}}
 
+# Result lines of every copy, with the data edge of each
+set entries [uctile::race::entries $hold_setup]
+proc copy_lines {names} {
+    join [lmap name $names {
+        set delay [expr {[string match *_at_hold $name] ? -142.5 : [string match *_at_0ps $name] ? 0 : 20}]
+        list result $name [dict replace [result found 100] data_ps $delay]
+    }] \n
+}
+
+test race-5.15 {the copies of every case are named by their data edge, in the order of the cases} -body {
+    list [llength $entries] [lrange $entries 0 3]
+} -result {48 {d1_rise_late_30ps d1_rise_late_30ps_at_0ps d1_rise_late_30ps_at_hold d0_rise_late_30ps}}
+
+test race-5.16 {every copy's result is read, in order, with its data edge} -body {
+    set results [uctile::race::read_results [copy_lines [lreverse $entries]] $entries]
+    list [expr {[dict keys $results] eq $entries}] [dict get $results d0_fall_early_150ps_at_hold data_ps]
+} -result {1 -142.5}
+
+test race-5.17 {a missing copy fails} -body {
+    uctile::race::read_results [copy_lines [lsearch -all -inline -not $entries d1_fall_late_150ps_at_hold]] $entries
+} -returnCodes error -result {race: no result for case d1_fall_late_150ps_at_hold}
+
+test race-5.18 {a garbled data edge fails} -body {
+    uctile::race::read_results [string map {{data_ps -142.5} {data_ps -142,5}} [copy_lines $entries]] $entries
+} -returnCodes error -result {race: data_ps of case d1_rise_late_30ps_at_hold must be a finite decimal number, got "-142,5"}
+
+test race-5.19 {a result without its data edge fails} -body {
+    uctile::race::read_results [string map {{ data_ps 0} {}} [copy_lines $entries]] $entries
+} -returnCodes error -result {race: case d1_rise_late_30ps_at_0ps has no data_ps}
+
+test race-5.20 {a garbled copy line fails} -body {
+    uctile::race::read_results "[copy_lines $entries]\nresult d1_rise_late_30ps_at_hold \{found" $entries
+} -returnCodes error -match glob -result {race: garbled result line*}
+
+test race-5.21 {a copy the setup does not name fails} -body {
+    uctile::race::read_results [copy_lines $entries] [lmap case [uctile::race::cases] {uctile::race::name $case}]
+} -returnCodes error -result {race: result for an unknown case 'd1_rise_late_30ps_at_0ps'}
+
+puts "race.test: hold limits from the Liberty"
+# A Liberty of one flip-flop whose hold tables are planes, so that any
+# interpolation between their points is exact: the rising table is
+# -0.1 less both transitions and the falling one -0.05 less both
+proc plane {offset} {
+    set rows {}
+    foreach clock {0.01 0.06 0.15} {
+        lappend rows "\"[join [lmap data {0.01 0.1 0.3} {format %.2f [expr {$offset - $clock - $data}]}] {, }]\""
+    }
+    join $rows ", "
+}
+set liberty [string map [list @RISE@ [plane -0.1] @FALL@ [plane -0.05]] {library (fake) {
+  time_unit : "1ns";
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  lu_table_template (constraint_template_3x3) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.01, 0.06, 0.15");
+    index_2 ("0.01, 0.1, 0.3");
+  }
+  cell (uctile_dff) {
+    pin (D) {
+      direction : input;
+      timing () {
+        related_pin : "CKP";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.06, 0.15");
+          index_2 ("0.01, 0.1, 0.3");
+          values (@RISE@);
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.06, 0.15");
+          index_2 ("0.01, 0.1, 0.3");
+          values (@FALL@);
+        }
+      }
+    }
+  }
+}}]
+
+proc table {values} {
+    dict create variables {related_pin_transition constrained_pin_transition} \
+        index {{0.01 0.06 0.15} {0.01 0.1 0.3}} values $values
+}
+set table [table {{-0.25 -0.29 -0.35} {-0.26 -0.3 -0.36} {-0.29 -0.33 -0.38}}]
+
+test race-10.1 {the table's own entries are taken exactly at its grid points} -body {
+    lmap {clock data} {0.01 0.01 0.06 0.1 0.15 0.3 0.15 0.01 0.01 0.3} {
+        uctile::race::interpolate $table $clock $data
+    }
+} -result {-0.25 -0.3 -0.38 -0.29 -0.35}
+
+test race-10.2 {between grid points the four around are weighted bilinearly} -body {
+    lmap {clock data} {0.035 0.055 0.06 0.2 0.105 0.1 0.03 0.012} {
+        format %.6f [uctile::race::interpolate $table $clock $data]
+    }
+} -result {-0.275000 -0.330000 -0.315000 -0.254889}
+
+test race-10.3 {a point just outside either index is refused, not extrapolated} -body {
+    lmap {clock data} {0.0099 0.01 0.1501 0.01 0.01 0.0099 0.15 0.3001} {
+        list [catch {uctile::race::interpolate $table $clock $data hold} message] $message
+    }
+} -result {{1 {race: the CKP transition of 0.0099 ns is outside the hold index, 0.01 to 0.15 ns, and is not extrapolated}} {1 {race: the CKP transition of 0.1501 ns is outside the hold index, 0.01 to 0.15 ns, and is not extrapolated}} {1 {race: the D transition of 0.0099 ns is outside the hold index, 0.01 to 0.3 ns, and is not extrapolated}} {1 {race: the D transition of 0.3001 ns is outside the hold index, 0.01 to 0.3 ns, and is not extrapolated}}}
+
+test race-10.4 {a table whose variables are swapped is refused} -body {
+    uctile::race::interpolate [dict replace $table variables {constrained_pin_transition related_pin_transition}] 0.03 0.012 hold
+} -returnCodes error -result {race: the hold has variables 'constrained_pin_transition related_pin_transition', expected 'related_pin_transition constrained_pin_transition'}
+
+test race-10.5 {an index that does not rise is refused} -body {
+    uctile::race::interpolate [dict replace $table index {{0.01 0.06 0.06} {0.01 0.1 0.3}}] 0.03 0.012 hold
+} -returnCodes error -result {race: the hold index of the CKP transition does not rise: 0.01, 0.06, 0.06}
+
+proc hold_of {limits name} {
+    format %.3f [dict get $limits $name hold_ps]
+}
+
+test race-10.6 {each case takes the table of the way D turns, at its spine edge and a 12 ps D edge} -body {
+    set limits [uctile::race::hold_limits $liberty uctile_dff]
+    list [dict size $limits] [hold_of $limits d1_rise_late_30ps] [hold_of $limits d0_rise_late_30ps] \
+        [hold_of $limits d1_fall_early_150ps] [hold_of $limits d0_fall_early_150ps] \
+        [dict remove [dict get $limits d1_rise_late_30ps] hold_ps]
+} -result {16 -92.000 -142.000 -212.000 -262.000 {table fall_constraint ckp_ns 0.03 d_ns 0.012}}
+
+test race-10.7 {a garbled table entry is refused} -body {
+    uctile::race::hold_limits [string map {-0.55 -0.5x5} $liberty] uctile_dff
+} -returnCodes error -result {specify: cell uctile_dff pin D hold_rising from CKP rise_constraint values must be a finite decimal number, got "-0.5x5"}
+
+test race-10.8 {a missing table is refused} -body {
+    regsub {fall_constraint \(constraint_template_3x3\) \{[^\}]*\}} $liberty {} cut
+    uctile::race::hold_limits $cut uctile_dff
+} -returnCodes error -result {race: cell uctile_dff pin D hold_rising from CKP has 0 fall_constraint tables}
+
+test race-10.9 {a missing pin, hold group or cell is refused} -body {
+    list [catch {uctile::race::hold_limits [string map {{pin (D)} {pin (DX)}} $liberty] uctile_dff} one] $one \
+        [catch {uctile::race::hold_limits [string map {hold_rising hold_falling} $liberty] uctile_dff} two] $two \
+        [catch {uctile::race::hold_limits $liberty uctile_dff_tg} three] $three
+} -result {1 {specify: cell uctile_dff has 0 pin groups named D} 1 {specify: pin D has 0 hold_rising timing groups from CKP} 1 {specify: library fake has 0 cell groups named uctile_dff_tg}}
+
+test race-10.10 {a library in ps or with 10 to 90 % transitions is refused} -body {
+    list [catch {uctile::race::hold_limits [string map {{"1ns"} {"1ps"}} $liberty] uctile_dff} one] $one \
+        [catch {uctile::race::hold_limits [string map {{upper_threshold_pct_rise : 80} {upper_threshold_pct_rise : 90}} $liberty] uctile_dff} two] $two \
+        [catch {uctile::race::hold_limits [string map {{  slew_derate_from_library : 1;} {}} $liberty] uctile_dff} three] $three
+} -result {1 {race: the library's time_unit is 1ps, where the bench needs 1ns} 1 {race: the library's slew_upper_threshold_pct_rise is 90, where the bench needs 80} 1 {specify: library fake has no slew_derate_from_library}}
+
+test race-10.11 {a hold limit of 980 ps before the edge is taken and one of 981 ps is refused} -body {
+    set flat [regsub -all {values \([^)]*\)} $liberty {values ("-0.98, -0.98, -0.98", "-0.98, -0.98, -0.98", "-0.98, -0.98, -0.98")}]
+    list [hold_of [uctile::race::hold_limits $flat uctile_dff] d1_rise_late_30ps] \
+        [catch {uctile::race::hold_limits [string map {-0.98 -0.981} $flat] uctile_dff} message] $message
+} -result {-980.000 1 {race: a data edge of -981.0 ps after the capture is not within 980 ps of it}}
+
+test race-10.12 {an unknown corner is refused} -body {
+    uctile::race::limits nocorner uctile_dff
+} -returnCodes error -result {race: unknown corner 'nocorner', expected one of typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C}
+
+test race-10.13 {a missing Liberty is refused} -body {
+    uctile::race::limits typ_1p20V_25C uctile_dff [file join $scratch nolib]
+} -returnCodes error -result "race: there is no readable Liberty for corner typ_1p20V_25C at [file join $scratch nolib uctile_typ_1p20V_25C.lib]"
+
+test race-10.14 {a Liberty that cannot be read as one is refused, naming it} -body {
+    file mkdir [file join $scratch badlib]
+    set path [file join $scratch badlib uctile_typ_1p20V_25C.lib]
+    set channel [open $path w]
+    puts $channel "library (fake) \{\n  time_unit : \"1ns\";"
+    close $channel
+    uctile::race::limits typ_1p20V_25C uctile_dff [file dirname $path]
+} -returnCodes error -result "race: cannot take the hold limits of uctile_dff from $scratch/badlib/uctile_typ_1p20V_25C.lib: specify: the library group opened on line 1 is not closed"
+
+test race-10.15 {the committed Liberty of every corner gives a hold limit for every case} -body {
+    lmap corner {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C} {
+        dict size [uctile::race::limits $corner uctile_dff]
+    }
+} -result {16 16 16}
+
 # Simulate the schematic at the typical corner. The 150 ps late rising
 # case loses its race near 160 ps, so 80 ps must hold and 240 ps flip,
 # while the same 240 ps on the other sign or the other edge holds.
@@ -327,6 +661,14 @@ test race-6.3 {the search finds the margin of the late rising case between 80 an
     puts "race.test: d1_rise_late_150ps margin [dict get $found margin_ps] ps"
     list [dict get $found result] [expr {[dict get $found margin_ps] > 80 && [dict get $found margin_ps] < 240}]
 } -result {found 1}
+
+test race-6.4 {three copies in one transient: the 20 ps copy agrees with the slice alone at 80 and 240 ps} -body {
+    set three [dict replace $setup hold_ps [dict create d1_rise_late_150ps -150 d0_rise_late_150ps -230] \
+        folder [file join $scratch three]]
+    set copies [list [uctile::race::probe $three [case 1 rise 1 150] 80] \
+        [uctile::race::probe $three [case 1 rise 1 150] 240]]
+    list [llength [lindex $copies 0]] [llength [lindex $copies 1]] [lmap held $copies {lindex $held 0}]
+} -result {3 3 {1 0}}
 
 # Run the bench as signoff does
 proc bench {folder header netlist} {
@@ -431,20 +773,64 @@ foreach {index count message} {
     } -result [list 1 $message {sentinel sentinel}]
 }
 
+# The corner names the Liberty of the hold limits, so it is checked with
+# the other settings
+set number 18
+foreach {changes message} {
+    {SIGNOFF_CORNER unset} {race: SIGNOFF_CORNER is not set}
+    {SIGNOFF_CORNER nocorner} {race: unknown corner 'nocorner', expected one of typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C}
+    {SIGNOFF_CORNER {}} {race: unknown corner '', expected one of typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C}
+} {
+    incr number
+    test race-9.$number "the bench refuses [list $changes], naming it, with no worker started" -body {
+        set folder [file join $scratch refused_$number]
+        lassign [run_bench $folder $changes] code printed
+        list $code $printed [contents $folder]
+    } -result [list 1 $message {sentinel sentinel}]
+}
+
 puts "race.test: the bench on the schematic"
 lassign [bench [file join $scratch bench] $header $netlist] status printed
 puts $printed
 
 test race-7.1 {the bench ends well and prints every figure} -body {
-    set figures [uctile::ngspice::measures $printed {margin_ps failing_cases confirm_hold confirm_flip}]
-    list $status [dict get $figures failing_cases] [dict get $figures confirm_hold] [dict get $figures confirm_flip]
-} -result {0 0.0 1.0 1.0}
+    set figures [uctile::ngspice::measures $printed {margin_ps failing_cases confirm_hold confirm_flip
+        margin_data_edges_ps failing_data_edge_cases}]
+    list $status [dict get $figures failing_cases] [dict get $figures confirm_hold] [dict get $figures confirm_flip] \
+        [regexp {^\d+\.0$} [dict get $figures margin_data_edges_ps]] \
+        [regexp {^\d+\.0$} [dict get $figures failing_data_edge_cases]]
+} -result {0 0.0 1.0 1.0 1 1}
 
 test race-7.2 {the margin is that of the least case in the log} -body {
     regexp -line {^race: least margin set by (\S+)$} $printed -> least
     regexp -line "^race: $least found margin (\\d+) ps" $printed -> margin
     expr {$margin == [dict get [uctile::ngspice::measures $printed margin_ps] margin_ps]}
 } -result 1
+
+test race-7.8 {the data-edge margin is that of the least copy at 0 ps or the hold limit in the log, or 0 with a failure} -body {
+    regexp -line {^race: least margin over the data edges at 0 ps and the hold limit set by (\S+)$} $printed -> least
+    regexp -line "^race: $least (\\S+) margin (\\d+) ps" $printed -> result margin
+    set figures [uctile::ngspice::measures $printed {margin_data_edges_ps failing_data_edge_cases}]
+    set failing [regexp -all -line {^race: \S+_at_(?:0ps|hold) fails } $printed]
+    list [string match *_at_* $least] \
+        [expr {$failing == [dict get $figures failing_data_edge_cases]}] \
+        [expr {($failing ? 0 : $margin) == [dict get $figures margin_data_edges_ps]}]
+} -result {1 1 1}
+
+test race-7.9 {every case is reported at its three data edges, with the hold limit of the committed Liberty} -body {
+    set limits [uctile::race::limits typ_1p20V_25C uctile_dff]
+    set wrong 0
+    dict for {name limit} $limits {
+        set hold [format %.1f [dict get $limit hold_ps]]
+        if {![regexp -line "^race: $name hold limit $hold ps, \\S+_constraint at CKP" $printed]
+                || ![regexp -line "^race: ${name}_at_hold \\S+ margin .* D at $hold ps" $printed]
+                || ![regexp -line "^race: ${name}_at_0ps \\S+ margin .* D at 0.0 ps" $printed]
+                || ![regexp -line "^race: $name \\S+ margin .* D at 20.0 ps" $printed]} {
+            incr wrong
+        }
+    }
+    list [dict size $limits] $wrong
+} -result {16 0}
 
 test race-7.3 {each worker ran in its own folder} -body {
     llength [glob -nocomplain -directory [file join $scratch bench] worker_*]
@@ -483,6 +869,13 @@ test race-8.1 {the race_margin row of signoff/uctile.toml is twice the template'
     close $channel
     if {![regexp {name = "race_margin"\s+figure = "race.margin_ps"\s+min = (\d+)} $text -> least]} {
         error "signoff/uctile.toml has no race_margin row with a min"
+    }
+    expr {$least == 2 * [uctile::template::get race_skew_bound_ps]}
+} -result 1
+
+test race-8.2 {the race_margin_data_edges row follows race_margin, at twice the template's skew bound} -body {
+    if {![regexp {name = "race_margin"[^\[]*\[\[spec\]\]\s+name = "race_margin_data_edges"\s+figure = "race.margin_data_edges_ps"\s+min = (\d+)\s+unit = "ps"} $text -> least]} {
+        error "signoff/uctile.toml has no race_margin_data_edges row with a min after race_margin"
     }
     expr {$least == 2 * [uctile::template::get race_skew_bound_ps]}
 } -result 1
