@@ -34,4 +34,4 @@ The corners are typ (1.2 V, 25 °C), slow (1.08 V, 125 °C) and fast (1.32 V, -4
 | CKP max_capacitance | fF | 48 | 48 | 48 |
 | CKN max_capacitance | fF | 48 | 48 | 48 |
 
-Made by `tclsh char/datasheet.tcl uctile_ckdrv_finger_x1` from the Liberty files at commit b242ff8.
+Made by `tclsh char/datasheet.tcl uctile_ckdrv_finger_x1` from the Liberty files at commit caa0453.

@@ -14,7 +14,7 @@
 
 ## Figures
 
-The corners are typ (1.2 V, 25 °C), slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C). Delays, transitions and the Q energy are taken at a CKP transition of 30 ps and a Q load of 8 fF, the table entries nearest to 30 ps and 8 fF. Setup, hold and pulse width are the largest entry of each table, over every transition it holds. The CKP energy is the rise plus fall entry at the first CKP transition (10 ps) and counts only what VDD supplies on edges that leave Q quiet, because the charge of CKP itself comes from the clock driver.
+The corners are typ (1.2 V, 25 °C), slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C). Delays, transitions and the Q energy are taken at a CKP transition of 30 ps and a Q load of 8 fF, the table entries nearest to 30 ps and 8 fF. Setup and hold are the data times at which CKP to Q has grown by 10 % over its value with D long settled. Setup, hold and pulse width are the largest entry of each table, over every transition it holds. The D energies are the rise plus fall entry at the first D transition (10 ps), with the master open (CKP low) and shut (CKP high). The CKP energy is the rise plus fall entry at the first CKP transition (10 ps) and counts only what VDD supplies on edges that leave Q quiet, because the charge of CKP itself comes from the clock driver.
 
 | figure | unit | typ | slow | fast |
 | --- | --- | ---: | ---: | ---: |
@@ -23,16 +23,18 @@ The corners are typ (1.2 V, 25 °C), slow (1.08 V, 125 °C) and fast (1.32 V, -4
 | CKP to Q delay, Q falling | ps | 236 | 409 | 150 |
 | Q transition, rising | ps | 143 | 231 | 91.1 |
 | Q transition, falling | ps | 109 | 185 | 71.1 |
-| D setup, D rising (largest) | ps | 400 | 640 | 278 |
-| D setup, D falling (largest) | ps | 350 | 500 | 248 |
-| D hold, D rising (largest) | ps | -250 | -438 | -158 |
-| D hold, D falling (largest) | ps | -170 | -281 | -113 |
+| D setup, D rising (largest) | ps | 470 | 780 | 308 |
+| D setup, D falling (largest) | ps | 360 | 520 | 255 |
+| D hold, D rising (largest) | ps | -150 | -250 | -97.5 |
+| D hold, D falling (largest) | ps | -90 | -156 | -60 |
 | CKP pulse width, high (largest) | ps | 180 | 270 | 128 |
 | CKP pulse width, low (largest) | ps | 300 | 450 | 210 |
 | CKP internal energy per cycle | fJ | 0.00558 | 0.0067 | 0.00473 |
 | Q internal energy per capture pair | fJ | 13.5 | 10.8 | 16.6 |
+| D internal energy per edge pair, master open | fJ | 20.7 | 16.1 | 25.4 |
+| D internal energy per edge pair, master shut | fJ | 5.43 | 4.42 | 6.52 |
 | mean leakage | pW | 102 | 479 | 191 |
 | CKP max_transition | ps | 150 | 150 | 150 |
 | Q max_capacitance | fF | 30 | 30 | 30 |
 
-Made by `tclsh char/datasheet.tcl uctile_dff` from the Liberty files at commit b242ff8.
+Made by `tclsh char/datasheet.tcl uctile_dff` from the Liberty files at commit caa0453.
