@@ -78,22 +78,35 @@ Race margin and skew bound
 --------------------------
 
 The race bench ``benches/race.tcl`` runs on the extracted slice at every corner under ``signoff run signoff/uctile.toml``.
-It complements D 20 ps after the capturing edge of CKP and finds, to 1 ps, the largest skew of CKN against CKP at which Q keeps the captured value through the next edge.
+It finds, to 1 ps, the largest skew of CKN against CKP at which Q keeps the captured value through the next edge.
 It does so for both data values, with the skew on the rising or the falling edge of CKP, in both directions, and with spine edges of 30 ps and 150 ps (20 to 80 %).
+Each transient holds three copies of the slice on the same clocks, in which D turns 20 ps after the capturing edge, at the edge (0 ps), and at the hold limit that the committed Liberty of the corner gives for that spine edge and data edge.
 A case's range runs from zero skew to half the 2 ns clock period less one full edge.
-The search steps up through the range at 16 points until Q first flips and then bisects that bracket, because some cases hold again near the end of the range, where a phase becomes too short to pass anything.
-The case that sets the least margin is then simulated at its margin less 2 ps, where Q must hold, and plus 2 ps, where Q must flip.
+The search steps up through the range at 16 points until every copy has flipped once and then bisects each copy's bracket, because some cases hold again near the end of the range, where a phase becomes too short to pass anything.
+The case that sets the least margin with D at 20 ps is then simulated at its margin less 2 ps, where Q must hold, and plus 2 ps, where Q must flip.
 
-On the extracted slice the least margin was 196 ps at typ, 311 ps at slow and 136 ps at fast, each set by the case with D going from 1 to 0, CKN late on the rising edge and 30 ps edges.
-These figures came from ``signoff run signoff/uctile.toml``, run whole by ``.ci/run`` on a clean clone of commit 2e2ac5f (``build/signoff/uctile/spec/values.csv``).
-The skew bound of the template, 60 ps, is under half of the least margin, and a binding ``[[spec]]`` row holds the margin to at least twice the bound (120 ps) at every corner.
+=====================  ======  ======  ======
+Least margin (ps)      typ     slow    fast
+=====================  ======  ======  ======
+D turning at 20 ps     196     311     136
+D turning at 0 ps      174     286     114
+D at the hold limit    66      108     47
+=====================  ======  ======  ======
+
+Every least margin is set by a case with D going from 1 to 0 and CKN late on the rising edge.
+These figures came from ``signoff run signoff/uctile.toml``, run whole by ``.ci/run`` on a clean clone of commit 3e37556 (``build/signoff/uctile/spec/race/CORNER/command.log``).
+The skew bound of the template, 60 ps, is under half of the least margin with D at 20 ps, and a binding ``[[spec]]`` row holds that margin to at least twice the bound (120 ps) at every corner.
+A second binding row holds the margin with D at 0 ps and at the hold limit to the same 120 ps, and it fails at every corner.
+The hold is characterised with CKN the exact complement of CKP, so with D at the hold limit at fast the value is lost at 48 ps of late CKN, inside the 60 ps bound.
+That row stands on ``signoff/pending`` until the single-phase bit slice, which has no skew between phases, replaces this slice.
 
 Timing
 ------
 
 The slice's Liberty at typ, slow and fast is in ``lib/``, its figures at a glance are in ``doc/datasheets/uctile_dff.md``, and ``doc/characterisation.rst`` gives how they are measured.
-The setup time is long beside the CK to Q delay (about 0.3 ns against 0.2 ns at typ), because the new value must pass the input inverter and the master's clocked inverter, whose 0.15 um clock devices are in series with its data devices, before the feedback closes.
-The hold time is negative by almost as much, so the window in which D must be stable is about 0.1 ns wide.
+Setup and hold are the data times at which CK to Q has grown by 10 % over its value with D long settled.
+The setup time is long beside the CK to Q delay (0.37 to 0.47 ns with D rising against about 0.2 ns at typ), because the new value must pass the input inverter and the master's clocked inverter, whose 0.15 um clock devices are in series with its data devices, before the feedback closes.
+The hold time is negative (-0.09 to -0.32 ns at typ), so D may change before the edge, and the window in which D must be stable is 0.10 to 0.23 ns wide.
 The Verilog model's specify block is written from the typical Liberty by ``char/specify.tcl``.
 
 Layout

@@ -242,3 +242,64 @@ A review of that repair found that two of its refusals would break a correct bui
      - The Makefile creates each output folder before the rule that writes into it.
        Negative entries are refused in delay and transition tables (``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``) only.
      - ``tests/specify.test``, which refuses a negative delay and a missing output folder and accepts a negative hold, and a clean-clone run of ``.ci/run``.
+
+Characterisation repair
+-----------------------
+
+A second simulation of the extracted bit slice, with its own decks, reproduced the race bench's margins and then found four faults in what the characteriser wrote.
+Three apply to every slice that the characteriser will see, so they were repaired before the next slice.
+The fourth is a fault of the two-phase slice itself and stays open until the single-phase slice replaces it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR15
+     - The slice's hold was characterised with CKN the exact complement of CKP, so the skew bound holds only for data well after the edge.
+       The race bench moved D 20 ps after the capture edge only.
+       With D at the hold limit of that Liberty (-170, -280 and -110 ps at typ, slow and fast) and CKN late on CKP's rising edge, the second simulation lost the value at 19, 28 and 16 ps of skew, under the 60 ps bound.
+     - high
+     - The race bench runs D turning at the Liberty hold limit of its corner and at 0 ps beside the 20 ps edge, as three copies of the slice in the same transients.
+       A binding row holds the least margin over the two new edges to twice the bound (120 ps).
+       With the push-out hold of DR16 the margin is 66, 108 and 47 ps at typ, slow and fast, so the row fails and stands on ``signoff/pending`` as a listed miss.
+       The bound is to be made true by design with the single-phase bit slice, which has no skew contract.
+     - The ``[[spec]]`` row ``race_margin_data_edges`` of ``signoff/uctile.toml`` at every corner (pending as ``uctile:spec:race_margin_data_edges``).
+       ``tests/race.test`` covers the joint search of the three copies and the interpolation of the hold table.
+   * - DR16
+     - Setup was the point at which the stored value is lost.
+       At 0.32 ns of setup at typ, CKP to Q was 351 ps against the table's 110 to 170 ps, so timing analysis under-counted a path arriving at the limit.
+     - medium
+     - Setup and hold are 10 % push-out points: the data time at which CKP to Q has grown by 10 % over its value with D long settled (``doc/characterisation.rst``).
+       At typ, the largest setup rose from 0.40 to 0.47 ns (D rising) and from 0.35 to 0.36 ns (D falling), and the largest hold rose from -0.25 to -0.15 ns and from -0.17 to -0.09 ns.
+     - ``tests/char.test`` runs the search on a fake cell whose CKP to Q is known, and simulates the written setup and hold of the slice at typ again, each passing and failing one search step to the failing side.
+       The ``arcs`` check of ``signoff run signoff/uctile.toml`` simulates one setup and hold of each corner.
+   * - DR17
+     - The Liberty had no energy for a change on D.
+       D toggling at typ drew 21.8 fJ a cycle and the Liberty accounted for 10.3 fJ, because D moved 1.2 ns before the capture, outside every measured window.
+     - medium
+     - Pin D carries ``internal_power`` with the master open (``when : "!CKP"``) and shut (``when : "CKP"``), measured over 1 ns windows that hold no clock edge.
+       At typ the rise plus fall energy is 20.7 fJ with the master open and 5.4 fJ with it shut.
+     - ``tests/char.test`` compares the open-master energy with V\ :sub:`DD`\ :sup:`2` times the extracted capacitance of the nets that swing (ratio 0.93 at typ).
+       The ``arcs`` energy item of D simulates one of the two groups at each corner.
+   * - DR26
+     - The power templates named ``input_net_transition``.
+       On a trial block OpenSTA reported STA-0226 (unsupported table axes) and OpenROAD stopped in ``sta::InternalPowerModel::findAxisValues``.
+     - medium
+     - Power tables take ``input_transition_time``, and the Liberty writer refuses any other transition variable on them.
+       The ``when`` conditions name CKP alone, because OpenSTA weighs CKP and CKN as independent signals and gave ``!CKP & CKN`` a quarter of the time instead of a half.
+     - ``tests/power.test`` runs ``report_power`` in OpenSTA and in OpenROAD on a 4-bit register of the slices with each of the three libraries and fails on any warning.
+       It also checks that four bits of D toggling raise the internal power by the amount that the D tables give.
+   * - DR31
+     - A missing CKP to Q is what the failing end of every push-out search looks like, because at 0 ps of setup Q never switches.
+       Treating it as an error would stop every search on its first bracket end.
+     - low
+     - A run in which Q never reaches the stored rail counts as failing, and CKP to Q is measured only once Q has.
+       Only a reference run in which Q does not switch stops the search with an error.
+     - ``tests/char.test``, with a point where Q never switches and a reference in which it never does.
+
+The figures in this table are from ``.ci/run`` on a clean clone of commit 3e37556 (``build/signoff/uctile/spec/values.csv`` and the Liberty files in ``lib/``).

@@ -37,7 +37,8 @@ The CDL schematic of each cell is in `cells/`, written apart from the layout.
 | `signoff` | the project's sign-off of what the build made (installed on the machine, see `signoff help`); only a last line of `SIGNOFF PASS` is signed off |
 | Magic 8.3 with the IHP SG13G2 PDK under `$PDK_ROOT` | drawing, Magic DRC and GDS |
 | Netgen, KLayout, ngspice | called by `signoff` for LVS, the PDK's DRC deck and simulation; ngspice also runs the project's benches and characterisation |
-| OpenSTA (`sta`) | reads the Liberty fixture in `tests/liberty.test` |
+| OpenSTA (`sta`) | reads the Liberty fixture in `tests/liberty.test` and runs `report_power` in `tests/power.test` |
+| OpenROAD (`openroad`) | runs `report_power` in `tests/power.test` with the kit's technology LEF and the slices' abstracts |
 | tclsh 8.6 with tcltest | formulas, study, reports and tests |
 | git, make | sources and build |
 
@@ -50,9 +51,9 @@ make
 make test
 ```
 
-`make` draws every cell that exists (the test cells, the bit slice and its test array, the drivers and their device cells) with Magic in batch, runs Magic's DRC on each and writes `build/gds/CELL.gds`, `build/mag/CELL.mag` and the drawn size in `build/size/CELL.size`. `make test` extracts the cells with `signoff extract` (the test cells with `signoff/devices.toml`, the slices with `signoff/uctile.toml`), characterises the slices, and runs the tcltest suites in `tests/`, whose last line is `N passed, N failed`. The Liberty suite reads its fixture with OpenSTA (`sta`). `make study` compares each test device's predicted area, AD and PD with the extraction and rewrites `reports/unit_device.md`. `tclsh study/latch_forms.tcl` reruns the schematic study of the latch forms and rewrites `reports/latch_forms.md`.
+`make` draws every cell that exists (the test cells, the bit slice and its test array, the drivers and their device cells) with Magic in batch, runs Magic's DRC on each and writes `build/gds/CELL.gds`, `build/mag/CELL.mag` and the drawn size in `build/size/CELL.size`. `make test` extracts the cells with `signoff extract` (the test cells with `signoff/devices.toml`, the slices with `signoff/uctile.toml`), characterises the slices, and runs the tcltest suites in `tests/`, whose last line is `N passed, N failed`. The Liberty suite reads its fixture with OpenSTA (`sta`), and the power suite runs `report_power` in OpenSTA and in OpenROAD on a 4-bit register of the slices with each of the three libraries, failing on any warning. `make study` compares each test device's predicted area, AD and PD with the extraction and rewrites `reports/unit_device.md`. `tclsh study/latch_forms.tcl` reruns the schematic study of the latch forms and rewrites `reports/latch_forms.md`.
 
-`make abstracts` writes the LEF abstract of every slice (now `uctile_dff`) to `build/lef/CELL.lef` with Magic's `lef write`, characterises every slice at typ, slow and fast into `build/lib/uctile_CORNER.lib` (`make lib`, `tclsh char/char.tcl`, see `doc/characterisation.rst`), and writes `build/verilog/CELL.v`, the Verilog model with a specify block that `char/specify.tcl` takes from the typical Liberty. `make views` does the same and copies the three kinds of file to the committed `lef/`, `lib/` and `verilog/`, so that `signoff run signoff/uctile.toml` compares the committed files with fresh ones. `tclsh char/datasheet.tcl CELL` writes the datasheet `doc/datasheets/CELL.md` from the committed Liberty and LEF. An abstract is CLASS BLOCK, and its SIZE is the slice boundary that the drawing sets with `uctile::set_boundary`, not the bounding box of the paint, over which the NWell reaches. The rail halo is OBS on Metal2 and Metal3. `magic/views.tcl` paints it just before `lef write` and never saves it, because Magic's DRC would space the slice's own metal from obstruction paint as from Metal2 (M2.b).
+`make abstracts` writes the LEF abstract of every slice (the bit slice and the four drivers) to `build/lef/CELL.lef` with Magic's `lef write`, characterises every slice at typ, slow and fast into `build/lib/uctile_CORNER.lib` (`make lib`, `tclsh char/char.tcl`, see `doc/characterisation.rst`), with setup and hold as 10 % push-out points of CKP to Q and the internal energy of D with the master open and shut, and writes `build/verilog/CELL.v`, the Verilog model with a specify block that `char/specify.tcl` takes from the typical Liberty. `make views` does the same and copies the three kinds of file to the committed `lef/`, `lib/` and `verilog/`, so that `signoff run signoff/uctile.toml` compares the committed files with fresh ones. `tclsh char/datasheet.tcl CELL` writes the datasheet `doc/datasheets/CELL.md` from the committed Liberty and LEF. An abstract is CLASS BLOCK, and its SIZE is the slice boundary that the drawing sets with `uctile::set_boundary`, not the bounding box of the paint, over which the NWell reaches. The rail halo is OBS on Metal2 and Metal3. `magic/views.tcl` paints it just before `lef write` and never saves it, because Magic's DRC would space the slice's own metal from obstruction paint as from Metal2 (M2.b).
 
 Every number that a procedure or script is given, whether an argument, an environment value such as `SIGNOFF_VDD`, or a figure read from a Liberty, netlist or ngspice output, is read by `uctile::number` in `magic/number.tcl`. It takes only plain finite decimals, so `Inf`, `NaN`, `1e400`, `0x2` and `010` (which Tcl itself would read as octal 8) are refused with the name of the value. The scripts check every argument and environment value before they delete, write or create a file, so a refused call leaves `build/` as it was. `uctile::unit_device` draws L up to 10 um (the kit's largest) and d up to `largest_d` of the template, and refuses a device cell wider than `widest_device_cell`.
 
@@ -69,7 +70,7 @@ These are wall-clock times on this machine from a clean clone at commit 72db125 
 
 `signoff run signoff/devices.toml` holds the test cells and the drivers' device cells to the PDK's KLayout DRC, to LVS against their CDL, and to extraction. It also checks the template heights of the test devices, and runs the bench `benches/drain_cap.tcl`, which holds each test device's drain capacitance, with its drain wiring removed, within 10 % of the formula at typ, slow and fast. It plants the statement of work's fault of one unit device's gate left unconnected (`tests/faults/unit_gate_open.patch`) in a copy and requires LVS of `uctile_ndev_tiled` to fail on it. It also holds the halo test cell and the bit slice's test array to DRC and LVS. It writes its report to `build/signoff/devices/report.json`.
 
-`signoff run signoff/uctile.toml` holds the bit slice and the four drivers to the PDK's DRC, LVS, extraction, its LEF, originality against the kit's cells, and its Verilog function in ngspice at typ, slow and fast. It reads the Liberty of each corner with OpenSTA and Yosys and simulates every delay, slew, setup, hold, pulse width, pin capacitance, energy and leakage again (`liberty`, `arcs`). It compares the committed `lef/`, `lib/` and `verilog/` with the fresh files in `build/`. It runs the race bench `benches/race.tcl` on the extracted slice at each corner, whose least margin against skew between CKP and CKN must be at least twice the template's skew bound, and the skew bench `benches/skew.tcl` on each extracted driver with the extracted bit slices of its macro, which holds the skew to the bound and the spine edge to the race bench's slowest edge. It plants the fault of one unit device's gate left unconnected in `uctile_ckdrv_tiled_x1`, whose LVS must fail. It plants the statement of work's fault of the master latch's inner node cut (`tests/faults/master_node_cut.patch`) and requires LVS of `uctile_dff` to fail on it, and the fault of the clock-pin capacitance halved in the typical Liberty (`tests/faults/ck_cap_halved.patch`), which arcs must catch. That patch is tied to the committed figure, so it is made again whenever `lib/` changes.
+`signoff run signoff/uctile.toml` holds the bit slice and the four drivers to the PDK's DRC, LVS, extraction, its LEF, originality against the kit's cells, and its Verilog function in ngspice at typ, slow and fast. It reads the Liberty of each corner with OpenSTA and Yosys and simulates every delay, slew, setup, hold, pulse width, pin capacitance, energy and leakage again (`liberty`, `arcs`). It compares the committed `lef/`, `lib/` and `verilog/` with the fresh files in `build/`. It runs the race bench `benches/race.tcl` on the extracted slice at each corner, with D turning 20 ps after the capture edge, at the edge and at the Liberty hold limit in three copies of the slice in the same transients, whose least margin against skew between CKP and CKN must be at least twice the template's skew bound (the row for the edge and the hold limit fails and stands on `signoff/pending`), and the skew bench `benches/skew.tcl` on each extracted driver with the extracted bit slices of its macro, which holds the skew to the bound and the spine edge to the race bench's slowest edge. It plants the fault of one unit device's gate left unconnected in `uctile_ckdrv_tiled_x1`, whose LVS must fail. It plants the statement of work's fault of the master latch's inner node cut (`tests/faults/master_node_cut.patch`) and requires LVS of `uctile_dff` to fail on it, and the fault of the clock-pin capacitance halved in the typical Liberty (`tests/faults/ck_cap_halved.patch`), which arcs must catch. That patch is tied to the committed figure, so it is made again whenever `lib/` changes.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, and a release is not made while that list holds a row, as it does while the slices and macros are not built.
 
