@@ -61,10 +61,10 @@ The whole check is `.ci/run`. It installs the Debian packages it needs that are 
 
 | run | 8 cores | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
-| `.ci/run` | 310 s | 763 s |
-| characterisation (`tclsh char/char.tcl`, inside `make abstracts`) | 65 s | 243 s |
+| `.ci/run` | 859 s | 1365 s |
+| characterisation (`tclsh char/char.tcl`, inside `make abstracts`) | 124 s | 326 s |
 
-These are wall-clock times on this machine from a clean clone at commit 72db125 with an empty HOME, with `time .ci/run` (the 2-core run under `taskset -c 0,1`). On 2 cores `signoff run signoff/uctile.toml` takes most of the rest: the race and skew benches 319 s, arcs 310 s and logic 247 s, partly at the same time.
+These are wall-clock times on this machine from clean clones with an empty HOME, with `time .ci/run`: the 8-core run at commit 3e37556 and the 2-core run under `taskset -c 0,1` at commit ef8f079, which changed only documents and the tool check of `.ci/run`. On 2 cores `signoff run signoff/uctile.toml` takes most of the rest: the race and skew benches 695 s, arcs 685 s and logic 494 s, partly at the same time.
 
 ## Sign-off
 
