@@ -5,8 +5,7 @@ TCLSH = tclsh
 DRIVER_LAST = $(foreach style,finger tiled,$(foreach drive,x1 x2,$(foreach device,n p ckn_n ckn_p,uctile_ckdrv_$(style)_$(drive)_$(device))))
 DRIVER_DEVICES = $(DRIVER_LAST) $(foreach drive,x1 x2,uctile_ckdrv_$(drive)_first_n uctile_ckdrv_$(drive)_first_p)
 DEVICE_CELLS = uctile_ndev_finger uctile_ndev_tiled uctile_pdev_finger uctile_pdev_tiled uctile_halo_test uctile_dff_array $(DRIVER_DEVICES)
-DRIVERS = uctile_ckdrv_finger_x1 uctile_ckdrv_finger_x2 uctile_ckdrv_tiled_x1 uctile_ckdrv_tiled_x2
-SLICE_CELLS = uctile_dff $(DRIVERS)
+SLICE_CELLS = uctile_dff
 CELLS = $(DEVICE_CELLS) $(SLICE_CELLS)
 GDS = $(CELLS:%=build/gds/%.gds)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
@@ -39,7 +38,7 @@ $(LEF) &: $(GDS) cells/*.cdl
 
 lib: $(LIB)
 
-$(LIB) &: $(EXTRACTED) $(LEF) char/*.tcl benches/ngspice.tcl benches/race.tcl
+$(LIB) &: $(EXTRACTED) $(LEF) char/*.tcl benches/ngspice.tcl
 	mkdir -p build/lib
 	$(TCLSH) char/char.tcl
 
@@ -63,7 +62,6 @@ test: $(EXTRACTED) $(LIB)
 
 study: $(EXTRACTED) $(LIB)
 	$(TCLSH) study/unit_device.tcl
-	$(TCLSH) study/driver_styles.tcl
 
 signoff: $(GDS)
 	signoff run signoff/devices.toml

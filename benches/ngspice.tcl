@@ -7,17 +7,21 @@ if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
 }
 
 namespace eval uctile::ngspice {
-    namespace export run run_all measures header corner cdl_to_spice ports pwl_ps settings
+    namespace export run run_all measures header corner cdl_to_spice ports subcircuit pwl_ps settings
 
     variable kit_init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     variable models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 
-    # The corners of the signoff configurations: process, vdd, temperature,
-    # and the resistor, capacitor, bipolar and diode model sections
+    # The corners of the signoff configurations, and the two skewed ones
+    # that the latch study adds at the slow supply and temperature:
+    # process, vdd, temperature, the resistor, capacitor and bipolar model
+    # sections, and the diode section, which the kit has for tt, ss and ff
     variable corners {
-        typ_1p20V_25C   {process tt vdd 1.2  temp 25  extreme typ}
-        slow_1p08V_125C {process ss vdd 1.08 temp 125 extreme wcs}
-        fast_1p32V_m40C {process ff vdd 1.32 temp -40 extreme bcs}
+        typ_1p20V_25C   {process tt vdd 1.2  temp 25  extreme typ diode tt}
+        slow_1p08V_125C {process ss vdd 1.08 temp 125 extreme wcs diode ss}
+        fast_1p32V_m40C {process ff vdd 1.32 temp -40 extreme bcs diode ff}
+        fs_1p08V_125C   {process fs vdd 1.08 temp 125 extreme typ diode tt}
+        sf_1p08V_125C   {process sf vdd 1.08 temp 125 extreme typ diode tt}
     }
 
     # MOS devices that the kit's ngspice models define as subcircuits
@@ -33,18 +37,24 @@ proc uctile::ngspice::corner {name} {
     return [dict get $corners $name]
 }
 
-# Model lines for one corner, as signoff writes them for its own runs
-proc uctile::ngspice::header {name} {
+# Model lines for one corner, as signoff writes them for its own runs.
+# With mismatch the MOS devices take the kit's mismatch sections, which
+# draw each device's offsets from the run's seed.
+proc uctile::ngspice::header {name {mismatch 0}} {
     variable models
     set settings [corner $name]
     dict with settings {}
+    if {$mismatch ni {0 1}} {
+        error "ngspice: mismatch is 0 or 1, not '$mismatch'"
+    }
+    set section [expr {$mismatch ? "mos_${process}_mismatch" : "mos_$process"}]
     set lines [list "* corner $name" \
-        ".lib [file join $models cornerMOSlv.lib] mos_$process" \
+        ".lib [file join $models cornerMOSlv.lib] $section" \
         ".lib [file join $models cornerMOShv.lib] mos_$process" \
         ".lib [file join $models cornerRES.lib] res_$extreme" \
         ".lib [file join $models cornerCAP.lib] cap_$extreme" \
         ".lib [file join $models cornerHBT.lib] hbt_$extreme" \
-        ".lib [file join $models cornerDIO.lib] dio_$process" \
+        ".lib [file join $models cornerDIO.lib] dio_$diode" \
         ".temp $temp" \
         ".param vdd=$vdd"]
     return [join $lines \n]
@@ -242,6 +252,27 @@ proc uctile::ngspice::ports {text cell expected} {
         error "ngspice: $cell has ports '[join $order { }]', expected [join $expected { }] in any order"
     }
     return $order
+}
+
+# The lines of a cell's subcircuit, from its .subckt card to its .ends
+proc uctile::ngspice::subcircuit {text cell} {
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {!$inside} {
+            set inside [regexp -nocase "^\[ \t\]*\\.subckt\[ \t\]+[Quote $cell](\[ \t\]|\$)" $line]
+        }
+        if {$inside} {
+            lappend lines $line
+            if {[regexp -nocase {^[ \t]*\.ends\M} $line]} {
+                return [join $lines \n]
+            }
+        }
+    }
+    if {$inside} {
+        error "ngspice: the subcircuit $cell has no .ends"
+    }
+    error "ngspice: the netlist holds no subcircuit $cell"
 }
 
 # Read the settings that signoff gives a bench, and check every one before

@@ -1,36 +1,34 @@
-* uctile_dff: static master-slave flip-flop clocked by the spine phases
-* CKP follows CK and CKN is its complement. Both latches use clocked
-* inverters with 0.15 um clock devices; D and Q are buffered by inverters.
-.SUBCKT uctile_dff D CKP CKN Q VDD VSS
-*.PININFO D:I CKP:I CKN:I Q:O VDD:B VSS:B
-* input inverter
-MN1 DN D VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-MP1 DN D VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-* master input, transparent while CKP is low
-MNC1C M CKN C1N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-MNC1D C1N DN VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-MPC1C M CKP C1P VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-MPC1D C1P DN VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-* master feedback, holding while CKP is high
-MNF1C M CKP F1N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-MNF1D F1N MB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-MPF1C M CKN F1P VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-MPF1D F1P MB VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-MN2 MB M VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-MP2 MB M VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-* slave input, transparent while CKP is high
-MNC2C S CKP C2N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-MNC2D C2N M VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-MPC2C S CKN C2P VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-MPC2D C2P M VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-* slave feedback, holding while CKP is low
-MNF2C S CKN F2N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-MNF2D F2N SB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-MPF2C S CKP F2P VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-MPF2D F2P SB VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-MN3 SB S VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-MP3 SB S VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-* output inverter
-MN4 Q S VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-MP4 Q S VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+* uctile_dff: static single-phase master-slave flip-flop on one clock, CK
+* CK drives four 0.15 um devices (MPC, MPG, MNC, MNS). The master drives
+* the gated clock G = !(CK & MB), which falls while CK is high and the
+* master holds a 0, so the master is shut against D and the slave takes
+* the master's value. The clock NMOS of the master and of the slave are
+* kept apart, so no write fights a keeper (reports/latch_forms.md).
+.SUBCKT uctile_dff D CK Q VDD VSS
+*.PININFO D:I CK:I Q:O VDD:B VSS:B
+* master MB = !(G & (D | (CK & M)))
+MPC PC CK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+MP1 MB D PC VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+MP2 MB G VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+MN1 MB G MN VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+MN2 MN D VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+MN3 MB M NC VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+* master value M
+MP4 M MB VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+MN4 M MB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+* gated clock G = !(CK & MB)
+MPG G CK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+MP5 G MB VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+MN5 G MB NC VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+MNC NC CK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* slave S = !((CK & M) | (Q & G))
+MP6 S G VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+MP7 S Q PC VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+MN6 S Q SN VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+MN7 SN G VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+MN8 S M SC VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+MNS SC CK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* output Q
+MP9 Q S VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+MN9 Q S VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 .ENDS uctile_dff

@@ -3,7 +3,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root magic number.tcl]
 source [file join $root benches ngspice.tcl]
-source [file join $root benches race.tcl]
 source [file join $root char decks.tcl]
 source [file join $root char liberty.tcl]
 source [file join $root char specify.tcl]
@@ -11,33 +10,30 @@ source [file join $root char specify.tcl]
 namespace eval uctile::char {
     variable root $::root
     variable corners {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C}
-    # Cells by kind, and each kind's ports
-    variable cells {
-        uctile_dff             flop
-        uctile_ckdrv_finger_x1 driver
-        uctile_ckdrv_finger_x2 driver
-        uctile_ckdrv_tiled_x1  driver
-        uctile_ckdrv_tiled_x2  driver
-    }
-    variable ports {flop {D CKP CKN Q VDD VSS} driver {CK CKP CKN VDD VSS}}
-
-    # Index grids of the clock drivers (ns and pF): CK from a PDK buffer,
-    # and up to twice the spine of an 8-bit macro on each phase
-    variable driver_ck_ns {0.01 0.03 0.1 0.2 0.3}
-    variable driver_load_pf {0.002 0.006 0.012 0.024 0.048}
+    # Cells and their ports
+    variable cells {uctile_dff}
+    variable ports {D CK Q VDD VSS}
 
     # Search brackets of each corner (ns): failing end, then passing end.
     # Each spans the corner's figures at every grid point with room to
-    # spare, and six halvings leave steps of a sixty-fourth of it.
+    # spare, and six halvings leave steps of a sixty-fourth of it. Hold of
+    # D rising is a little positive at the fastest D edge, so the hold
+    # brackets pass above zero.
     variable brackets {
-        typ_1p20V_25C   {setup {0 0.64} hold {-0.64 0} pulse {0 0.64}}
-        slow_1p08V_125C {setup {0 1.28} hold {-1.0 0} pulse {0 0.96}}
-        fast_1p32V_m40C {setup {0 0.48} hold {-0.48 0} pulse {0 0.48}}
+        typ_1p20V_25C   {setup {0 0.64} hold {-0.48 0.16} pulse {0 0.64}}
+        slow_1p08V_125C {setup {0 1.28} hold {-0.72 0.24} pulse {0 0.96}}
+        fast_1p32V_m40C {setup {0 0.48} hold {-0.36 0.12} pulse {0 0.48}}
     }
 
-    # D edge of the input capacitance (ns), and the CKP transition at
+    # D edge of the input capacitance (ns), and the CK transition at
     # which clock charges are reported
     variable input_transition_ns 0.05
+
+    # Slowest CK edge (ns) that the Liberty allows. With D rising 20 ps
+    # after a slower rising edge, the gated clock G falls too late to shut
+    # the master, and a captured 0 is lost: on the schematic that happens
+    # beyond about 110 ps at typ and 80 ps at slow (benches/clock_edge.tcl).
+    variable ck_max_transition_ns 0.06
     variable report_transition 2
 }
 
@@ -54,25 +50,18 @@ proc uctile::char::area {cell} {
     expr {$width * $height}
 }
 
-# Largest spine edge of the race bench (ns), at which the CKP index must end
-proc uctile::char::spine_ns {} {
-    variable ck_transition_ns
-    set spine [expr {[tcl::mathfunc::max {*}$uctile::race::spine_edges_ps] / 1000.0}]
-    if {abs([lindex $ck_transition_ns end] - $spine) > 1e-9} {
-        error "char: the CKP index ends at [lindex $ck_transition_ns end] ns, not at the race bench's largest spine edge of $spine ns"
+# Number of ngspice runs at a time: the processors that nproc counts
+proc uctile::char::worker_count {} {
+    if {[catch {exec nproc} processors]
+            || [catch {uctile::number char "nproc's count" $processors count} processors]} {
+        puts "char: nproc gave no count, so the decks run one at a time"
+        set processors 1
     }
-    return $spine
+    return $processors
 }
 
 # Decks of one cell at one corner, each a job for the ngspice runner
-proc uctile::char::jobs {setup corner kind} {
-    variable driver_ck_ns
-    variable driver_load_pf
-    if {$kind eq "driver"} {
-        set folder [dict get $setup folder]
-        return [list [list $folder delay [driver_deck $setup $driver_ck_ns $driver_load_pf]] \
-            [list $folder leakage [driver_leakage_deck $setup]]]
-    }
+proc uctile::char::jobs {setup corner} {
     variable brackets
     variable ck_transition_ns
     variable load_pf
@@ -90,7 +79,9 @@ proc uctile::char::jobs {setup corner kind} {
     }
     foreach level {high low} {
         lappend jobs [list $folder pulse_$level \
-            [pulse_deck $setup $level $constraint_ck_ns [dict get $bracket pulse]]]
+            [pulse_deck $setup $level $constraint_ck_ns [dict get $bracket pulse]]] \
+            [list $folder pulse_${level}_d0 \
+            [pulse_deck $setup $level $constraint_ck_ns [dict get $bracket pulse] 0]]
     }
     lappend jobs [list $folder input [input_deck $setup $input_transition_ns $d_transition_ns]] \
         [list $folder leakage [leakage_deck $setup]]
@@ -105,11 +96,11 @@ proc uctile::char::window_energy {integral leakage duration vdd} {
 }
 
 # Internal power groups of D from the input deck: the energy drawn from
-# VDD over each D edge, less leakage, with the master open (CKP low) and
-# shut (CKP high), over the D transition
+# VDD over each D edge, less leakage, with the master open (CK low) and
+# shut (CK high), over the D transition
 proc uctile::char::input_power {output transitions vdd} {
     set groups {}
-    foreach {state when} {low "!CKP" high "CKP"} {
+    foreach {state when} {low "!CK" high "CK"} {
         set tables [dict create]
         foreach edge {rise fall} {
             set values {}
@@ -126,12 +117,12 @@ proc uctile::char::input_power {output transitions vdd} {
     return $groups
 }
 
-# Charge of each CKP edge kind and pin at one point of the delay deck,
-# as delivered by the source (fC)
-proc uctile::char::edge_charges {output point} {
+# Charge of each clock edge kind and clock net at one point of the delay
+# deck, as delivered by the source (fC)
+proc uctile::char::edge_charges {output point nets} {
     set charges [dict create]
     foreach {kind start end} [edge_windows] {
-        foreach pin {ckp ckn} {
+        foreach pin $nets {
             set name ${pin}_${kind}_$point
             set value [dict get [uctile::ngspice::measures $output $name] $name]
             dict set charges $pin $kind [expr {-$value * 1e15}]
@@ -153,6 +144,15 @@ proc uctile::char::clock_capacitance {charges vdd} {
     expr {$sum / 4 / $vdd * 1e-3}
 }
 
+# Refuse a leakage run in which ngspice dropped a nodeset. It only warns
+# of a node that the netlist does not hold, and a state might then settle
+# right by chance.
+proc uctile::char::nodeset_check {output cell} {
+    if {[regexp -line {Nodeset on non-existent node - (\S+?),} $output -> node]} {
+        error "char: the netlist of $cell has no node $node for the leakage nodesets"
+    }
+}
+
 # Tables and figures of the flip-flop at one corner, as a cell of the
 # Liberty writer
 proc uctile::char::flop_cell {cell outputs vdd} {
@@ -164,7 +164,6 @@ proc uctile::char::flop_cell {cell outputs vdd} {
     set rows [llength $ck_transition_ns]
     set columns [llength $load_pf]
     set delay [dict get $outputs delay]
-    set spine_ns [spine_ns]
 
     # Delay and transition
     set delay_index [list $ck_transition_ns $load_pf]
@@ -176,7 +175,7 @@ proc uctile::char::flop_cell {cell outputs vdd} {
     }
 
     # Energy of the capture edges, less the load's C V^2, and of the
-    # quiet CKP edges
+    # quiet CK edges
     set windows [edge_windows]
     set power [dict create rise_power {} fall_power {}]
     set clock_rise {}
@@ -215,10 +214,9 @@ proc uctile::char::flop_cell {cell outputs vdd} {
         rise_power [dict create variables input_transition_time index $clock_index values $clock_rise] \
         fall_power [dict create variables input_transition_time index $clock_index values $clock_fall]]
 
-    # Clock pin charges at the reported transition
-    set charges [edge_charges $delay ${report_transition}_0]
-    set ckp_capacitance [clock_capacitance [dict get $charges ckp] $vdd]
-    set ckn_capacitance [clock_capacitance [dict get $charges ckn] $vdd]
+    # Clock pin charge at the reported transition
+    set charges [edge_charges $delay ${report_transition}_0 ck]
+    set ck_capacitance [clock_capacitance [dict get $charges ck] $vdd]
 
     # Setup, hold and pulse width
     set constraint_index [list $constraint_ck_ns $d_transition_ns]
@@ -233,12 +231,15 @@ proc uctile::char::flop_cell {cell outputs vdd} {
                 index $constraint_index \
                 values [read_table [dict get $outputs ${kind}_$edge] ${kind}_$edge $size $data_size 1e9]]
         }
-        lappend constraints [dict create related_pin CKP timing_type ${kind}_rising tables $groups]
+        lappend constraints [dict create related_pin CK timing_type ${kind}_rising tables $groups]
     }
+    # Each pulse width is the wider of the widths that pass a 1 and a 0
     set pulse [dict create]
     foreach {group level} {rise_constraint high fall_constraint low} {
+        set one [lindex [read_table [dict get $outputs pulse_$level] pulse_$level $size {} 1e9] 0]
+        set zero [lindex [read_table [dict get $outputs pulse_${level}_d0] pulse_${level}_d0 $size {} 1e9] 0]
         dict set pulse $group [dict create variables related_pin_transition index [list $constraint_ck_ns] \
-            values [lindex [read_table [dict get $outputs pulse_$level] pulse_$level $size {} 1e9] 0]]
+            values [lmap a $one b $zero {expr {max($a, $b)}}]]
     }
 
     # Input charge of D
@@ -252,6 +253,7 @@ proc uctile::char::flop_cell {cell outputs vdd} {
     set d_power [input_power [dict get $outputs input] $d_transition_ns $vdd]
 
     # Leakage of each state
+    nodeset_check [dict get $outputs leakage] $cell
     set leakage {}
     foreach state [leakage_states] {
         set name [state_name $state]
@@ -262,96 +264,33 @@ proc uctile::char::flop_cell {cell outputs vdd} {
             error "char: the operating point of state $name has Q at $q V"
         }
         dict with state {}
-        set when [join [list [expr {$D ? "D" : "!D"}] [expr {$CKP ? "CKP" : "!CKP"}] \
+        set when [join [list [expr {$D ? "D" : "!D"}] [expr {$CK ? "CK" : "!CK"}] \
             [expr {$Q ? "Q" : "!Q"}]] " & "]
         lappend leakage [dict create when $when value [expr {-[dict get $values leak_$name] * $vdd * 1e12}]]
     }
+
+    # Limit CK to the edge that the clock-edge bench holds the slice to
+    variable ck_max_transition_ns
+    if {$ck_max_transition_ns > [lindex $ck_transition_ns end]} {
+        error "char: the CK max_transition of $ck_max_transition_ns ns lies beyond the last CK point"
+    }
+    set ck_limit $ck_max_transition_ns
 
     set pins [list \
         [dict create name D direction input capacitance [expr {($d_rise + $d_fall) / 2}] \
             rise_capacitance $d_rise fall_capacitance $d_fall \
             max_transition [lindex $d_transition_ns end] timing $constraints internal_power $d_power] \
-        [dict create name CKP direction input clock true capacitance $ckp_capacitance \
-            max_transition $spine_ns \
-            timing [list [dict create related_pin CKP timing_type min_pulse_width tables $pulse]] \
+        [dict create name CK direction input clock true capacitance $ck_capacitance \
+            max_transition $ck_limit \
+            timing [list [dict create related_pin CK timing_type min_pulse_width tables $pulse]] \
             internal_power [list [dict create tables $clock_power]]] \
-        [dict create name CKN direction input capacitance $ckn_capacitance max_transition $spine_ns] \
         [dict create name Q direction output capacitance 0 max_capacitance [lindex $load_pf end] \
             function IQ \
-            timing [list [dict create related_pin CKP timing_type rising_edge timing_sense non_unate tables $tables]] \
-            internal_power [list [dict create related_pin CKP tables $q_power]]]]
+            timing [list [dict create related_pin CK timing_type rising_edge timing_sense non_unate tables $tables]] \
+            internal_power [list [dict create related_pin CK tables $q_power]]]]
     set result [dict create name $cell area [area $cell] \
-        ff {names {IQ IQN} clocked_on CKP next_state D} leakage $leakage pins $pins]
-    return [list $result $charges $ckp_capacitance]
-}
-
-# Tables and figures of a clock driver at one corner. The energy of the
-# driver is written as the internal power of CK, at the smallest load:
-# each edge moves both phases, so it cannot be split between them.
-proc uctile::char::driver_cell {cell outputs vdd} {
-    variable driver_ck_ns
-    variable driver_load_pf
-    set rows [llength $driver_ck_ns]
-    set columns [llength $driver_load_pf]
-    set delay [dict get $outputs delay]
-    set index [list $driver_ck_ns $driver_load_pf]
-    set variables {input_net_transition total_output_net_capacitance}
-    set arcs [dict create]
-    foreach phase {ckp ckn} {
-        set tables [dict create]
-        foreach {group name} {cell_rise cell_rise rise_transition rise_transition cell_fall cell_fall fall_transition fall_transition} {
-            set prefix ${phase}_$name
-            dict set tables $group [dict create variables $variables index $index \
-                values [read_table $delay $prefix $rows $columns 1e9]]
-        }
-        dict set arcs $phase $tables
-    }
-
-    # Energy of each CK edge beyond the phase it charges, and CK's charge
-    set rise_power {}
-    set fall_power {}
-    set load [lindex $driver_load_pf 0]
-    for {set row 0} {$row < $rows} {incr row} {
-        set transition [lindex $driver_ck_ns $row]
-        set ramp [expr {$transition / 0.6}]
-        set starts [list rise [expr {1.0 - $ramp / 2 - 0.01}] fall [expr {3.0 - $ramp / 2 - 0.01}]]
-        set ends [list rise [expr {3.0 - $ramp / 2 - 0.01}] fall 5.0]
-        foreach edge {rise fall} {
-            set names [list supply_${edge}_${row}_0 leak_${edge}_${row}_0]
-            set values [uctile::ngspice::measures $delay $names]
-            set energy [window_energy [dict get $values supply_${edge}_${row}_0] [dict get $values leak_${edge}_${row}_0] \
-                [expr {([dict get $ends $edge] - [dict get $starts $edge]) * 1e-9}] $vdd]
-            lappend ${edge}_power [expr {$energy - $load * $vdd * $vdd}]
-        }
-    }
-    set charges [uctile::ngspice::measures $delay {ck_rise_1_0 ck_fall_1_0}]
-    set ck_capacitance [expr {(abs([dict get $charges ck_rise_1_0]) + abs([dict get $charges ck_fall_1_0])) / 2 / $vdd * 1e12}]
-    set ck_index [list $driver_ck_ns]
-    set power [dict create \
-        rise_power [dict create variables input_transition_time index $ck_index values $rise_power] \
-        fall_power [dict create variables input_transition_time index $ck_index values $fall_power]]
-
-    # Leakage with CK low and high
-    set leakage {}
-    set values [uctile::ngspice::measures [dict get $outputs leakage] {leak_ck0 ckp_ck0 leak_ck1 ckp_ck1}]
-    foreach level {0 1} when {!CK CK} {
-        if {abs([dict get $values ckp_ck$level] - $level * $vdd) > 0.1 * $vdd} {
-            error "char: CKP of $cell does not follow CK at $level"
-        }
-        lappend leakage [dict create when $when value [expr {-[dict get $values leak_ck$level] * $vdd * 1e12}]]
-    }
-
-    set largest [lindex $driver_load_pf end]
-    set pins [list \
-        [dict create name CK direction input clock true capacitance $ck_capacitance \
-            max_transition [lindex $driver_ck_ns end] internal_power [list [dict create tables $power]]] \
-        [dict create name CKP direction output capacitance 0 max_capacitance $largest function CK \
-            timing [list [dict create related_pin CK timing_type combinational timing_sense positive_unate \
-                tables [dict get $arcs ckp]]]] \
-        [dict create name CKN direction output capacitance 0 max_capacitance $largest function !CK \
-            timing [list [dict create related_pin CK timing_type combinational timing_sense negative_unate \
-                tables [dict get $arcs ckn]]]]]
-    dict create name $cell area [area $cell] leakage $leakage pins $pins
+        ff {names {IQ IQN} clocked_on CK next_state D} leakage $leakage pins $pins]
+    return [list $result $charges $ck_capacitance]
 }
 
 # Print the clock charges of each edge kind beside the capacitance written
@@ -359,17 +298,15 @@ proc uctile::char::report_charges {cell corner charges written vdd} {
     variable ck_transition_ns
     variable report_transition
     set transition [lindex $ck_transition_ns $report_transition]
-    foreach pin {ckp ckn} {
-        set line "char: $cell $corner [string toupper $pin] charge (fC) at $transition ns:"
-        dict for {kind value} [dict get $charges $pin] {
-            append line [format " %s %.3f" $kind $value]
-        }
-        puts $line
+    set ck [dict get $charges ck]
+    set line "char: $cell $corner CK charge (fC) at $transition ns:"
+    dict for {kind value} $ck {
+        append line [format " %s %.3f" $kind $value]
     }
-    set ckp [dict get $charges ckp]
-    puts [format "char: %s %s CKP charge over VDD (fF): Q rising %.3f, Q falling %.3f, Q quiet %.3f; written %.3f" \
-        $cell $corner [expr {[dict get $ckp q_rise] / $vdd}] [expr {[dict get $ckp q_fall] / $vdd}] \
-        [expr {[dict get $ckp quiet_rise_d1] / $vdd}] [expr {$written * 1e3}]]
+    puts $line
+    puts [format "char: %s %s CK charge over VDD (fF): Q rising %.3f, Q falling %.3f, Q quiet %.3f; written %.3f" \
+        $cell $corner [expr {[dict get $ck q_rise] / $vdd}] [expr {[dict get $ck q_fall] / $vdd}] \
+        [expr {[dict get $ck quiet_rise_d1] / $vdd}] [expr {$written * 1e3}]]
 }
 
 # Read the options: the corners to run, all by default, and the number of
@@ -443,14 +380,13 @@ proc uctile::char::main {argv} {
     set chosen [dict get $options corners]
     set count [dict get $options jobs]
 
-    # Check the kit and the CKP index
+    # Check the kit
     kit_check $chosen
-    spine_ns
 
     # Read every netlist and abstract
     set netlists [dict create]
     set orders [dict create]
-    dict for {cell kind} $cells {
+    foreach cell $cells {
         set netlist [file join $root build extracted $cell.spice]
         if {[catch {open $netlist r} channel]} {
             error "char: no extracted netlist of $cell (run make test or signoff extract): $channel"
@@ -458,28 +394,28 @@ proc uctile::char::main {argv} {
         set text [read $channel]
         close $channel
         dict set netlists $cell $netlist
-        dict set orders $cell [uctile::ngspice::ports $text $cell [dict get $ports $kind]]
+        dict set orders $cell [uctile::ngspice::ports $text $cell $ports]
         area $cell
     }
 
     # Make every deck
     set jobs {}
     set headers [dict create]
-    dict for {cell kind} $cells {
+    foreach cell $cells {
         foreach corner $chosen {
             set folder [file join $root build char $corner $cell]
             set header [file join $folder header.spice]
             dict set headers $folder [list $header [uctile::ngspice::header $corner]]
             set setup [dict create header $header netlist [dict get $netlists $cell] cell $cell \
                 order [dict get $orders $cell] vdd [dict get [uctile::ngspice::corner $corner] vdd] folder $folder]
-            foreach job [jobs $setup $corner $kind] {
+            foreach job [jobs $setup $corner] {
                 lassign $job folder name deck
                 lappend jobs [list [file join $folder $name] $corner.$cell.$name $deck]
             }
         }
     }
     if {$count eq {}} {
-        set count [uctile::race::worker_count]
+        set count [worker_count]
     }
 
     # Replace the run folders, each with its header
@@ -504,16 +440,12 @@ proc uctile::char::main {argv} {
         set settings [uctile::ngspice::corner $corner]
         set vdd [dict get $settings vdd]
         set library {}
-        dict for {cell kind} $cells {
+        foreach cell $cells {
             set own [dict create]
             dict for {name output} $outputs {
                 if {[string match $corner.$cell.* $name]} {
                     dict set own [string range $name [string length $corner.$cell.] end] $output
                 }
-            }
-            if {$kind eq "driver"} {
-                lappend library [driver_cell $cell $own $vdd]
-                continue
             }
             lassign [flop_cell $cell $own $vdd] result charges written
             report_charges $cell $corner $charges $written $vdd

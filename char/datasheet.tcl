@@ -14,49 +14,19 @@ namespace eval uctile::datasheet {
         fast lib/uctile_fast_1p32V_m40C.lib
     }
 
-    # CKP or CK transition (ns) and Q load (pF) of the stated point; a
-    # driver takes its load from its description
+    # CK transition (ns) and Q load (pF) of the stated point
     variable point_ns 0.03
     variable point_pf 0.008
 
-    # Text of each cell; %SKEW% is the template's skew bound and %DRIVER% the
-    # drivers' shared text
+    # Text of each cell
     variable cells {
         uctile_dff {
-            summary {`uctile_dff` is the bit slice of the uctile register macros. It is a static master-slave D flip-flop with no reset, whose master and slave latches are clocked inverters (C2MOS). It is clocked only by the two spine phases CKP and CKN that the macro's shared clock driver makes, so it has no clock inverter of its own. Q takes D at the rising edge of CKP. CKN must be the complement of CKP, and you must keep the skew between them within %SKEW% ps at every bit (`race_skew_bound_ps` of `magic/template.tcl`).}
+            summary {`uctile_dff` is the bit slice of the uctile register macros. It is a static single-phase master-slave D flip-flop with no reset, in the topologically compressed form, with the clock NMOS of the master and that of the slave kept apart so that no write fights a keeper. Q takes D at the rising edge of CK. The slice has no clock inverter of its own. CK comes from a spine track that runs over every bit of the macro and drives four 0.15 um devices in each slice.}
             roles {
-                D "data in, taken at the rising edge of CKP"
-                CKP "clock phase from the spine, Q takes D at its rising edge"
-                CKN "clock phase from the spine, the complement of CKP"
+                D "data in, taken at the rising edge of CK"
+                CK "clock from the spine, Q takes D at its rising edge"
                 Q "data out"
             }
-        }
-        uctile_ckdrv_finger_x1 {
-            summary {`uctile_ckdrv_finger_x1` is the clock driver slice of a 4-bit uctile register macro. Its last stages are drawn in finger style, with long fingers in one band. %DRIVER%}
-            load 0.012
-        }
-        uctile_ckdrv_finger_x2 {
-            summary {`uctile_ckdrv_finger_x2` is the clock driver slice of an 8-bit uctile register macro. Its last stages are drawn in finger style, with long fingers in one band. %DRIVER%}
-            load 0.024
-        }
-        uctile_ckdrv_tiled_x1 {
-            summary {`uctile_ckdrv_tiled_x1` is the clock driver slice of a 4-bit uctile register macro. Its last stages are drawn in tiled style, as unit devices with ptap islands between the NMOS units. %DRIVER%}
-            load 0.012
-        }
-        uctile_ckdrv_tiled_x2 {
-            summary {`uctile_ckdrv_tiled_x2` is the clock driver slice of an 8-bit uctile register macro. Its last stages are drawn in tiled style, as unit devices with ptap islands between the NMOS units. %DRIVER%}
-            load 0.024
-        }
-    }
-
-    variable driver {
-        summary {The slice is double height and is placed at the centre of the macro, where it makes both spine phases from the macro clock CK and drives the CKP and CKN tracks of both rows. CKP follows CK through two inverters. CKN is CK inverted once, by a last stage that takes CK directly and is half the size of CKP's. That stage is slower than CKP's by about the delay of the first inverter, so the two phases cross within %SKEW% ps (`race_skew_bound_ps` of `magic/template.tcl`). You drive CK from the macro clock, and the bit slices on both sides abut onto the phase tracks.}
-        roles {
-            CK "macro clock"
-            CKP "spine phase for the CKP pins of the bit slices"
-            CKN "spine phase for the CKN pins of the bit slices"
-            VDD "power, Metal1 rails at the top and bottom edges"
-            VSS "ground, Metal1 rail in the middle, shared by both rows"
         }
     }
 }
@@ -167,23 +137,8 @@ proc uctile::datasheet::At {table taken targets} {
     lindex [dict get $table values] $row $column
 }
 
-# Kind of a cell: a flip-flop has an ff group, a driver combinational arcs
-proc uctile::datasheet::Kind {cell name where} {
-    if {[llength [uctile::specify::groups $cell ff]]} {
-        return flip-flop
-    }
-    foreach pin [uctile::specify::groups $cell pin] {
-        foreach timing [uctile::specify::groups $pin timing] {
-            if {[dict exists $timing simple timing_type] && [dict get $timing simple timing_type] eq "combinational"} {
-                return driver
-            }
-        }
-    }
-    error "datasheet: $where: cell $name has neither an ff group nor a combinational arc"
-}
-
-# Figures of one corner, in Liberty units; a kind given must be the cell's
-proc uctile::datasheet::Corner {corner text name {kind {}}} {
+# Figures of one corner, in Liberty units
+proc uctile::datasheet::Corner {corner text name} {
     set library [Look "$corner Liberty" {uctile::specify::read_liberty $text}]
 
     # Check units
@@ -192,11 +147,10 @@ proc uctile::datasheet::Corner {corner text name {kind {}}} {
     }
 
     set cell [Look "$corner Liberty" {uctile::specify::cell $library $name}]
-    set found [Kind $cell $name "$corner Liberty"]
-    if {$kind ne "" && $found ne $kind} {
-        error "datasheet: the $corner Liberty makes $name a $found, the typ Liberty a $kind"
+    if {[llength [uctile::specify::groups $cell ff]] != 1} {
+        error "datasheet: $corner Liberty: cell $name has [llength [uctile::specify::groups $cell ff]] ff groups, expected one"
     }
-    set figures [dict create kind $found]
+    set figures [dict create]
     foreach attribute {nom_voltage nom_temperature} {
         dict set figures $attribute [Value "$corner Liberty" $library $attribute]
     }
@@ -214,9 +168,6 @@ proc uctile::datasheet::Corner {corner text name {kind {}}} {
         }
     }
     dict set figures pins $pins
-    if {$found eq "driver"} {
-        return [Driver $library $cell $corner $name $figures]
-    }
     Flop $library $cell $corner $figures
 }
 
@@ -225,16 +176,16 @@ proc uctile::datasheet::Flop {library cell corner figures} {
     variable point_ns
     variable point_pf
     set targets [list $point_ns $point_pf]
-    set ckp [Look "$corner Liberty" {uctile::specify::pin $cell CKP}]
+    set ck [Look "$corner Liberty" {uctile::specify::pin $cell CK}]
     set q [Look "$corner Liberty" {uctile::specify::pin $cell Q}]
     set d [Look "$corner Liberty" {uctile::specify::pin $cell D}]
-    dict set figures max_transition [Value "$corner Liberty, pin CKP" $ckp max_transition]
+    dict set figures max_transition [Value "$corner Liberty, pin CK" $ck max_transition]
     dict set figures max_capacitance [Value "$corner Liberty, pin Q" $q max_capacitance]
 
     # Take delays and transitions at the point
     set delay_variables {input_net_transition total_output_net_capacitance}
-    set where "$corner Liberty, pin Q, rising_edge from CKP"
-    set edge [Look $where {uctile::specify::timing $q CKP rising_edge}]
+    set where "$corner Liberty, pin Q, rising_edge from CK"
+    set edge [Look $where {uctile::specify::timing $q CK rising_edge}]
     set taken {}
     foreach group {cell_rise cell_fall rise_transition fall_transition} {
         dict set figures $group [At [Table $library $edge $group $delay_variables $where] taken $targets]
@@ -242,25 +193,25 @@ proc uctile::datasheet::Flop {library cell corner figures} {
 
     # Take the largest constraints
     foreach type {setup_rising hold_rising} {
-        set where "$corner Liberty, pin D, $type from CKP"
-        set timing [Look $where {uctile::specify::timing $d CKP $type}]
+        set where "$corner Liberty, pin D, $type from CK"
+        set timing [Look $where {uctile::specify::timing $d CK $type}]
         foreach group {rise_constraint fall_constraint} {
             set table [Look $where {uctile::specify::table $library $timing $group}]
             dict set figures $type $group [uctile::specify::Largest $table]
         }
     }
-    set where "$corner Liberty, pin CKP, min_pulse_width"
-    set width [Look $where {uctile::specify::timing $ckp CKP min_pulse_width}]
+    set where "$corner Liberty, pin CK, min_pulse_width"
+    set width [Look $where {uctile::specify::timing $ck CK min_pulse_width}]
     foreach group {rise_constraint fall_constraint} {
         set table [Look $where {uctile::specify::table $library $width $group}]
         dict set figures min_pulse_width $group [uctile::specify::Largest $table]
     }
 
     # Sum the energies
-    set where "$corner Liberty, pin CKP, internal_power"
-    set power [Look $where {uctile::specify::groups $ckp internal_power}]
+    set where "$corner Liberty, pin CK, internal_power"
+    set power [Look $where {uctile::specify::groups $ck internal_power}]
     if {[llength $power] != 1} {
-        error "datasheet: $where: CKP has [llength $power] internal_power groups, expected one"
+        error "datasheet: $where: CK has [llength $power] internal_power groups, expected one"
     }
     lassign [First $library [lindex $power 0] $where] sum start
     dict set figures clock_transition $start
@@ -280,7 +231,7 @@ proc uctile::datasheet::Flop {library cell corner figures} {
     # Sum the D energies with the master open and shut
     set where "$corner Liberty, pin D, internal_power"
     set groups [Look $where {uctile::specify::groups $d internal_power}]
-    foreach {key when} {d_energy_open "!CKP" d_energy_shut "CKP"} {
+    foreach {key when} {d_energy_open "!CK" d_energy_shut "CK"} {
         set found {}
         foreach group $groups {
             if {[dict exists $group simple when] && [uctile::specify::attribute $group when] eq $when} {
@@ -306,135 +257,44 @@ proc uctile::datasheet::Flop {library cell corner figures} {
     return $figures
 }
 
-# Figures of a driver at one corner
-proc uctile::datasheet::Driver {library cell corner name figures} {
-    variable cells
-    variable point_ns
-    if {![dict exists $cells $name load]} {
-        error "datasheet: char/datasheet.tcl gives no spine load for driver $name"
-    }
-    set targets [list $point_ns [dict get $cells $name load]]
-    set ck [Look "$corner Liberty" {uctile::specify::pin $cell CK}]
-    dict set figures max_transition [Value "$corner Liberty, pin CK" $ck max_transition]
-
-    # Take each phase at the point
-    set delay_variables {input_net_transition total_output_net_capacitance}
-    set taken {}
-    foreach {phase sense} {CKP positive_unate CKN negative_unate} {
-        set where "$corner Liberty, pin $phase"
-        set pin [Look $where {uctile::specify::pin $cell $phase}]
-        dict set figures $phase max_capacitance [Value $where $pin max_capacitance]
-        set where "$corner Liberty, pin $phase, combinational from CK"
-        set arc [Look $where {uctile::specify::timing $pin CK combinational}]
-        set found [Look $where {uctile::specify::attribute $arc timing_sense}]
-        if {$found ne $sense} {
-            error "datasheet: $where: timing_sense is $found, expected $sense"
-        }
-        foreach group {cell_rise cell_fall rise_transition fall_transition} {
-            dict set figures $phase $group [At [Table $library $arc $group $delay_variables $where] taken $targets]
-        }
-    }
-
-    # Sum the CK energies
-    set where "$corner Liberty, pin CK, internal_power"
-    set power [Look $where {uctile::specify::groups $ck internal_power}]
-    if {[llength $power] != 1} {
-        error "datasheet: $where: CK has [llength $power] internal_power groups, expected one"
-    }
-    set sum 0.0
-    set starts {}
-    foreach group {rise_power fall_power} {
-        set table [Table $library [lindex $power 0] $group input_transition_time $where]
-        set sum [expr {$sum + [lindex [dict get $table values] 0]}]
-        lappend starts [lindex [dict get $table index] 0 0]
-    }
-    if {[lindex $starts 0] != [lindex $starts 1]} {
-        error "datasheet: $where: rise_power starts at [lindex $starts 0] ns, fall_power at [lindex $starts 1] ns"
-    }
-    dict set figures clock_transition [lindex $starts 0]
-    dict set figures clock_energy $sum
-
-    # Every table must give the same point
-    set first [lindex $taken 0]
-    foreach other $taken {
-        if {$other ne $first} {
-            error "datasheet: $corner Liberty: the tables of CKP and CKN take their entries nearest the point at [join $first { ns and }] pF and at [join $other { ns and }] pF"
-        }
-    }
-    dict set figures point $first
-    return $figures
-}
-
-# Check that a macro has its supply pins
-proc uctile::datasheet::Supplies {lef name} {
-    set body [uctile::specify::lef_macro $lef $name]
-    foreach {pin use} {VDD POWER VSS GROUND} {
-        if {![regexp -line -indices "^\\s*PIN\\s+$pin\\s*$" $body start]
-                || ![regexp -line -indices -start [lindex $start 1] "^\\s*END\\s+$pin\\s*$" $body end]
-                || ![regexp -line "^\\s*USE\\s+$use\\s*;" [string range $body [lindex $start 1] [lindex $end 0]]]} {
-            error "datasheet: MACRO $name in the LEF has no PIN $pin of USE $use"
-        }
-    }
-}
-
-proc uctile::datasheet::Skew {template} {
-    if {![regexp -line {^\s*define\s+race_skew_bound_ps\s+(\S+)} $template -> skew]} {
-        error "datasheet: the template has no race_skew_bound_ps"
-    }
-    uctile::number datasheet "the template's race_skew_bound_ps" $skew positive
-    return $skew
-}
-
 proc uctile::datasheet::Row {cells} {
     return "| [join $cells { | }] |"
 }
 
-# Page of a cell from the texts of its Liberty files, LEF and template
-proc uctile::datasheet::page {name typ slow fast lef template {source "at an unnamed commit"}} {
+# Page of a cell from the texts of its Liberty files and LEF
+proc uctile::datasheet::page {name typ slow fast lef {source "at an unnamed commit"}} {
     variable comment
     variable cells
-    variable driver
     if {![dict exists $cells $name]} {
         error "datasheet: char/datasheet.tcl has no description of cell $name"
     }
     set text [dict get $cells $name]
-    set skew [Skew $template]
+    set roles [dict get $text roles]
     lassign [uctile::specify::lef_size $lef $name] width height
     set figures [dict create]
-    set kind {}
     foreach corner {typ slow fast} {
-        dict set figures $corner [Corner $corner [set $corner] $name $kind]
-        set kind [dict get $figures $corner kind]
+        dict set figures $corner [Corner $corner [set $corner] $name]
     }
     set typ_figures [dict get $figures typ]
-    if {$kind eq "driver"} {
-        Supplies $lef $name
-        set clock_pin CK
-        set roles [dict get $driver roles]
-    } else {
-        set clock_pin CKP
-        set roles [dict get $text roles]
-    }
 
     # Check that the corners agree on the point
     set point [dict get $typ_figures point]
     set clock [dict get $typ_figures clock_transition]
+    set data [dict get $typ_figures data_transition]
     foreach corner {slow fast} {
         if {[dict get $figures $corner point] ne $point} {
             error "datasheet: the $corner Liberty takes its point at [join [dict get $figures $corner point] { ns and }] pF, the typ Liberty at [join $point { ns and }] pF"
         }
         if {[dict get $figures $corner clock_transition] != $clock} {
-            error "datasheet: the $corner Liberty starts its $clock_pin energy table at [dict get $figures $corner clock_transition] ns, the typ Liberty at $clock ns"
+            error "datasheet: the $corner Liberty starts its CK energy table at [dict get $figures $corner clock_transition] ns, the typ Liberty at $clock ns"
         }
-        if {[dict exists $typ_figures data_transition]
-                && [dict get $figures $corner data_transition] != [dict get $typ_figures data_transition]} {
-            error "datasheet: the $corner Liberty starts its D energy tables at [dict get $figures $corner data_transition] ns, the typ Liberty at [dict get $typ_figures data_transition] ns"
+        if {[dict get $figures $corner data_transition] != $data} {
+            error "datasheet: the $corner Liberty starts its D energy tables at [dict get $figures $corner data_transition] ns, the typ Liberty at $data ns"
         }
     }
     lassign $point picked_ns picked_pf
 
-    set summary [string map [list %DRIVER% [dict get $driver summary]] [dict get $text summary]]
-    set lines [list $comment "# $name datasheet" "" [string map [list %SKEW% [significant $skew]] $summary]]
+    set lines [list $comment "# $name datasheet" "" [dict get $text summary]]
 
     # Pin table
     lappend lines "" "## Pins" "" \
@@ -453,18 +313,9 @@ proc uctile::datasheet::page {name typ slow fast lef template {source "at an unn
             if {![dict exists $figures $corner pins $pin]} {
                 error "datasheet: the $corner Liberty has no pin $pin"
             }
-            if {$kind eq "driver" && [dict get $details direction] ne "input"} {
-                lappend row ""
-                continue
-            }
             lappend row [significant [expr {[dict get $figures $corner pins $pin capacitance] * 1000}]]
         }
         lappend lines [Row $row]
-    }
-    if {$kind eq "driver"} {
-        foreach pin {VDD VSS} {
-            lappend lines [Row [list $pin supply [dict get $roles $pin] "" "" ""]]
-        }
     }
 
     # Conditions and the point
@@ -478,66 +329,40 @@ proc uctile::datasheet::page {name typ slow fast lef template {source "at an unn
     set target_ps [significant [expr {$point_ns * 1000}]]
     set target_ff [significant [expr {$point_pf * 1000}]]
     set clock_ps [significant [expr {$clock * 1000}]]
+    set data_ps [significant [expr {$data * 1000}]]
     set picked_ps [significant [expr {$picked_ns * 1000}]]
     set picked_ff [significant [expr {$picked_pf * 1000}]]
-    if {$kind eq "driver"} {
-        set load_ff [significant [expr {[dict get $text load] * 1000}]]
-        lappend lines "" "## Figures" "" \
-            "The corners are [lindex $conditions 0], [lindex $conditions 1] and [lindex $conditions 2].\
-            Delays and transitions are taken at a CK transition of $picked_ps ps and a load of $picked_ff fF on each phase,\
-            the table entries nearest to $target_ps ps and to $load_ff fF, the spine load of the macro.\
-            The CK energy is the rise plus fall entry at the first CK transition ($clock_ps ps).\
-            It counts only the driver's own energy per cycle, so you must add the C V\u00b2 that VDD supplies to the load of each phase."
-        set rows [list \
-            "area (LEF)" um2 {} \
-            "CK to CKP delay, CKP rising" ps {CKP cell_rise} \
-            "CK to CKP delay, CKP falling" ps {CKP cell_fall} \
-            "CKP transition, rising" ps {CKP rise_transition} \
-            "CKP transition, falling" ps {CKP fall_transition} \
-            "CK to CKN delay, CKN rising" ps {CKN cell_rise} \
-            "CK to CKN delay, CKN falling" ps {CKN cell_fall} \
-            "CKN transition, rising" ps {CKN rise_transition} \
-            "CKN transition, falling" ps {CKN fall_transition} \
-            "CK internal energy per cycle" fJ {clock_energy} \
-            "mean leakage" pW {leakage} \
-            "CK max_transition" ps {max_transition} \
-            "CKP max_capacitance" fF {CKP max_capacitance} \
-            "CKN max_capacitance" fF {CKN max_capacitance} \
-        ]
-    } else {
-        set data_ps [significant [expr {[dict get $typ_figures data_transition] * 1000}]]
-        lappend lines "" "## Figures" "" \
-            "The corners are [lindex $conditions 0], [lindex $conditions 1] and [lindex $conditions 2].\
-            Delays, transitions and the Q energy are taken at a CKP transition of $picked_ps ps\
-            and a Q load of $picked_ff fF, the table entries nearest to $target_ps ps and $target_ff fF.\
-            Setup and hold are the data times at which CKP to Q has grown by 10 % over its value with D long settled.\
-            Setup, hold and pulse width are the largest entry of each table, over every transition it holds.\
-            The D energies are the rise plus fall entry at the first D transition ($data_ps ps),\
-            with the master open (CKP low) and shut (CKP high).\
-            The CKP energy is the rise plus fall entry at the first CKP transition ($clock_ps ps)\
-            and counts only what VDD supplies on edges that leave Q quiet,\
-            because the charge of CKP itself comes from the clock driver."
-        set rows [list \
-            "area (LEF)" um2 {} \
-            "CKP to Q delay, Q rising" ps {cell_rise} \
-            "CKP to Q delay, Q falling" ps {cell_fall} \
-            "Q transition, rising" ps {rise_transition} \
-            "Q transition, falling" ps {fall_transition} \
-            "D setup, D rising (largest)" ps {setup_rising rise_constraint} \
-            "D setup, D falling (largest)" ps {setup_rising fall_constraint} \
-            "D hold, D rising (largest)" ps {hold_rising rise_constraint} \
-            "D hold, D falling (largest)" ps {hold_rising fall_constraint} \
-            "CKP pulse width, high (largest)" ps {min_pulse_width rise_constraint} \
-            "CKP pulse width, low (largest)" ps {min_pulse_width fall_constraint} \
-            "CKP internal energy per cycle" fJ {clock_energy} \
-            "Q internal energy per capture pair" fJ {q_energy} \
-            "D internal energy per edge pair, master open" fJ {d_energy_open} \
-            "D internal energy per edge pair, master shut" fJ {d_energy_shut} \
-            "mean leakage" pW {leakage} \
-            "CKP max_transition" ps {max_transition} \
-            "Q max_capacitance" fF {max_capacitance} \
-        ]
-    }
+    lappend lines "" "## Figures" "" \
+        "The corners are [lindex $conditions 0], [lindex $conditions 1] and [lindex $conditions 2].\
+        Delays, transitions and the Q energy are taken at a CK transition of $picked_ps ps\
+        and a Q load of $picked_ff fF, the table entries nearest to $target_ps ps and $target_ff fF.\
+        Setup and hold are the data times at which CK to Q has grown by 10 % over its value with D long settled.\
+        Setup, hold and pulse width are the largest entry of each table, over every transition it holds.\
+        The D energies are the rise plus fall entry at the first D transition ($data_ps ps),\
+        with the master open (CK low) and shut (CK high).\
+        The CK energy is the rise plus fall entry at the first CK transition ($clock_ps ps).\
+        It is the mean over Q held at zero and at one, and counts only what VDD supplies on edges that leave Q quiet,\
+        because the charge of CK itself comes from the source that drives CK."
+    set rows [list \
+        "area (LEF)" um2 {} \
+        "CK to Q delay, Q rising" ps {cell_rise} \
+        "CK to Q delay, Q falling" ps {cell_fall} \
+        "Q transition, rising" ps {rise_transition} \
+        "Q transition, falling" ps {fall_transition} \
+        "D setup, D rising (largest)" ps {setup_rising rise_constraint} \
+        "D setup, D falling (largest)" ps {setup_rising fall_constraint} \
+        "D hold, D rising (largest)" ps {hold_rising rise_constraint} \
+        "D hold, D falling (largest)" ps {hold_rising fall_constraint} \
+        "CK pulse width, high (largest)" ps {min_pulse_width rise_constraint} \
+        "CK pulse width, low (largest)" ps {min_pulse_width fall_constraint} \
+        "CK internal energy per cycle" fJ {clock_energy} \
+        "Q internal energy per capture pair" fJ {q_energy} \
+        "D internal energy per edge pair, master open" fJ {d_energy_open} \
+        "D internal energy per edge pair, master shut" fJ {d_energy_shut} \
+        "mean leakage" pW {leakage} \
+        "CK max_transition" ps {max_transition} \
+        "Q max_capacitance" fF {max_capacitance} \
+    ]
 
     # Figures table
     lappend lines "" [Row {figure unit typ slow fast}] [Row {--- --- ---: ---: ---:}]
@@ -592,11 +417,10 @@ proc uctile::datasheet::write {root name {source {}}} {
     foreach {corner path} $corners {
         lappend texts [Read [file join $root $path]]
     }
-    set template [Read [file join $root magic template.tcl]]
     if {$source eq ""} {
         set source [Commit $root]
     }
-    set text [page $name {*}$texts $lef $template $source]
+    set text [page $name {*}$texts $lef $source]
 
     set output [file join $root doc datasheets $name.md]
     file mkdir [file dirname $output]

@@ -168,20 +168,51 @@ proc uctile::char::Ns {value} {
     format %.6gn $value
 }
 
-# Clock sources of the flip-flop: CKP from its edges, and CKN its
-# complement on the same ramps
-proc uctile::char::Clocks {vdd edges ramp} {
+# Clock nets of a cell from its ports, leading clock first: CK alone, or
+# CKP with CKN its complement
+proc uctile::char::clock_nets {order} {
+    set ports [lmap port $order {string toupper $port}]
+    if {"CK" in $ports && "CKP" ni $ports && "CKN" ni $ports} {
+        return ck
+    }
+    if {"CKP" in $ports && "CKN" in $ports && "CK" ni $ports} {
+        return {ckp ckn}
+    }
+    error "char: a cell is clocked by CK alone or by CKP and CKN, not by ports [join $order { }]"
+}
+
+# Name of the leading clock pin, as the Liberty writes it
+proc uctile::char::clock_pin {setup} {
+    string toupper [lindex [clock_nets [dict get $setup order]] 0]
+}
+
+# Source lines of the clock: the leading clock from its source text, and
+# on a two-phase cell the line given for CKN
+proc uctile::char::Clock_lines {setup lead complement} {
+    set nets [clock_nets [dict get $setup order]]
+    set lines [list "V[lindex $nets 0] [lindex $nets 0] 0 $lead"]
+    if {[llength $nets] == 2} {
+        lappend lines $complement
+    }
+    return $lines
+}
+
+# Clock sources from the edges of the leading clock. CKN, where there is
+# one, is its complement on the same ramps.
+proc uctile::char::Clocks {setup edges ramp} {
+    set vdd [dict get $setup vdd]
     set complement {}
     foreach {time level} $edges {
         lappend complement $time [expr {$level == 0 ? $vdd : 0}]
     }
-    list "Vckp ckp 0 [pwl 0 $edges $ramp]" "Vckn ckn 0 [pwl $vdd $complement $ramp]"
+    Clock_lines $setup [pwl 0 $edges $ramp] "Vckn ckn 0 [pwl $vdd $complement $ramp]"
 }
 
-# Edge windows of the delay deck, each from just before one CKP edge to
-# just before the next: what the edge is, and its start and end (ns). The
-# quiet edges are taken two cycles after a capture, once the inner nodes
-# of the clocked stacks repeat from cycle to cycle.
+# Edge windows of the delay deck, each from just before one rising or
+# falling clock edge to just before the next: what the edge is, and its
+# start and end (ns). The quiet edges are taken two cycles after a
+# capture, once the inner nodes of the clocked stacks repeat from cycle to
+# cycle.
 proc uctile::char::edge_windows {} {
     variable half_period_ns
     set period [expr {2 * $half_period_ns}]
@@ -193,17 +224,21 @@ proc uctile::char::edge_windows {} {
     return $windows
 }
 
-# CKP to Q delay and transition over the CKP transition and the Q load,
-# with the supply energy and the clock charges of each CKP edge. CKP
-# rises seven times. The first stores a zero, the second captures a one
-# (Q rises) and the fifth a zero (Q falls), and the others hold. D moves
-# only in the low phases before the second and fifth rises.
+# Clock to Q delay and transition over the clock transition and the Q
+# load, with the supply energy and the charge of each clock source over
+# each clock edge. The clock rises seven times. The first rise stores a
+# zero, the second captures a one (Q rises) and the fifth a zero (Q
+# falls), and the others hold. D moves only in the low phases before the
+# second and fifth rises.
 proc uctile::char::delay_deck {setup transitions loads} {
     variable delay_points
     variable half_period_ns
     variable data_edge_ns
-    grid_check "CKP transition" $transitions $delay_points
+    set clock [clock_pin $setup]
+    grid_check "$clock transition" $transitions $delay_points
     grid_check "Q load" $loads $delay_points
+    set nets [clock_nets [dict get $setup order]]
+    set lead [lindex $nets 0]
     set vdd [dict get $setup vdd]
     set period [expr {2 * $half_period_ns}]
     set edges {}
@@ -218,7 +253,7 @@ proc uctile::char::delay_deck {setup transitions loads} {
     set stop [expr {0.2 + 6 * $period + $half_period_ns}]
     set lines [Top $setup "delay of [dict get $setup cell]" \
         [list tck [Ns [lindex $transitions 0]] cl [lindex $loads 0]p] \
-        [list {*}[Clocks $vdd $edges [ramp tck]] \
+        [list {*}[Clocks $setup $edges [ramp tck]] \
             "Vd d 0 [pwl 0 $data [Ns [expr {$data_edge_ns / 0.6}]]]"]]
     set half [expr {$vdd / 2.0}]
     set low [expr {0.2 * $vdd}]
@@ -233,8 +268,8 @@ proc uctile::char::delay_deck {setup transitions loads} {
             set capture_zero [expr {0.2 + 4 * $period - $ramp / 2 - 0.01}]
             lappend lines "alterparam tck = [Ns $transition]" "alterparam cl = ${load}p" "reset" \
                 "tran 1p [Ns $stop] 0 5p" \
-                "meas tran cell_rise_$point trig v(ckp) val=$half rise=1 td=[Ns $capture_one] targ v(q) val=$half rise=1 td=[Ns $capture_one]" \
-                "meas tran cell_fall_$point trig v(ckp) val=$half rise=1 td=[Ns $capture_zero] targ v(q) val=$half fall=1 td=[Ns $capture_zero]" \
+                "meas tran cell_rise_$point trig v($lead) val=$half rise=1 td=[Ns $capture_one] targ v(q) val=$half rise=1 td=[Ns $capture_one]" \
+                "meas tran cell_fall_$point trig v($lead) val=$half rise=1 td=[Ns $capture_zero] targ v(q) val=$half fall=1 td=[Ns $capture_zero]" \
                 "meas tran rise_transition_$point trig v(q) val=$low rise=1 td=[Ns $capture_one] targ v(q) val=$high rise=1 td=[Ns $capture_one]" \
                 "meas tran fall_transition_$point trig v(q) val=$high fall=1 td=[Ns $capture_zero] targ v(q) val=$low fall=1 td=[Ns $capture_zero]"
             foreach {kind start end} [edge_windows] {
@@ -242,9 +277,10 @@ proc uctile::char::delay_deck {setup transitions loads} {
                 set to [expr {$end - $ramp / 2 - 0.01}]
                 lappend lines \
                     "meas tran supply_${kind}_$point integ i(vvdd) from=[Ns $from] to=[Ns $to]" \
-                    "meas tran leak_${kind}_$point avg i(vvdd) from=[Ns [expr {$to - 0.2}]] to=[Ns $to]" \
-                    "meas tran ckp_${kind}_$point integ i(vckp) from=[Ns $from] to=[Ns $to]" \
-                    "meas tran ckn_${kind}_$point integ i(vckn) from=[Ns $from] to=[Ns $to]"
+                    "meas tran leak_${kind}_$point avg i(vvdd) from=[Ns [expr {$to - 0.2}]] to=[Ns $to]"
+                foreach net $nets {
+                    lappend lines "meas tran ${net}_${kind}_$point integ i(v$net) from=[Ns $from] to=[Ns $to]"
+                }
             }
             incr column
         }
@@ -254,26 +290,27 @@ proc uctile::char::delay_deck {setup transitions loads} {
     join $lines \n
 }
 
-# Setup or hold of D against the rising edge of CKP, in rows over the
-# CKP transition and columns over the D transition. A first rising edge
+# Setup or hold of D against the rising clock edge, in rows over the
+# clock transition and columns over the D transition. A first rising edge
 # at 0.2 ns stores the old value, and the edge under test is at 2.4 ns.
 # For setup, D moves to the new value tc before that edge; for hold, D
 # starts at the new value, takes the old one at 0.7 ns while the master is
 # shut, and moves back tc after the edge. Each point is a push-out point:
-# the value written is the data time at which CK to Q has grown by 10 %
-# over its value with data long settled (setup: D moves at 0.7 ns; hold:
-# D never moves back within the run). A run in which Q does not end within
-# 10 % of the rail that a correct capture gives (setup: the new value,
-# hold: the old one) counts as failing, because that is what the failing
-# end of every search looks like. A reference in which Q does not switch
-# stops the run with an error.
+# the value written is the data time at which clock to Q has grown by
+# 10 % over its value with data long settled (setup: D moves at 0.7 ns;
+# hold: D never moves back within the run). A run in which Q does not
+# switch at the edge to within 10 % of the rail that a correct capture
+# gives (setup: the new value, hold: the old one) counts as failing,
+# because that is what the failing end of every search looks like. A
+# reference in which Q does not switch stops the run with an error.
 proc uctile::char::constraint_deck {setup kind edge data_transitions ck_transitions bracket} {
     variable constraint_points
     variable bisection_steps
     variable search_load_pf
     variable settled_ns
+    set clock [clock_pin $setup]
     grid_check "D transition" $data_transitions $constraint_points
-    grid_check "CKP transition" $ck_transitions $constraint_points
+    grid_check "$clock transition" $ck_transitions $constraint_points
     if {$kind ni {setup hold} || $edge ni {rise fall}} {
         error "char: a constraint is setup or hold of a rise or fall, not $kind $edge"
     }
@@ -301,17 +338,17 @@ proc uctile::char::constraint_deck {setup kind edge data_transitions ck_transiti
     set lines [Top $setup "$kind of D [expr {$edge eq "rise" ? "rising" : "falling"}] on [dict get $setup cell]" \
         [list tck [Ns [lindex $ck_transitions 0]] td [Ns [lindex $data_transitions 0]] \
             tc 0 cl ${search_load_pf}p] \
-        [list {*}[Clocks $vdd $clocks [ramp tck]] "Vd d 0 [pwl $start $data [ramp td]]"]]
+        [list {*}[Clocks $setup $clocks [ramp tck]] "Vd d 0 [pwl $start $data [ramp td]]"]]
     set row 0
     foreach ck_transition $ck_transitions {
         set column 0
         foreach data_transition $data_transitions {
             set name ${kind}_${edge}_${row}_$column
             lappend lines "alterparam td = [Ns $data_transition]" "alterparam tck = [Ns $ck_transition]"
-            lappend lines {*}[pushout_reference $name $stored $vdd [expr {$settled * 1e-9}]]
+            lappend lines {*}[pushout_reference $setup $name $stored [expr {$settled * 1e-9}]]
             lappend lines {*}[bisection $name tc \
                 [expr {$fail * 1e-9}] [expr {$passing * 1e-9}] $bisection_steps \
-                [pushout_probe $stored $vdd]]
+                [pushout_probe $setup $stored]]
             incr column
         }
         incr row
@@ -320,57 +357,74 @@ proc uctile::char::constraint_deck {setup kind edge data_transitions ck_transiti
     join $lines \n
 }
 
-# Control lines that run the capture and measure CK to Q from the 50 %
-# point of the CKP edge at 2.4 ns to Q's 50 % point, but only once Q has
-# ended within 10 % of the stored rail: a measure of an edge that never
-# came would be an error
-proc uctile::char::Capture {stored vdd found {first {}}} {
+# Control lines that run the capture and measure clock to Q from the 50 %
+# point of the clock edge at 2.4 ns to Q's 50 % point, but only once Q has
+# switched at that edge: within 10 % of the other rail at 2.2 ns, before
+# the slowest ramp starts, and within 10 % of the stored rail at 3.3 ns. A
+# measure of an edge that never came would be an error, and Q that took D
+# while the master should be shut must not pass.
+proc uctile::char::Capture {setup stored found {first {}}} {
+    set vdd [dict get $setup vdd]
+    set lead [lindex [clock_nets [dict get $setup order]] 0]
     set half [expr {$vdd / 2.0}]
-    set direction [expr {$stored > 0 ? "rise" : "fall"}]
-    set ended [expr {$stored > 0 ? "qend gt [expr {0.9 * $vdd}]" : "qend lt [expr {0.1 * $vdd}]"}]
-    list "tran 1p 3.4n 0 5p" "meas tran qend find v(q) at=3.3n" {*}$first "if $ended" \
-        "meas tran ckq trig v(ckp) val=$half rise=1 td=2.0n targ v(q) val=$half $direction=1 td=2.0n" \
+    set low [expr {0.1 * $vdd}]
+    set high [expr {0.9 * $vdd}]
+    if {$stored > 0} {
+        set direction rise
+        set switched "(qbefore lt $low) * (qend gt $high)"
+    } else {
+        set direction fall
+        set switched "(qbefore gt $high) * (qend lt $low)"
+    }
+    list "tran 1p 3.4n 0 5p" "meas tran qbefore find v(q) at=2.2n" "meas tran qend find v(q) at=3.3n" \
+        {*}$first "let switched = $switched" "if switched eq 1" \
+        "meas tran ckq trig v($lead) val=$half rise=1 td=2.0n targ v(q) val=$half $direction=1 td=2.0n" \
         {*}$found
 }
 
-# Control lines of the reference run at the settled data time: CK to Q
+# Control lines of the reference run at the settled data time: clock to Q
 # there, times 1.1, is kept in the shell variable limit for the search
-proc uctile::char::pushout_reference {name stored vdd settled} {
+proc uctile::char::pushout_reference {setup name stored settled} {
     set found [list "let limit = 1.1 * ckq" "set limit = \"\$&limit\"" \
         "echo \"reference_$name = \$&ckq\"" "else" \
         "echo \"Error: Q does not switch in the reference run of $name\"" "end"]
-    list "* reference of $name" "alterparam tc = $settled" "reset" {*}[Capture $stored $vdd $found]
+    list "* reference of $name" "alterparam tc = $settled" "reset" {*}[Capture $setup $stored $found]
 }
 
-# Probe lines of a push-out search: pass is 1 when Q ends on the stored
-# rail and CK to Q is within the limit of the reference. Each run makes a
-# new plot, so pass is set after the run.
-proc uctile::char::pushout_probe {stored vdd} {
+# Probe lines of a push-out search: pass is 1 when Q switches to the
+# stored rail at the edge and clock to Q is within the limit of the
+# reference. Each run makes a new plot, so pass is set after the run.
+proc uctile::char::pushout_probe {setup stored} {
     set found [list "if ckq le \$limit" "let pass = 1" "end" "end"]
-    Capture $stored $vdd $found [list "let pass = 0"]
+    Capture $setup $stored $found [list "let pass = 0"]
 }
 
-# Least width of a CKP pulse, high or low, over the CKP transition,
+# Least width of a clock pulse, high or low, over the clock transition,
 # measured between the 50 % crossings. A high pulse at 2.4 ns must pass a
 # one from the master, which took it in the low phase before, to Q; a low
-# pulse at 1.5 ns must let the master take a one that D set while CKP was
-# high. Q at 3.3 ns must lie within 10 % of VDD. A pulse narrower than its
-# ramp is drawn as a triangle through the same crossings, so it no longer
-# reaches the rail. CKN is the complement of CKP through a controlled
-# source.
-proc uctile::char::pulse_deck {setup level ck_transitions bracket} {
+# pulse at 1.5 ns must let the master take a one that D set while the
+# clock was high. Q at 3.3 ns must lie within 10 % of VDD. A pulse
+# narrower than its ramp is drawn as a triangle through the same
+# crossings, so it no longer reaches the rail. CKN of a two-phase cell is
+# the complement of CKP through a controlled source.
+proc uctile::char::pulse_deck {setup level ck_transitions bracket {value 1}} {
     variable constraint_points
     variable bisection_steps
     variable search_load_pf
-    grid_check "CKP transition" $ck_transitions $constraint_points
+    set pin [clock_pin $setup]
+    grid_check "$pin transition" $ck_transitions $constraint_points
+    if {$value ni {0 1}} {
+        error "char: a pulse passes a 0 or a 1, not '$value'"
+    }
     set vdd [dict get $setup vdd]
+    set new [expr {$value * $vdd}]
     if {$level eq "high"} {
-        set data [list 1.5n $vdd]
+        set data [list 1.5n $new]
         set start 2.4
         set before [list 0.2n $vdd 1.2n 0]
         set top $vdd
     } elseif {$level eq "low"} {
-        set data [list 0.7n $vdd]
+        set data [list 0.7n $new]
         set start 1.5
         set before [list 0.2n $vdd]
         set top 0
@@ -386,16 +440,18 @@ proc uctile::char::pulse_deck {setup level ck_transitions bracket} {
         " {${start}n+min($ramp,tw)/2} $peak" \
         " {${start}n+max(tw-$ramp/2,tw/2+0.1p)} $peak" \
         " {${start}n+tw+$ramp/2} $base)"
-    set probe [list "tran 1p 3.4n 0 5p" "meas tran qend find v(q) at=3.3n" "let pass = qend gt [expr {0.9 * $vdd}]"]
-    set lines [Top $setup "$level pulse width of CKP on [dict get $setup cell]" \
+    set ended [expr {$value ? "qend gt [expr {0.9 * $vdd}]" : "qend lt [expr {0.1 * $vdd}]"}]
+    set probe [list "tran 1p 3.4n 0 5p" "meas tran qend find v(q) at=3.3n" "let pass = $ended"]
+    set lines [Top $setup "$level pulse width of $pin on [dict get $setup cell], passing a $value" \
         [list tck [Ns [lindex $ck_transitions 0]] tw 1n cl ${search_load_pf}p] \
-        [list "Vckp ckp 0 $clock" "Eckn ckn 0 vdd ckp 1" \
-            "Vd d 0 [pwl 0 $data [Ns 0.0333]]"]]
+        [list {*}[Clock_lines $setup $clock "Eckn ckn 0 vdd ckp 1"] \
+            "Vd d 0 [pwl [expr {$vdd - $new}] $data [Ns 0.0333]]"]]
     lassign $bracket fail passing
+    set prefix [expr {$value ? "pulse_$level" : "pulse_${level}_d0"}]
     set row 0
     foreach ck_transition $ck_transitions {
         lappend lines "alterparam tck = [Ns $ck_transition]"
-        lappend lines {*}[bisection pulse_${level}_$row tw \
+        lappend lines {*}[bisection ${prefix}_$row tw \
             [expr {$fail * 1e-9}] [expr {$passing * 1e-9}] $bisection_steps $probe]
         incr row
     }
@@ -404,18 +460,18 @@ proc uctile::char::pulse_deck {setup level ck_transitions bracket} {
 }
 
 # Charge that D draws on each edge, and the energy that VDD gives over
-# it, with CKP high (master shut) and low (master open): D rises at 1.0 ns
-# and falls at 2.5 ns with CKP high, and again at 5.0 ns and 6.5 ns after
-# CKP falls at 4.2 ns. Each window runs 1 ns from just before the D edge,
-# so no clock edge falls inside it. The charges are taken at the first
-# transition, and the energies at each of the others.
+# it, with the clock high (master shut) and low (master open): D rises at
+# 1.0 ns and falls at 2.5 ns with the clock high, and again at 5.0 ns and
+# 6.5 ns after the clock falls at 4.2 ns. Each window runs 1 ns from just
+# before the D edge, so no clock edge falls inside it. The charges are
+# taken at the first transition, and the energies at each of the others.
 proc uctile::char::input_deck {setup transition energy_transitions} {
     variable constraint_points
     grid_check "D transition" $energy_transitions $constraint_points
     set vdd [dict get $setup vdd]
     set lines [Top $setup "input charge and energy of [dict get $setup cell]" \
         [list tck [Ns 0.03] td [Ns $transition] cl 0.004p] \
-        [list {*}[Clocks $vdd [list 0.2n $vdd 4.2n 0] [ramp tck]] \
+        [list {*}[Clocks $setup [list 0.2n $vdd 4.2n 0] [ramp tck]] \
             "Vd d 0 [pwl 0 [list 1.0n $vdd 2.5n 0 5.0n $vdd 6.5n 0] [ramp td]]"]]
     set row {}
     foreach point [list $transition {*}$energy_transitions] {
@@ -443,16 +499,19 @@ proc uctile::char::input_windows {} {
     return {d_rise_high 1.0 d_fall_high 2.5 d_rise_low 5.0 d_fall_low 6.5}
 }
 
-# Leakage in each state of D, CKP and Q from an operating point. The
-# latches are set by nodesets: with CKP low the master follows D, with
-# CKP high it holds Q, and the slave holds the complement of Q. Q is
-# printed so that a state that did not take fails when it is read.
+# Leakage in each state of D, the clock and Q from an operating point.
+# The latches are set by nodesets: with the clock low the master follows
+# D, with it high the master holds Q, and the slave holds the complement
+# of Q. MB, the complement of the master, is set as well, because with
+# the clock high a compressed master holds a zero in the loop of MB and
+# its gated clock, which M does not drive. Q is printed so that a state
+# that did not take fails when it is read.
 proc uctile::char::leakage_states {} {
     set states {}
     foreach d {0 1} {
-        foreach ckp {0 1} {
+        foreach ck {0 1} {
             foreach q {0 1} {
-                lappend states [dict create D $d CKP $ckp Q $q]
+                lappend states [dict create D $d CK $ck Q $q]
             }
         }
     }
@@ -461,88 +520,25 @@ proc uctile::char::leakage_states {} {
 
 proc uctile::char::state_name {state} {
     dict with state {}
-    return "d${D}_ck${CKP}_q$Q"
+    return "d${D}_ck${CK}_q$Q"
 }
 
 proc uctile::char::leakage_deck {setup} {
     set vdd [dict get $setup vdd]
     set lines [Top $setup "leakage of [dict get $setup cell]" \
-        [list dv 0 ckv 0 mv 0 sv 0 cl 0.004p] \
-        [list "Vckp ckp 0 {ckv}" "Vckn ckn 0 {$vdd-ckv}" "Vd d 0 {dv}"]]
-    set lines [linsert $lines [lsearch $lines .control] ".nodeset v(xdut.m)={mv} v(xdut.s)={sv}"]
+        [list dv 0 ckv 0 mv 0 bv 0 sv 0 cl 0.004p] \
+        [list {*}[Clock_lines $setup "{ckv}" "Vckn ckn 0 {$vdd-ckv}"] "Vd d 0 {dv}"]]
+    set lines [linsert $lines [lsearch $lines .control] ".nodeset v(xdut.m)={mv} v(xdut.mb)={bv} v(xdut.s)={sv}"]
     foreach state [leakage_states] {
         dict with state {}
-        set master [expr {$CKP ? $Q : $D}]
+        set master [expr {$CK ? $Q : $D}]
         set name [state_name $state]
-        lappend lines "alterparam dv = [expr {$D * $vdd}]" "alterparam ckv = [expr {$CKP * $vdd}]" \
-            "alterparam mv = [expr {$master * $vdd}]" "alterparam sv = [expr {(1 - $Q) * $vdd}]" \
+        lappend lines "alterparam dv = [expr {$D * $vdd}]" "alterparam ckv = [expr {$CK * $vdd}]" \
+            "alterparam mv = [expr {$master * $vdd}]" "alterparam bv = [expr {(1 - $master) * $vdd}]" \
+            "alterparam sv = [expr {(1 - $Q) * $vdd}]" \
             "reset" "op" \
             "let leak_$name = i(vvdd)" "let q_$name = v(q)" \
             "echo \"leak_$name = \$&leak_$name\"" "echo \"q_$name = \$&q_$name\""
-    }
-    lappend lines ".endc" ".end"
-    join $lines \n
-}
-
-# CK to CKP and CKN of a clock driver over the CK transition and the load
-# on each phase, with the supply energy and the charge of CK over each
-# edge. CK rises at 1 ns and falls at 3 ns.
-proc uctile::char::driver_deck {setup transitions loads} {
-    variable delay_points
-    grid_check "CK transition" $transitions $delay_points
-    grid_check "phase load" $loads $delay_points
-    set vdd [dict get $setup vdd]
-    set stop 5.0
-    set lines [Top $setup "CK to CKP and CKN of [dict get $setup cell]" \
-        [list tck [Ns [lindex $transitions 0]] cl [lindex $loads 0]p] \
-        [list "Vck ck 0 [pwl 0 [list 1n $vdd 3n 0] [ramp tck]]"]]
-    set lines [lsearch -all -inline -not -exact $lines "Cload q 0 {cl}"]
-    set lines [linsert $lines [lsearch $lines .control] "Cckp ckp 0 {cl}" "Cckn ckn 0 {cl}"]
-    set half [expr {$vdd / 2.0}]
-    set low [expr {0.2 * $vdd}]
-    set high [expr {0.8 * $vdd}]
-    set row 0
-    foreach transition $transitions {
-        set ramp [expr {$transition / 0.6}]
-        set rise_from [expr {1.0 - $ramp / 2 - 0.01}]
-        set fall_from [expr {3.0 - $ramp / 2 - 0.01}]
-        set column 0
-        foreach load $loads {
-            set point ${row}_$column
-            lappend lines "alterparam tck = [Ns $transition]" "alterparam cl = ${load}p" "reset" \
-                "tran 1p [Ns $stop] 0 5p"
-            foreach {phase output_edge input_edge} {ckp rise rise ckp fall fall ckn fall rise ckn rise fall} {
-                lappend lines "meas tran ${phase}_cell_${output_edge}_$point trig v(ck) val=$half $input_edge=1 targ v($phase) val=$half $output_edge=1"
-                if {$output_edge eq "rise"} {
-                    lappend lines "meas tran ${phase}_${output_edge}_transition_$point trig v($phase) val=$low rise=1 targ v($phase) val=$high rise=1"
-                } else {
-                    lappend lines "meas tran ${phase}_${output_edge}_transition_$point trig v($phase) val=$high fall=1 targ v($phase) val=$low fall=1"
-                }
-            }
-            foreach {edge from to} [list rise $rise_from $fall_from fall $fall_from $stop] {
-                lappend lines \
-                    "meas tran supply_${edge}_$point integ i(vvdd) from=[Ns $from] to=[Ns $to]" \
-                    "meas tran leak_${edge}_$point avg i(vvdd) from=[Ns [expr {$to - 0.2}]] to=[Ns $to]" \
-                    "meas tran ck_${edge}_$point integ i(vck) from=[Ns $from] to=[Ns $to]"
-            }
-            incr column
-        }
-        incr row
-    }
-    lappend lines ".endc" ".end"
-    join $lines \n
-}
-
-# Leakage of a clock driver with CK low and high, from operating points;
-# CKP must follow CK in each
-proc uctile::char::driver_leakage_deck {setup} {
-    set vdd [dict get $setup vdd]
-    set lines [Top $setup "leakage of [dict get $setup cell]" [list ckv 0 cl 0.002p] [list "Vck ck 0 {ckv}"]]
-    set lines [lsearch -all -inline -not -exact $lines "Cload q 0 {cl}"]
-    foreach level {0 1} {
-        lappend lines "alterparam ckv = [expr {$level * $vdd}]" "reset" "op" \
-            "let leak_ck$level = i(vvdd)" "let ckp_ck$level = v(ckp)" \
-            "echo \"leak_ck$level = \$&leak_ck$level\"" "echo \"ckp_ck$level = \$&ckp_ck$level\""
     }
     lappend lines ".endc" ".end"
     join $lines \n

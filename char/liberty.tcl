@@ -145,45 +145,8 @@ proc uctile::liberty::Cell {cell where} {
         }
     }
 
-    # Write leakage by state, and its mean
-    set leakage [dict get $cell leakage]
-    if {[llength $leakage] == 0} {
-        error "liberty: $where has no leakage states"
-    }
-    set states {}
-    set total 0.0
-    set number 0
-    foreach state $leakage {
-        set place "$where leakage [incr number]"
-        Keys $state {value} {when} $place
-        set value [Quantity [dict get $state value] "$place value"]
-        set total [expr {$total + $value}]
-        lappend states "    leakage_power () \{"
-        if {[dict exists $state when]} {
-            lappend states "      when : \"[Text [dict get $state when] "$place when"]\";"
-        }
-        lappend states "      value : $value;" "    \}"
-    }
-    lappend lines "    cell_leakage_power : [Number [expr {$total / $number}] "$where mean leakage"];"
-    lappend lines {*}$states
-
-    if {[dict exists $cell ff]} {
-        set ff [dict get $cell ff]
-        Keys $ff {names clocked_on next_state} {} "$where ff"
-        set names [dict get $ff names]
-        if {[llength $names] != 2} {
-            error "liberty: $where ff needs two state names, got '$names'"
-        }
-        foreach state $names {
-            Name $state "$where ff state"
-        }
-        lappend lines "    ff ([join $names {, }]) \{" \
-            "      clocked_on : \"[Text [dict get $ff clocked_on] "$where ff clocked_on"]\";" \
-            "      next_state : \"[Text [dict get $ff next_state] "$where ff next_state"]\";" \
-            "    \}"
-    }
-
-    # Collect the pin names first, so that a timing group can refer to any pin
+    # Collect the pin names first, so that a timing group or a condition
+    # can refer to any pin
     set pins [dict get $cell pins]
     set names {}
     set number 0
@@ -199,14 +162,61 @@ proc uctile::liberty::Cell {cell where} {
     if {$number == 0} {
         error "liberty: $where has no pins"
     }
+
+    # Check the ff states, which a function or next state may name
+    set states {}
+    if {[dict exists $cell ff]} {
+        set ff [dict get $cell ff]
+        Keys $ff {names clocked_on next_state} {} "$where ff"
+        set states [dict get $ff names]
+        if {[llength $states] != 2} {
+            error "liberty: $where ff needs two state names, got '$states'"
+        }
+        foreach state $states {
+            Name $state "$where ff state"
+            if {$state in $names} {
+                error "liberty: $where ff state $state is also a pin"
+            }
+        }
+    }
+
+    # Write leakage by state, and its mean
+    set leakage [dict get $cell leakage]
+    if {[llength $leakage] == 0} {
+        error "liberty: $where has no leakage states"
+    }
+    set groups {}
+    set total 0.0
+    set number 0
+    foreach state $leakage {
+        set place "$where leakage [incr number]"
+        Keys $state {value} {when} $place
+        set value [Quantity [dict get $state value] "$place value"]
+        set total [expr {$total + $value}]
+        lappend groups "    leakage_power () \{"
+        if {[dict exists $state when]} {
+            lappend groups "      when : \"[Expression [dict get $state when] $names "$place when"]\";"
+        }
+        lappend groups "      value : $value;" "    \}"
+    }
+    lappend lines "    cell_leakage_power : [Number [expr {$total / $number}] "$where mean leakage"];"
+    lappend lines {*}$groups
+
+    if {[dict exists $cell ff]} {
+        lappend lines "    ff ([join $states {, }]) \{" \
+            "      clocked_on : \"[Expression [dict get $ff clocked_on] $names "$where ff clocked_on"]\";" \
+            "      next_state : \"[Expression [dict get $ff next_state] [concat $names $states] "$where ff next_state"]\";" \
+            "    \}"
+    }
+
     foreach pin $pins {
-        lappend lines {*}[Pin $pin $names "$where pin [dict get $pin name]"]
+        lappend lines {*}[Pin $pin $names $states "$where pin [dict get $pin name]"]
     }
     lappend lines "  \}"
     return $lines
 }
 
-proc uctile::liberty::Pin {pin names where} {
+proc uctile::liberty::Pin {pin names states where} {
     variable timing_types
     variable senses
     set direction [dict get $pin direction]
@@ -223,7 +233,7 @@ proc uctile::liberty::Pin {pin names where} {
         }
     }
     if {[dict exists $pin function]} {
-        lappend lines "      function : \"[Text [dict get $pin function] "$where function"]\";"
+        lappend lines "      function : \"[Expression [dict get $pin function] [concat $names $states] "$where function"]\";"
     }
 
     # Write timing arcs
@@ -257,7 +267,7 @@ proc uctile::liberty::Pin {pin names where} {
             lappend lines "        related_pin : \"[Related [dict get $power related_pin] $names $place]\";"
         }
         if {[dict exists $power when]} {
-            lappend lines "        when : \"[Text [dict get $power when] "$place when"]\";"
+            lappend lines "        when : \"[Expression [dict get $power when] $names "$place when"]\";"
         }
         lappend lines {*}[Tables [dict get $power tables] {rise_power fall_power} $place] "      \}"
     }
@@ -450,6 +460,17 @@ proc uctile::liberty::Text {value where} {
         error "liberty: $where cannot be written as a quoted string: '$value'"
     }
     return $value
+}
+
+# A Boolean expression, whose every name must be one of the names given
+proc uctile::liberty::Expression {value names where} {
+    set text [Text $value $where]
+    foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $text] {
+        if {$name ni $names} {
+            error "liberty: $where names '$name', which is not [expr {[llength $names] ? "one of [join $names {, }]" : "a pin"}]"
+        }
+    }
+    return $text
 }
 
 proc uctile::liberty::Related {value names where} {

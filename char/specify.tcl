@@ -368,16 +368,12 @@ proc uctile::specify::Largest {table} {
     tcl::mathfunc::max {*}$values
 }
 
-# Specify block of a flip-flop cell, or of a cell whose outputs follow
-# their inputs through combinational arcs
+# Specify block of a flip-flop cell
 proc uctile::specify::block {text name} {
     set library [read_liberty $text]
     set cell [cell $library $name]
     check_tables $library $cell $name
     set ff [groups $cell ff]
-    if {![llength $ff]} {
-        return [Combinational $library $cell $name]
-    }
     if {[llength $ff] != 1} {
         error "specify: cell $name has [llength $ff] ff groups, expected one"
     }
@@ -438,31 +434,6 @@ proc uctile::specify::block {text name} {
                     $edge $input_name [Largest [table $library $width $group]]]
             }
         }
-    }
-    lappend lines "    endspecify"
-    return [join $lines \n]
-}
-
-# Paths of a cell with no state, each from its timing group's related pin
-proc uctile::specify::Combinational {library cell name} {
-    set lines [list "    specify"]
-    foreach output [groups $cell pin] {
-        if {[attribute $output direction] ne "output"} {
-            continue
-        }
-        set output_name [lindex [dict get $output args] 0]
-        foreach group [groups $output timing] {
-            if {[attribute $group timing_type] ne "combinational"} {
-                error "specify: pin $output_name of $name has a [attribute $group timing_type] arc in a cell with no ff"
-            }
-            set input [attribute $group related_pin]
-            set rise [Middle [table $library $group cell_rise]]
-            set fall [Middle [table $library $group cell_fall]]
-            lappend lines [format "        (%s => %s) = (%.3f, %.3f);" $input $output_name $rise $fall]
-        }
-    }
-    if {[llength $lines] == 1} {
-        error "specify: cell $name has neither an ff nor a combinational arc"
     }
     lappend lines "    endspecify"
     return [join $lines \n]

@@ -303,3 +303,55 @@ The fourth is a fault of the two-phase slice itself and stays open until the sin
      - ``tests/char.test``, with a point where Q never switches and a reference in which it never does.
 
 The figures in this table are from ``.ci/run`` on a clean clone of commit 3e37556 (``build/signoff/uctile/spec/values.csv`` and the Liberty files in ``lib/``).
+
+Single-phase bit slice
+----------------------
+
+The two-phase slice could not reach the energy goal, and its hold held only at zero skew between the phases (DR15).
+The architecture was changed to a single-phase slice, and the change was reviewed as the plan was.
+DR15 closed with the two-phase slice, its drivers and the race and skew benches, which left the library together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR27
+     - The two-phase slice cannot reach the energy goal.
+       After extraction each phase carried about 2.9 fF a bit, of which 0.6 fF were clocked gates, and eight slices on the x2 driver drew 13.6 fJ per bit with data held at typ, 0.31 of the kit reference.
+     - high
+     - A static single-phase slice on one Metal3 spine track, chosen by a schematic study of four forms (``reports/latch_forms.md``).
+       The chosen form clocks four 0.15 um devices (CK_PIN_TBD at typ in the study).
+       Its gated clock G moves with CK while the slice holds a 0, so with D held low it draws HELD0_TBD a cycle against HELD1_TBD held high and TWO_PHASE_TBD for the two-phase schematic.
+       The gain over the two-phase slice comes from the single spine track and the single phase of the driver, so the clock wiring after extraction is held to at most 1.0 fF a bit.
+     - The ``[[spec]]`` row ``ck_wiring`` of ``signoff/uctile.toml``.
+       The comparison with the kit reference is not built yet (``plan:config:compare``).
+   * - DR28
+     - The published single-phase form is not robust at minimum clock devices.
+       Its master and slave share one clock NMOS, which ties the slave node to the master node whenever the master takes a 1.
+     - high
+     - The master's and the slave's clock NMOS are split, so no write fights a keeper.
+       A form is chosen only if it works at typ, slow, fast, fs and sf with 20 ps and 150 ps clock edges and in each of 30 mismatch samples at every corner.
+       In the study the shared form, derived here by the merging method of the paper, fails at every corner, and the split form passes every run and sample.
+     - ``tclsh study/latch_forms.tcl`` and ``tests/latch_forms.test``.
+       The ``[[spec]]`` row ``clock_edge_mismatch`` holds the extracted slice at the hold limit to 30 samples at typ.
+   * - DR29
+     - The clock-edge bench can never find a failing edge if the slice holds at every edge, so an open-ended row can never fail.
+     - medium
+     - The bench searches from the fastest characterised CK edge up to four times the CK ``max_transition`` of the Liberty and reports "at least the top" when every edge holds.
+       It adds a slow falling edge with D moving in the high phase, and the hold-limit case at ``max_transition`` runs with mismatch.
+       The derived form does not hold at every edge: with D rising 20 ps after a slow rising edge, G falls too late to shut the master, so the Liberty limits CK to 60 ps.
+     - The ``[[spec]]`` rows ``clock_edge_ratio``, ``clock_edge_fastest`` and ``clock_edge_mismatch``, and ``tests/clock_edge.test``.
+   * - DR34
+     - A form whose gated clock is conditioned on the data, G = !(CK & MB & (D | Q)), moves no node with CK while data is held, but G falls only after D rises.
+       A D that rises while CK is high after a captured 0 passes to Q.
+     - high
+     - Not chosen.
+       The study's function run moves D halfway through every high phase, which this form fails, and the characteriser counts Q switching before the edge as a failed probe.
+     - ``tclsh study/latch_forms.tcl`` (the conditioned-clock rows) and ``tests/char.test``.
+
+The figures in this table are from ``tclsh study/latch_forms.tcl`` at commit STUDY_COMMIT_TBD.

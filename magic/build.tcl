@@ -4,7 +4,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root magic unit_device.tcl]
 source [file join $root magic halo_test.tcl]
 source [file join $root magic dff.tcl]
-source [file join $root magic ckdrv.tcl]
 source [file join $root magic macro.tcl]
 source [file join $root magic cells.tcl]
 
@@ -50,7 +49,6 @@ proc build_cell {root name} {
     load $name -silent
     if {[dict exists $uctile_device_cells $name]} {
         set prediction [uctile::unit_device {*}[dict get $uctile_device_cells $name] {labels 1}]
-        uctile::ckdrv::remember $name $prediction
     } elseif {$name eq "uctile_halo_test"} {
         set prediction [uctile::halo_test]
     } else {

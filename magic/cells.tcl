@@ -8,11 +8,11 @@ set uctile_device_cells {
     uctile_pdev_tiled  {pmos 8.0 0.13 8 0.11 tiled}
 }
 
-# Devices of the clock driver slices, drawn as cells of their own so that
-# each driver places them and the drain-capacitance bench sees the last
-# stages: CKP's last stage (_n, _p), CKN's (_ckn_n, _ckn_p) and the first
-# inverter (_first_n, _first_p), which both styles share. The cells that
-# each drawing places, which the same run must draw first, are kept too.
+# Devices of the two-phase clock drivers, kept as cells of their own for
+# the drain-capacitance bench after the driver slices left with the
+# two-phase bit slice: CKP's last stage (_n, _p), CKN's (_ckn_n, _ckn_p)
+# and the first inverter (_first_n, _first_p). The cells that each drawing
+# places, which the same run must draw first, are kept too.
 source [file join [file dirname [file normalize [info script]]] template.tcl]
 set uctile_driver_devices {}
 set uctile_driver_first {}
@@ -29,8 +29,6 @@ foreach drive {x1 x2} {
         lassign [dict get [uctile::template::get driver_ckn] $drive] wn wp
         dict set uctile_driver_devices uctile_ckdrv_${style}_${drive}_ckn_n [list nmos $wn 0.13 $nn [uctile::template::get driver_d] $style]
         dict set uctile_driver_devices uctile_ckdrv_${style}_${drive}_ckn_p [list pmos $wp 0.13 $np [uctile::template::get driver_d] $style]
-        dict set uctile_cell_needs uctile_ckdrv_${style}_$drive [list uctile_ckdrv_${drive}_first_n uctile_ckdrv_${drive}_first_p \
-            {*}[lmap device {n p ckn_n ckn_p} {string cat uctile_ckdrv_${style}_${drive}_ $device}]]
     }
 }
 set uctile_device_cells [dict merge $uctile_device_cells $uctile_driver_devices $uctile_driver_first]
@@ -45,10 +43,6 @@ set uctile_halo_device {nmos 2.4 0.13 4 0.11 finger}
 set uctile_slice_cells {
     uctile_dff             uctile::dff
     uctile_dff_array       uctile::dff_array
-    uctile_ckdrv_finger_x1 {uctile::ckdrv finger x1}
-    uctile_ckdrv_finger_x2 {uctile::ckdrv finger x2}
-    uctile_ckdrv_tiled_x1  {uctile::ckdrv tiled x1}
-    uctile_ckdrv_tiled_x2  {uctile::ckdrv tiled x2}
 }
 
 # Refuse a garbled list, or a name that no procedure draws, taken from

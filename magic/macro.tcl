@@ -70,12 +70,12 @@ proc uctile::label_slice_pin {name shape x row} {
 }
 
 # Test array of four bit slices: two abutted bits in each row, each row
-# with its own spine pins
+# with its own spine pin
 proc uctile::dff_array {} {
     if {![info exists ::uctile::dff::pins]} {
         error "dff_array: draw uctile_dff first, so that its pins are known"
     }
-    foreach pin {D Q CKP CKN VDD VSS} {
+    foreach pin {D Q CK VDD VSS} {
         if {![dict exists $::uctile::dff::pins $pin]} {
             error "dff_array: uctile_dff has no pin $pin, so draw uctile_dff first"
         }
@@ -88,9 +88,7 @@ proc uctile::dff_array {} {
         }
     }
     foreach row {0 1} {
-        foreach phase {CKP CKN} {
-            label_slice_pin $phase$row [dict get $pins $phase] 0 $row
-        }
+        label_slice_pin CK$row [dict get $pins CK] 0 $row
     }
     foreach pin {D Q} {
         set bit 0

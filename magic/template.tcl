@@ -36,7 +36,7 @@ namespace eval uctile::template {
 
     # Sites and heights
     define site                0.48 "kit CoreSite width"
-    define bit_pitch_sites     16   "two chains of six devices in each row; the kit's sg13g2_dfrbpq_1 takes 27 sites"
+    define bit_pitch_sites     15   "twelve device columns: the eleven NMOS devices and the one break that their diffusion path needs, ten at 0.51 and the two clock columns at 0.57, with 0.21 of Activ between neighbouring slices; the kit's sg13g2_dfrbpq_1 takes 27 sites"
     define slice_height        3.78 "one CoreSite row"
     define driver_height       7.56 "the clock driver spans both rows of a macro"
     define grid                0.005 "kit manufacturing grid"
@@ -82,16 +82,15 @@ namespace eval uctile::template {
     # Clock spine and pins
     define spine_layer         metal3 "horizontal over every slice"
     define spine_band          {0.84 2.94} "rail halo plus M3.e from the block's pads"
-    define spine_tracks        {CKN 0.84 CKP 2.94} "the band edges on the 0.42 grid, as far apart as the band allows because the phases swing in opposite directions; CKN beside the NMOS clock pads, CKP beside the PMOS ones"
-    define race_skew_bound_ps  60   "largest skew between CKP and CKN that a driver may give at any bit: under half the least race margin of the extracted bit slice, 136 ps at fast_1p32V_m40C in case d1_rise_late_30ps (tclsh benches/race.tcl uctile_dff under signoff run signoff/uctile.toml at commit 2e2ac5f), with room for layout changes"
+    define spine_tracks        {CK 0.84} "the lower band edge on the 0.42 grid, under the NMOS clock gates: one contact there takes its vias straight up to the spine, and the PMOS clock gates, at the bottom of their band, are reached by 0.77 of poly"
+    define spine_free_track    2.94 "the upper band edge on the 0.42 grid, kept free of the bit slice's Metal3 for RESET_B and SE of the reset and scan slices"
     define pin_layer           metal2 "vertical, so the router reaches the pins from Metal3"
-    define pin_tracks          {D 0.72 Q 4.08} "site centres of the bit slice, over the D gate and the Q strip"
+    define pin_tracks          {D 1.68 Q 6.96} "site centres of the bit slice, D beside the contact of its NMOS gate and Q over the Q strips at the right edge"
 
     # Clock driver slices: NMOS and PMOS W (um) of each stage at each drive
     define driver_first        {x1 {0.6 0.9} x2 {1.2 1.8}} "inverter from CK to the input of CKP's last stage"
     define driver_ckp          {x1 {1.2 1.8} x2 {2.4 3.6}} "last stage of CKP: 4 or 8 bit slices on the spine of both rows"
-    define driver_ckn          {x1 {0.6 0.9} x2 {1.2 1.8}} "last stage of CKN, driven by CK itself: half the size of CKP's, so that it is slower by about the first inverter's delay and the phases cross within race_skew_bound_ps (schematic at typ, slow and fast)"
+    define driver_ckn          {x1 {0.6 0.9} x2 {1.2 1.8}} "last stage of CKN, driven by CK itself: half the size of CKP's, so that it is slower by about the first inverter's delay (schematic at typ, slow and fast)"
     define driver_units        {finger {x1 {1 1 1 1} x2 {2 2 1 1}} tiled {x1 {2 2 1 1} x2 {4 4 2 2}}} "units of CKP's NMOS and PMOS and of CKN's NMOS and PMOS; a tiled unit has fingers of at least 0.30 um, so CKN's x1 stage has one unit"
     define driver_d            0.11 "drain contact distance of the driver devices (Cnt.f)"
-    define driver_local_track  1.74 "Metal3 track of a driver row between the spine tracks, from a rail centre"
 }

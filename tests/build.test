@@ -96,8 +96,6 @@ foreach {name value message} {
         {build: UCTILE_CELLS is not a list of cell names: '"uctile_dff'}
     blank             {  }
         {build: UCTILE_CELLS names no cell, so unset it to build every cell}
-    driver_alone      uctile_ckdrv_finger_x1
-        {build: uctile_ckdrv_finger_x1 places uctile_ckdrv_x1_first_n, which UCTILE_CELLS must name before it}
     array_before_dff  {uctile_dff_array uctile_dff}
         {build: uctile_dff_array places uctile_dff, which UCTILE_CELLS must name before it}
     halo_without_dff  uctile_halo_test
@@ -130,8 +128,8 @@ foreach {name value message} {
         {views: UCTILE_VIEW_CELLS is not a list of cell names: '"uctile_dff'}
     blank             {  }
         {views: UCTILE_VIEW_CELLS names no cell}
-    not_built         {uctile_dff uctile_ckdrv_finger_x1}
-        {views: uctile_ckdrv_finger_x1 refused: build/mag/uctile_ckdrv_finger_x1.mag does not exist, so run make first}
+    not_built         {uctile_dff uctile_ndev_tiled}
+        {views: uctile_ndev_tiled refused: build/mag/uctile_ndev_tiled.mag does not exist, so run make first}
     no_boundary       uctile_ndev_finger
         {views: uctile_ndev_finger refused: uctile_ndev_finger has no FIXED_BBOX in build/mag/uctile_ndev_finger.mag, so its drawing must call uctile::set_boundary}
 } {
@@ -142,7 +140,7 @@ foreach {name value message} {
 
 test build-3.no_pininfo {refuse a cell whose schematic has no PININFO, with build untouched} -body {
     set channel [open [file join $copy cells uctile_dff.cdl] w]
-    puts $channel ".SUBCKT uctile_dff D CKP CKN Q VDD VSS\n.ENDS"
+    puts $channel ".SUBCKT uctile_dff D CK Q VDD VSS\n.ENDS"
     close $channel
     run_script $copy views.tcl UCTILE_VIEW_CELLS uctile_dff views:
 } -result [list 1 {{views: uctile_dff refused: cells/uctile_dff.cdl has no *.PININFO line under .SUBCKT uctile_dff}} 1]

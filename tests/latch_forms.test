@@ -7,107 +7,238 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root study latch_forms.tcl]
 namespace import uctile::latch_study::*
 
-proc row {form corner margin} {
-    dict create form $form corner $corner margin_ps $margin
+# A row of the study with the figures that the choice reads
+proc row {form corner edge args} {
+    dict merge [dict create form $form corner $corner edge_ps $edge function_failures 0 \
+        samples 30 samples_working 30 held0_fj 1.0 held1_fj 1.0] [dict create {*}$args]
 }
 
-puts "latch_forms.test: clock charge"
-test latch_forms-1.1 {the charge drawn is the negated source integral, in fC} -body {
-    format %.3f [pin_charge "q_ckp_1 = -9e-16\nq_ckp_2 = -9e-16" {q_ckp_1 q_ckp_2}]
-} -result 0.900
+proc form {name single} {
+    dict create name $name single $single
+}
 
-test latch_forms-1.2 {unequal cycles are averaged, in either order} -body {
-    list [format %.3f [pin_charge "q_a = -5e-16\nq_b = -1.1e-15" {q_a q_b}]] \
-        [format %.3f [pin_charge "q_a = -1.1e-15\nq_b = -5e-16" {q_a q_b}]]
-} -result {0.800 0.800}
+# Measures of a function run with Q at the expected rail, then edited
+proc checks_output {vdd {changes {}}} {
+    set lines {}
+    set index 0
+    foreach {time expected} [dict get [function_plan] checks] {
+        set value [expr {$expected * $vdd}]
+        if {[dict exists $changes $index]} {
+            set value [dict get $changes $index]
+        }
+        lappend lines "check_$index = $value"
+        incr index
+    }
+    join $lines \n
+}
 
-test latch_forms-1.3 {charge given back to the source comes out negative} -body {
-    format %.3f [pin_charge "q_a = 2e-16\nq_b = 4e-16" {q_a q_b}]
-} -result -0.300
+puts "latch_forms.test: the function plan"
+set plan [function_plan]
 
-test latch_forms-1.4 {a missing measure fails} -body {
-    pin_charge "q_ckp_1 = -9e-16" {q_ckp_1 q_ckp_2}
-} -returnCodes error -result {ngspice: no value for q_ckp_2}
+test latch_forms-1.1 {the plan checks Q 23 times: twice a capture, four times in each stop, and after each} -body {
+    expr {[llength [dict get $plan checks]] / 2}
+} -result 23
 
-test latch_forms-1.5 {a garbled measure fails} -body {
-    pin_charge "q_ckp_1 = -9e-16\nq_ckp_2 = failed" {q_ckp_1 q_ckp_2}
-} -returnCodes error -result {ngspice: q_ckp_2 must be a finite decimal number, got "failed"}
+test latch_forms-1.2 {the captures take every data transition: 1 to 0, 0 to 0, 0 to 1 and 1 to 1} -body {
+    set values {}
+    foreach {time value} [lrange [dict get $plan checks] 0 23] {
+        lappend values $value
+    }
+    set seen {}
+    foreach first [lrange $values 0 end-2] second [lrange $values 2 end] {
+        dict set seen $first$second 1
+    }
+    lsort [dict keys $seen]
+} -result {00 01 10 11}
 
-test latch_forms-1.6 {no measure named fails} -body {
-    pin_charge "q_ckp_1 = -9e-16" {}
-} -returnCodes error -result {latch study: no charge measures named}
+test latch_forms-1.3 {the clock stops high and low for 1 us each} -body {
+    set clock [dict get $plan clock]
+    set gaps {}
+    foreach {time level} [lrange $clock 0 end-2] {after next} [lrange $clock 2 end] {
+        if {$after - $time > 100} {
+            lappend gaps [format %.0f [expr {$after - $time}]] $level
+        }
+    }
+    set gaps
+} -result {1000 1 1000 0}
 
-test latch_forms-1.7 {a delay is given in ps, and a missing one fails} -body {
-    list [format %.1f [picoseconds "tcq_rise = 1.902e-10" tcq_rise]] \
-        [catch {picoseconds "tcq_fall = 1e-10" tcq_rise}]
-} -result {190.2 1}
+test latch_forms-1.4 {D never moves within 1 ns before a rising edge or 0.5 ns after it} -body {
+    set close 0
+    foreach {edge level} [dict get $plan clock] {
+        if {!$level} {
+            continue
+        }
+        foreach {time value} [dict get $plan data] {
+            if {$time > $edge - 1.0 + 1e-9 && $time < $edge + 0.5} {
+                incr close
+            }
+        }
+    }
+    set close
+} -result 0
 
-puts "latch_forms.test: the charge deck"
-set deck [charge_deck header.spice cell.spice uctile_dff {D CKP CKN Q VDD VSS} 1.2 1]
+test latch_forms-1.5 {D moves three times in each stop while Q must hold} -body {
+    set moves 0
+    foreach {time value} [dict get $plan data] {
+        if {$time > 100} {
+            incr moves
+        }
+    }
+    set moves
+} -result 6
 
-test latch_forms-2.1 {each pin is integrated over its high phase from one ramp before its rising edge} -body {
-    regexp -all -inline -line {^meas tran q_\S+ integ .*$} $deck
-} -result {{meas tran q_ckp_1 integ i(Vckp) from=4450.0p to=5450.0p} {meas tran q_ckn_1 integ i(Vckn) from=5450.0p to=6450.0p} {meas tran q_ckp_2 integ i(Vckp) from=6450.0p to=7450.0p} {meas tran q_ckn_2 integ i(Vckn) from=7450.0p to=8450.0p}}
+puts "latch_forms.test: reading a function run"
+test latch_forms-2.1 {Q at its rails passes every check} -body {
+    function_failures [checks_output 1.2] 1.2
+} -result 0
 
-test latch_forms-2.2 {each window ends before its pin starts to fall} -body {
-    set wave [regexp -inline -line {^Vckp ckp 0 pwl.*$} $deck]
-    list [string match {*5475.000p 1.2 5525.000p 0*} $wave] [string match {*7475.000p 1.2 7525.000p 0*} $wave]
+test latch_forms-2.2 {a one just under 90 % of VDD fails, just over passes} -body {
+    set one [lsearch -exact [lmap {time value} [dict get $plan checks] {set value}] 1]
+    list [function_failures [checks_output 1.2 [dict create $one 1.079]] 1.2] \
+        [function_failures [checks_output 1.2 [dict create $one 1.081]] 1.2]
+} -result {1 0}
+
+test latch_forms-2.3 {a zero just over 10 % of VDD fails, just under passes} -body {
+    set zero [lsearch -exact [lmap {time value} [dict get $plan checks] {set value}] 0]
+    list [function_failures [checks_output 1.2 [dict create $zero 0.121]] 1.2] \
+        [function_failures [checks_output 1.2 [dict create $zero 0.119]] 1.2]
+} -result {1 0}
+
+test latch_forms-2.4 {a missing check fails} -body {
+    function_failures [join [lrange [split [checks_output 1.2] \n] 0 end-1] \n] 1.2
+} -returnCodes error -result {ngspice: no value for check_22}
+
+test latch_forms-2.5 {a garbled check fails} -body {
+    function_failures [checks_output 1.2 [dict create 3 1.2V]] 1.2
+} -returnCodes error -result {ngspice: check_3 must be a finite decimal number, got "1.2V"}
+
+puts "latch_forms.test: energy and constraints"
+test latch_forms-3.1 {energy per cycle is VDD times the charge of the supply and the clock, per cycle} -body {
+    set output "supply = -4e-15\nck_0 = -1e-15\nck_1 = -1e-15\nck_2 = -1.2e-15\nck_3 = -0.8e-15"
+    set energy [cycle_energy $output ck 1.2]
+    list [format %.3f [dict get $energy energy_fj]] [format %.3f [dict get $energy pin_ff ck]]
+} -result {2.400 0.833}
+
+test latch_forms-3.2 {two phases give a capacitance each, in either order of their charges} -body {
+    set first "supply = 0\nckp_0 = -1e-15\nckn_0 = -2e-15\nckp_1 = -1e-15\nckn_1 = -2e-15\nckp_2 = -1e-15\nckn_2 = -2e-15\nckp_3 = -1e-15\nckn_3 = -2e-15"
+    set second [string map {ckp_ ckx_ ckn_ ckp_} $first]
+    set second [string map {ckx_ ckn_} $second]
+    list [lmap {net value} [dict get [cycle_energy $first {ckp ckn} 1.0] pin_ff] {format %s=%.1f $net $value}] \
+        [lmap {net value} [dict get [cycle_energy $second {ckp ckn} 1.0] pin_ff] {format %s=%.1f $net $value}]
+} -result {{ckp=1.0 ckn=2.0} {ckp=2.0 ckn=1.0}}
+
+test latch_forms-3.3 {a missing clock charge fails} -body {
+    cycle_energy "supply = -4e-15\nck_0 = -1e-15\nck_1 = -1e-15\nck_2 = -1e-15" ck 1.2
+} -returnCodes error -result {ngspice: no value for ck_3}
+
+test latch_forms-3.4 {an unknown energy mode fails} -body {
+    energy_deck {} 20 held
+} -returnCodes error -result {latch study: an energy run is held0, held1 or toggling, not 'held'}
+
+test latch_forms-3.5 {a search gives ps, a search that stopped gives its error, a missing one fails} -body {
+    list [format %.1f [dict get [constraint_figure "setup_rise_0_0 = 2.5e-10" setup_rise_0_0] ps]] \
+        [dict get [constraint_figure "Error: Q does not switch in the reference run of hold_rise_0_0" hold_rise_0_0] failed] \
+        [catch {constraint_figure "reference_setup_rise_0_0 = 1e-10" setup_rise_0_0}]
+} -result {250.0 {Error: Q does not switch in the reference run of hold_rise_0_0} 1}
+
+puts "latch_forms.test: passing and the choice"
+test latch_forms-4.1 {a form with one failing sample or one failing run does not pass} -body {
+    list [passes [list [row a typ 20] [row a typ 150 samples_working 29]] a] \
+        [passes [list [row a typ 20 function_failures 2] [row a typ 150]] a] \
+        [passes [list [row a typ 20] [row a typ 150]] a]
+} -result {0 0 1}
+
+test latch_forms-4.2 {a form with no rows fails} -body {
+    passes [list [row a typ 20]] b
+} -returnCodes error -result {latch study: no rows of form b}
+
+test latch_forms-4.3 {the passing single-phase form of least held energy is chosen, in either order} -body {
+    set rows [list [row a typ_1p20V_25C 20 held0_fj 1.4 held1_fj 1.5] [row b typ_1p20V_25C 20 held0_fj 1.6 held1_fj 1.2]]
+    list [choose $rows [list [form a 1] [form b 1]]] [choose [lreverse $rows] [list [form b 1] [form a 1]]]
+} -result {a a}
+
+test latch_forms-4.4 {the larger of the held figures counts} -body {
+    set rows [list [row a typ_1p20V_25C 20 held0_fj 4.5 held1_fj 0.1] [row b typ_1p20V_25C 20 held0_fj 1.6 held1_fj 1.6]]
+    choose $rows [list [form a 1] [form b 1]]
+} -result b
+
+test latch_forms-4.5 {a failing form and the two-phase form are never chosen} -body {
+    set rows [list [row a typ_1p20V_25C 20 held0_fj 0.5 samples_working 29] [row b typ_1p20V_25C 20 held0_fj 0.1] \
+        [row c typ_1p20V_25C 20 held0_fj 1.6]]
+    list [choose $rows [list [form a 1] [form b 0] [form c 1]]] [choose [lrange $rows 0 1] [list [form a 1] [form b 0]]]
+} -result {c {}}
+
+puts "latch_forms.test: decks"
+set setup [dict create header header.spice netlist cell.spice cell uctile_dff order {D CK Q VDD VSS} vdd 1.2]
+set two [dict replace $setup order {D CKP CKN Q VDD VSS}]
+
+test latch_forms-5.1 {a mismatch run sets its seed before the models} -body {
+    set deck [split [function_deck $setup 20 7] \n]
+    list [lindex $deck 1] [lindex $deck 2]
+} -result {{.options seed=7} {.include header.spice}}
+
+test latch_forms-5.2 {each CKN charge is taken over its own high phase, half a period after CKP's} -body {
+    set deck [energy_deck $two 20 held0]
+    regexp -all -inline -line {^meas tran ck._0 .*$} $deck
+} -result {{meas tran ckp_0 integ i(vckp) from=9.96667n to=11.9667n} {meas tran ckn_0 integ i(vckn) from=11.9667n to=13.9667n}}
+
+test latch_forms-5.3 {a single-phase deck has one clock source} -body {
+    llength [regexp -all -inline -line {^Vck\S* } [energy_deck $setup 150 toggling]]
+} -result 1
+
+# Simulate the product schematic at typ. With D held high no node but
+# CK moves, so the held energy is the clock pin capacitance times VDD
+# squared, and that capacitance does not depend on the edge.
+puts "latch_forms.test: the product schematic at typ in ngspice"
+set folder [file join $root build tests latch_forms]
+file delete -force $folder
+file mkdir $folder
+set channel [open [file join $root cells uctile_dff.cdl] r]
+set text [uctile::ngspice::cdl_to_spice [read $channel]]
+close $channel
+set netlist [uctile::latch_study::write_text [file join $folder uctile_dff.spice] $text]
+set header [uctile::latch_study::write_text [file join $folder header.spice] [uctile::ngspice::header typ_1p20V_25C]]
+set real [dict create header $header netlist $netlist cell uctile_dff \
+    order [uctile::ngspice::ports $text uctile_dff {D CK Q VDD VSS}] vdd 1.2]
+set outputs [uctile::ngspice::run_all [list \
+    [list [file join $folder fast] fast [energy_deck $real 20 held1]] \
+    [list [file join $folder slow] slow [energy_deck $real 150 held1]]] 2]
+set fast [cycle_energy [dict get $outputs fast] ck 1.2]
+set slow [cycle_energy [dict get $outputs slow] ck 1.2]
+
+# An ideal 1 fF capacitor on CK must read as 1 fF at both edges
+set ideal [uctile::latch_study::write_text [file join $folder capacitor.spice] \
+    ".subckt capacitor D CK Q VDD VSS\nC1 CK VSS 1f\nR1 Q VSS 1k\n.ends capacitor"]
+set reference [dict replace $real netlist $ideal cell capacitor]
+set outputs [uctile::ngspice::run_all [list \
+    [list [file join $folder ideal_fast] ideal_fast [energy_deck $reference 20 held1]] \
+    [list [file join $folder ideal_slow] ideal_slow [energy_deck $reference 150 held1]]] 2]
+
+test latch_forms-6.0 {an ideal 1 fF capacitor on CK reads within 2 % of 1 fF at 20 ps and 150 ps edges} -body {
+    lmap name {ideal_fast ideal_slow} {
+        expr {abs([dict get [cycle_energy [dict get $outputs $name] ck 1.2] pin_ff ck] - 1.0) < 0.02}
+    }
 } -result {1 1}
+puts "latch_forms.test: CK [format %.3f [dict get $fast pin_ff ck]] fF at 20 ps, [format %.3f [dict get $slow pin_ff ck]] fF at 150 ps, held energy [format %.3f [dict get $fast energy_fj]] fJ"
 
-test latch_forms-2.3 {CK to Q is timed at the measured edges, Q falling then rising} -body {
-    regexp -all -inline -line {^meas tran tcq_\S+ .*$} $deck
-} -result {{meas tran tcq_fall trig v(ckp) val=0.6 td=3500p rise=1 targ v(q) val=0.6 td=3500p fall=1} {meas tran tcq_rise trig v(ckp) val=0.6 td=5500p rise=1 targ v(q) val=0.6 td=5500p rise=1}}
+# A gate's charge over a full swing does not depend on its edge
+test latch_forms-6.1 {the CK capacitance at 20 ps and 150 ps edges agrees within 10 %} -body {
+    expr {abs([dict get $fast pin_ff ck] / [dict get $slow pin_ff ck] - 1) < 0.1}
+} -result 1
 
-test latch_forms-2.4 {D toggles midway through the low phases, so the measured edges capture 0 and then 1} -body {
-    regexp -inline -line {^Vd d 0 pwl.*$} $deck
-} -result {{Vd d 0 pwl(0.000p 0 1990.000p 0 2010.000p 1.2 3990.000p 1.2 4010.000p 0 5990.000p 0 6010.000p 1.2 7990.000p 1.2 8010.000p 0 8500.000p 0)}}
+test latch_forms-6.2 {the energy with D held high is within 10 % of the CK capacitance times VDD squared} -body {
+    expr {abs([dict get $fast energy_fj] / ([dict get $fast pin_ff ck] * 1.44) - 1) < 0.1}
+} -result 1
 
-test latch_forms-2.5 {with D held, D stays low and no delay is measured} -body {
-    set held [charge_deck header.spice cell.spice uctile_dff {D CKP CKN Q VDD VSS} 1.2 0]
-    list [regexp -inline -line {^Vd d 0 pwl.*$} $held] [regexp -all -line {^meas tran tcq_} $held]
-} -result {{{Vd d 0 pwl(0.000p 0 8500.000p 0)}} 0}
-
-puts "latch_forms.test: least margins and the comparison"
-test latch_forms-3.1 {a failing case sets the margin to 0} -body {
-    set found [least_margin [dict create a {result found margin_ps 80 flips_ps 81 steps 9} \
-        b {result fails margin_ps 0 flips_ps 0 steps 1}]]
-    list [dict get $found name] [dict get $found margin_ps] [dict get $found failing]
-} -result {b 0 1}
-
-test latch_forms-3.2 {the least found case gives its margin} -body {
-    set found [least_margin [dict create a {result found margin_ps 80 flips_ps 81 steps 9} \
-        b {result at_least margin_ps 750 flips_ps {} steps 17}]]
-    list [dict get $found name] [dict get $found margin_ps] [dict get $found failing]
-} -result {a 80 0}
-
-test latch_forms-3.3 {the larger margin wins its corner, in either order} -body {
-    list [larger_margin [list [row C2MOS typ 118] [row TG typ 81] [row C2MOS slow 100] [row TG slow 112]]] \
-        [larger_margin [list [row TG typ 81] [row C2MOS typ 118] [row TG slow 112] [row C2MOS slow 100]]]
-} -result {{C2MOS 1 TG 1} {TG 1 C2MOS 1}}
-
-test latch_forms-3.4 {equal margins count for neither form} -body {
-    larger_margin [list [row C2MOS typ 81] [row TG typ 81]]
-} -result {C2MOS 0 TG 0}
-
-test latch_forms-3.5 {a corner with one form fails} -body {
-    larger_margin [list [row C2MOS typ 81] [row TG typ 81] [row C2MOS slow 90]]
-} -returnCodes error -result {latch study: corner slow has 1 forms, not 2}
-
-test latch_forms-3.6 {a garbled margin fails} -body {
-    larger_margin [list [row C2MOS typ 8l] [row TG typ 81]]
-} -returnCodes error -result {latch study: the margin of C2MOS at typ must be a whole number of at least 0, got "8l"}
-
-test latch_forms-3.7 {a margin of 0 is taken, one of -1 or with a leading zero fails} -body {
-    list [larger_margin [list [row C2MOS typ 0] [row TG typ 1]]] \
-        [catch {larger_margin [list [row C2MOS typ -1] [row TG typ 81]]} one] $one \
-        [catch {larger_margin [list [row C2MOS typ 81] [row TG typ 081]]} two] $two
-} -result {{C2MOS 0 TG 1} 1 {latch study: the margin of C2MOS at typ must be a whole number of at least 0, got "-1"} 1 {latch study: the margin of TG at typ must be a whole number of at least 0, got "081", whose leading zero Tcl reads as octal}}
-
-test latch_forms-4.1 {the alternative form has the bench's ports} -body {
-    set channel [open [file join $root study uctile_dff_tg.spice] r]
-    set text [read $channel]
-    close $channel
-    uctile::race::ports $text uctile_dff_tg
-} -result {D CKP CKN Q VDD VSS}
+test latch_forms-6.3 {the CK capacitance is within a factor of 1.5 of the gate oxide of the four clocked devices} -body {
+    # Oxide of the kit's model cards: toxo 2.2404 nm (NMOS) and 1.9704 nm
+    # (PMOS), epsroxo 3.9, over 0.15 x 0.13 um for each device
+    set epsilon [expr {3.9 * 8.854e-3}]
+    set area [expr {0.15 * 0.13}]
+    set hand [expr {2 * $area * $epsilon / 2.2404e-3 + 2 * $area * $epsilon / 1.9704e-3}]
+    set ratio [expr {[dict get $fast pin_ff ck] / $hand}]
+    puts "latch_forms.test: hand estimate [format %.3f $hand] fF, ratio [format %.2f $ratio]"
+    expr {$ratio > 1 / 1.5 && $ratio < 1.5}
+} -result 1
 
 cleanupTests

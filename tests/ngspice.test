@@ -99,6 +99,22 @@ foreach {corner process vdd temp extreme} {
     } -result {1 1 1 1}
 }
 
+test ngspice-2.skewed {the skewed study corners take their own process sections} -body {
+    lmap corner {fs_1p08V_125C sf_1p08V_125C} {
+        expr {".lib [file join $models cornerMOSlv.lib] mos_[string range $corner 0 1]" in [split [uctile::ngspice::header $corner] \n]}
+    }
+} -result {1 1}
+
+test ngspice-2.mismatch {mismatch takes the mismatch section of the MOS models only} -body {
+    set lines [split [uctile::ngspice::header slow_1p08V_125C 1] \n]
+    list [expr {".lib [file join $models cornerMOSlv.lib] mos_ss_mismatch" in $lines}] \
+        [expr {".lib [file join $models cornerMOShv.lib] mos_ss" in $lines}]
+} -result {1 1}
+
+test ngspice-2.mismatch_garbled {a mismatch flag other than 0 or 1 fails} -body {
+    uctile::ngspice::header typ_1p20V_25C yes
+} -returnCodes error -result {ngspice: mismatch is 0 or 1, not 'yes'}
+
 test ngspice-2.unknown {an unknown corner fails} -body {
     uctile::ngspice::header nocorner
 } -returnCodes error -match glob -result {ngspice: unknown corner 'nocorner', expected one of typ_1p20V_25C, *}

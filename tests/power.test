@@ -248,25 +248,21 @@ proc table_at {index values at where} {
     }
 }
 
-# Fraction of the clock period in which a when condition holds. The
-# driver makes CKN the complement of CKP, so only two states occur: CKP
-# high for the duty of the clock, and CKN high for the rest. Note that
-# OpenSTA weighs CKP and CKN as independent signals, which gives a when
-# of one level of each a quarter of the period instead of a half.
+# Fraction of the clock period in which a when condition holds: CK is
+# high for the duty of the clock and low for the rest
 proc when_weight {when duty where} {
     set high ""
     set low ""
     set previous ""
     foreach token [regexp -all -inline {[A-Za-z_]\w*|\S} $when] {
         switch -- $token {
-            CKP {set kind operand; set high_text 1; set low_text 0}
-            CKN {set kind operand; set high_text 0; set low_text 1}
+            CK {set kind operand; set high_text 1; set low_text 0}
             ! - ( {set kind opening; set high_text $token; set low_text $token}
             ) {set kind closing; set high_text $token; set low_text $token}
             & - * {set kind binary; set high_text &&; set low_text &&}
             | - + {set kind binary; set high_text ||; set low_text ||}
             default {
-                error "power: $where when \"$when\" has '$token', and only CKP, CKN, !, &, *, |, + and parentheses are weighed"
+                error "power: $where when \"$when\" has '$token', and only CK, !, &, *, |, + and parentheses are weighed"
             }
         }
 
@@ -397,10 +393,43 @@ if {[catch {exec sta -version} version]} {
 }
 puts "power.test: sta $version"
 
+# Refuse a built Liberty or LEF that does not hold the single-phase slice,
+# whose pins are D, CK and Q
+proc built_slice {path} {
+    if {![file readable $path]} {
+        error "power: $path is missing, so the register cannot be linked"
+    }
+    if {[file extension $path] eq ".lef"} {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        set pins [regexp -all -inline -line {^\s*PIN\s+(\S+)\s*$} $text]
+        set pins [lsort [lmap {- pin} $pins {set pin}]]
+        set wanted {CK D Q VDD VSS}
+    } else {
+        set libraries [liberty_groups [liberty_text $path] library]
+        set cell [liberty_group [lindex $libraries 1] cell uctile_dff $path]
+        set pins [lsort [lmap {pin -} [liberty_groups $cell pin] {set pin}]]
+        set wanted {CK D Q}
+    }
+    if {$pins ne $wanted} {
+        error "power: $path gives uctile_dff the pins [join $pins {, }], not [join $wanted {, }] of the single-phase slice"
+    }
+    return $path
+}
+
+test power-1.built_two_phase {a built Liberty of the two-phase slice is refused} -body {
+    built_slice [fixture_derived two_phase {pin \(CK\)} {pin (CKP)}]
+} -returnCodes error -match glob -result {power: *two_phase.lib gives uctile_dff the pins CKP, D, Q, not CK, D, Q of the single-phase slice}
+
+test power-1.built_missing {a missing built Liberty is refused} -body {
+    built_slice [file join $scratch missing.lib]
+} -returnCodes error -match glob -result {power: *missing.lib is missing, so the register cannot be linked}
+
 puts "power.test: the register on each corner library"
 foreach {corner name} $corners {
     test power-1.$corner "OpenSTA reports the register's power on $name without a warning" -body {
-        set library [file join $root build lib uctile_$name.lib]
+        set library [built_slice [file join $root build lib uctile_$name.lib]]
         set report [power_read [sta_run $corner [commands $library [list [data_activity $d_activity]]]]]
         puts [format "power.test: %s total %.6e W, internal %.6e W, switching %.6e W, leakage %.6e W" \
             $name [dict get $report total] [dict get $report internal] \
@@ -409,7 +438,7 @@ foreach {corner name} $corners {
         # Check every instance and the sum of their totals
         set problems {}
         set instances [dict get $report instances]
-        if {[lsort [dict keys $instances]] ne {bit0 bit1 bit2 bit3 driver}} {
+        if {[lsort [dict keys $instances]] ne {bit0 bit1 bit2 bit3}} {
             lappend problems "instances [lsort [dict keys $instances]]"
         }
         set sum 0.0
@@ -435,10 +464,8 @@ foreach {corner name} $corners {
 set technology [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
 proc openroad_power {name library} {
     global root technology d_activity
-    set lines [list [list read_lef $technology]]
-    foreach cell {uctile_dff uctile_ckdrv_finger_x1 uctile_ckdrv_finger_x2 uctile_ckdrv_tiled_x1 uctile_ckdrv_tiled_x2} {
-        lappend lines [list read_lef [file join $root build lef $cell.lef]]
-    }
+    set lines [list [list read_lef $technology] \
+        [list read_lef [built_slice [file join $root build lef uctile_dff.lef]]]]
     lappend lines "puts power-report-start" {*}[commands $library [list [data_activity $d_activity]]]
     set output [sta_run $name $lines openroad]
     set line [flagged $output]
@@ -455,7 +482,7 @@ proc openroad_power {name library} {
 puts "power.test: the register on each corner library in OpenROAD"
 foreach {corner name} $corners {
     test power-1.openroad_$corner "OpenROAD reports the register's power on $name without a warning" -body {
-        set report [openroad_power openroad_$corner [file join $root build lib uctile_$name.lib]]
+        set report [openroad_power openroad_$corner [built_slice [file join $root build lib uctile_$name.lib]]]
         puts [format "power.test: OpenROAD %s total %.6e W, internal %.6e W" \
             $name [dict get $report total] [dict get $report internal]]
         expr {[dict get $report total] > 0}
@@ -468,7 +495,7 @@ test power-1.openroad_net_transition {OpenROAD on power templates over input_net
 
 puts "power.test: internal power of pin D against its tables"
 test power-2.1 "the internal power grows by four bits of D's energy at $d_activity transitions a period" -body {
-    set library [file join $root build lib uctile_typ_1p20V_25C.lib]
+    set library [built_slice [file join $root build lib uctile_typ_1p20V_25C.lib]]
     set hand [d_energy $library $d_transition_ns $clock_duty]
 
     # Hold Q's activity, which OpenSTA would otherwise take from D, so that
@@ -512,7 +539,7 @@ set sample [join {
     {     Internal    Switching      Leakage        Total}
     {        Power        Power        Power        Power (Watts)}
     {----------------------------------------------------}
-    { 2.618973e-06 3.185211e-06 1.679850e-10 5.804352e-06 driver}
+    { 2.618973e-06 3.185211e-06 1.679850e-10 5.804352e-06 bit1}
     { 1.345508e-07 7.200001e-08 1.018502e-10 2.066526e-07 bit0}
 } \n]
 set total_line {Total                3.157176e-06 3.473211e-06 5.753859e-10 6.630963e-06 100.0%}
@@ -525,7 +552,7 @@ proc sample_total {line} {
 test power-3.1 {a whole report is read} -body {
     set report [power_read $sample]
     list [dict get $report total] [dict get $report internal] [lsort [dict keys [dict get $report instances]]]
-} -result {6.630963e-6 3.157176e-6 {bit0 driver}}
+} -result {6.630963e-6 3.157176e-6 {bit0 bit1}}
 
 test power-3.2 {the least positive total is read} -body {
     dict get [power_read [sample_total {Total 0 0 0 1e-30 100.0%}]] total
@@ -608,12 +635,12 @@ foreach {name transition} {below 0.0099 above 0.3001} {
 }
 
 test power-5.when {a when condition weighs the energy of D} -body {
-    set library [fixture_axis when_master input_transition_time {(pin \(D\) \{[^{}]*internal_power \(\) \{)} {\1 when : "!CKP \& CKN";}]
+    set library [fixture_axis when_master input_transition_time {(pin \(D\) \{[^{}]*internal_power \(\) \{)} {\1 when : "!CK";}]
     set energy [d_energy $library 0.1 0.3]
     list [format %.6g [dict get $energy energy]] [lindex [dict get $energy states] 0 0]
-} -result {0.00363276 {!CKP & CKN}}
+} -result {0.00363276 !CK}
 
-set weighed {and only CKP, CKN, !, &, \*, |, + and parentheses are weighed}
+set weighed {and only CK, !, &, \*, |, + and parentheses are weighed}
 foreach {name pattern replacement message} [list \
     net_transition {} {} \
         "power: * pin D internal_power 1 rise_power template power_template_2 does not run over input_transition_time alone" \
@@ -621,8 +648,8 @@ foreach {name pattern replacement message} [list \
         "power: * cell uctile_dff pin D has no internal_power group" \
     units {capacitive_load_unit \(1, pf\)} {capacitive_load_unit (1, ff)} \
         "power: * does not give capacitive_load_unit (1, pf) and voltage_unit 1V, so its energies are not in pJ" \
-    data_when {(pin \(D\) \{[^{}]*internal_power \(\) \{)} {\1 when : "D \& CKP";} \
-        "power: * pin D internal_power 1 when \"D & CKP\" has 'D', $weighed" \
+    data_when {(pin \(D\) \{[^{}]*internal_power \(\) \{)} {\1 when : "D \& CK";} \
+        "power: * pin D internal_power 1 when \"D & CK\" has 'D', $weighed" \
     two_rows {values \("0.005, 0.004"\)} {values ("0.005, 0.004", "0.005, 0.004")} \
         "power: * pin D internal_power 1 rise_power is not a table of one index_1 and one row of values" \
     word {values \("0.005, 0.004"\)} {values ("0.005, abc")} \
@@ -659,15 +686,14 @@ foreach {name grown expected result} {
 
 puts "power.test: weights of when conditions"
 foreach {name when duty expected} {
-    master {!CKP & CKN} 0.5 0.500
-    slave {CKP & !CKN} 0.5 0.500
-    high {CKP} 0.3 0.300
-    low {CKN} 0.3 0.700
-    low_master {!CKP & CKN} 0.3 0.700
-    side_by_side {CKP CKN} 0.5 0.000
-    either {CKP | CKN} 0.5 1.000
-    star_plus {CKP * !CKN + CKN} 0.3 1.000
-    parentheses {!(CKP)} 0.3 0.700
+    master {!CK} 0.5 0.500
+    slave {CK} 0.5 0.500
+    high {CK} 0.3 0.300
+    low {!CK} 0.3 0.700
+    side_by_side {CK !CK} 0.5 0.000
+    either {CK | !CK} 0.3 1.000
+    star_plus {CK * CK + !CK} 0.3 1.000
+    parentheses {!(CK)} 0.3 0.700
 } {
     test power-6.$name "the weight of when \"$when\" at a duty of $duty" -body {
         format %.3f [when_weight $when $duty test]
@@ -675,9 +701,10 @@ foreach {name when duty expected} {
 }
 
 foreach {name when message} [list \
-    data {D & CKP} "power: test when \"D & CKP\" has 'D', $weighed" \
-    postfix {CKP'} "power: test when \"CKP'\" has ''', $weighed" \
-    dangling {CKP &} {power: test when "CKP &" cannot be read} \
+    data {D & CK} "power: test when \"D & CK\" has 'D', $weighed" \
+    two_phase {!CKP & CKN} "power: test when \"!CKP & CKN\" has 'CKP', $weighed" \
+    postfix {CK'} "power: test when \"CK'\" has ''', $weighed" \
+    dangling {CK &} {power: test when "CK &" cannot be read} \
     empty {} {power: test when "" cannot be read} \
 ] {
     test power-6.$name "refused: when \"$when\"" -body {

@@ -67,11 +67,8 @@ foreach {name message} {
     crossing_garbled     {paint_crossing_obs: column edge must be a finite decimal number, got "abc"}
     crossing_odd         {paint_crossing_obs: the column edges '0 0.48 1' are not pairs}
     crossing_negative    {paint_crossing_obs: height must be greater than 0, got -1}
-    ckdrv_unknown_drive  {ckdrv: unknown drive 'x3', expected x1 or x2}
-    ckdrv_unknown_style  {ckdrv: unknown style 'ring', expected finger or tiled}
-    ckdrv_empty_drive    {ckdrv: unknown drive '', expected x1 or x2}
-    ckdrv_before_devices {ckdrv: draw the device cell uctile_ckdrv_x1_first_n first, because the finger x1 driver places it}
     dff_array_before_dff {dff_array: draw uctile_dff first, so that its pins are known}
+    dff_array_two_phase  {dff_array: uctile_dff has no pin CK, so draw uctile_dff first}
 } {
     test slice-1.$name "refuse $name with nothing drawn" -body {
         outcome $name
@@ -89,13 +86,16 @@ foreach {name drawn instances boundary stray} {
     boundary_default    0 0 1 none
     halo_good           1 0 0 none
     crossing_good       1 0 0 none
-    ckdrv_after_devices 1 6 1 none
     dff_array_after_dff 1 1 0 uctile_dff
 } {
     test slice-2.$name "accept $name" -body {
         lrange [outcome $name] 0 4
     } -result [list done $drawn $instances $boundary $stray]
 }
+
+test slice-2.dff_ports {the bit slice has the single-phase ports, 20 devices and a boundary} -body {
+    outcome dff_ports
+} -result {done 1 20 1 none {CK D Q VDD VSS}}
 
 test slice-2.shape_good {a mirrored shape turns about the shared rail} -body {
     lassign [lindex [outcome shape_good] 5] layer x1 y1 x2 y2

@@ -3,7 +3,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root magic unit_device.tcl]
 source [file join $root magic dff.tcl]
-source [file join $root magic ckdrv.tcl]
 source [file join $root magic macro.tcl]
 source [file join $root magic cells.tcl]
 
@@ -84,21 +83,14 @@ run_case crossing_odd        {uctile::paint_crossing_obs {0 0.48 1} 3.78}
 run_case crossing_negative   {uctile::paint_crossing_obs {0 0.48} -1}
 run_case crossing_good       {uctile::paint_crossing_obs {0 0.48} 3.78}
 
-# Clock drivers, refused before and drawn after their device cells
-puts "CASES ckdrv"
-run_case ckdrv_unknown_drive {uctile::ckdrv finger x3}
-run_case ckdrv_unknown_style {uctile::ckdrv ring x1}
-run_case ckdrv_empty_drive   {uctile::ckdrv tiled {}}
-run_case ckdrv_before_devices {uctile::ckdrv finger x1}
-foreach cell [dict get $uctile_cell_needs uctile_ckdrv_finger_x1] {
-    load $cell -silent
-    uctile::ckdrv::remember $cell [uctile::unit_device {*}[dict get $uctile_device_cells $cell] {labels 1}]
-}
-run_case ckdrv_after_devices {uctile::ckdrv finger x1}
-
-# Bit array, refused before and drawn after its bit slice
-puts "CASES dff_array"
+# Bit slice and its array, refused before the slice, and refused for a
+# slice with the two-phase pins
+puts "CASES dff"
 run_case dff_array_before_dff {uctile::dff_array}
+run_case dff_ports {lsort [dict keys [dict get [uctile::dff] pins]]}
+set ::uctile::dff::pins [dict create D {metal2 0 0 1 1} CKP {metal3 0 0 1 1} CKN {metal3 0 2 1 3} \
+    Q {metal2 2 0 3 1} VDD {metal1 0 3 1 4} VSS {metal1 0 -1 1 0}]
+run_case dff_array_two_phase {uctile::dff_array}
 load uctile_dff -silent
 uctile::dff
 run_case dff_array_after_dff {uctile::dff_array}

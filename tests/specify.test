@@ -59,10 +59,10 @@ puts "specify.test: reading Liberty"
 test specify-1.1 {tables read back as they were written} -body {
     set library [uctile::specify::read_liberty $fixture]
     set cell [uctile::specify::cell $library uctile_dff]
-    set edge [uctile::specify::timing [uctile::specify::pin $cell Q] CKP rising_edge]
-    set power [lindex [uctile::specify::groups [uctile::specify::pin $cell CKP] internal_power] 0]
+    set edge [uctile::specify::timing [uctile::specify::pin $cell Q] CK rising_edge]
+    set power [lindex [uctile::specify::groups [uctile::specify::pin $cell CK] internal_power] 0]
     set pins [dict get $liberty_cell pins]
-    set written_edge [lindex [dict get [lindex $pins 3] timing] 0]
+    set written_edge [lindex [dict get [lindex $pins 2] timing] 0]
     set written_power [lindex [dict get [lindex $pins 1] internal_power] 0]
     list \
         [expr {[uctile::specify::table $library $edge cell_rise] eq [canonical [dict get $written_edge tables cell_rise]]}] \
@@ -98,7 +98,7 @@ foreach {name map result} [list \
     no_table {{cell_rise (} {cell_ris (}} "specify: timing has 0 cell_rise tables" \
     no_function {{function : "IQ";} {}} "specify: pin Q has no function" \
     no_index {{index_2 ("0.001, 0.01");} {}} "specify: cell_rise table has no index_2" \
-    word {{"0.101, 0.152"} {"0.101, x"}} "specify: cell uctile_dff pin Q rising_edge from CKP cell_rise values must be a finite decimal number, got \"x\"" \
+    word {{"0.101, 0.152"} {"0.101, x"}} "specify: cell uctile_dff pin Q rising_edge from CK cell_rise values must be a finite decimal number, got \"x\"" \
     shape {{"0.101, 0.152"} {"0.101, 0.152, 0.2"}} "specify: cell_rise table has rows of 3 2 values, expected 2 2" \
 ] {
     test specify-1.$name "refused: $name" -body {
@@ -107,7 +107,7 @@ foreach {name map result} [list \
 }
 
 puts "specify.test: numbers in the tables"
-set q_arc "specify: cell uctile_dff pin Q rising_edge from CKP"
+set q_arc "specify: cell uctile_dff pin Q rising_edge from CK"
 foreach {name map result} [list \
     overflow {{"0.101, 0.152"} {"1e400, 0.152"}} \
         "$q_arc cell_rise values must be a finite decimal number, got \"1e400\", which overflows to Inf" \
@@ -118,11 +118,11 @@ foreach {name map result} [list \
     not_number {{"0.112, 0.161"} {"NaN, 0.161"}} \
         "$q_arc cell_fall values must be a finite decimal number, got \"NaN\"" \
     power_infinity {{"0.00182, 0.00197"} {"0.00182, -Inf"}} \
-        "specify: cell uctile_dff pin CKP internal_power rise_power values must be a finite decimal number, got \"-Inf\"" \
+        "specify: cell uctile_dff pin CK internal_power rise_power values must be a finite decimal number, got \"-Inf\"" \
     hold_octal {{"0.009, -0.004"} {"010, -0.004"}} \
-        "specify: cell uctile_dff pin D hold_rising from CKP rise_constraint values must be a finite decimal number, got \"010\", whose leading zero Tcl reads as octal" \
+        "specify: cell uctile_dff pin D hold_rising from CK rise_constraint values must be a finite decimal number, got \"010\", whose leading zero Tcl reads as octal" \
     setup_underflow {{"0.041, 0.063"} {"1e-400, 0.063"}} \
-        "specify: cell uctile_dff pin D setup_rising from CKP rise_constraint values must be a finite decimal number, got \"1e-400\", which underflows to 0" \
+        "specify: cell uctile_dff pin D setup_rising from CK rise_constraint values must be a finite decimal number, got \"1e-400\", which underflows to 0" \
     negative_delay {{"0.112, 0.161"} {"0.112, -0.161"}} \
         "$q_arc cell_fall values must not be negative, got -0.161" \
     negative_rise {{"0.033, 0.095"} {"-0.001, 0.095"}} \
@@ -149,7 +149,7 @@ test specify-5.negative_middle {a negative delay in the middle of a cell_rise ta
 
 test specify-5.zero_middle {a delay of zero, the least allowed, is written} -body {
     lindex [split [uctile::specify::block [middle_delay 0] uctile_dff] \n] 1
-} -result {        (posedge CKP => (Q +: D)) = (0.000, 0.094);}
+} -result {        (posedge CK => (Q +: D)) = (0.000, 0.094);}
 
 # Setup and hold may be negative, so a table of only negative entries gives
 # a negative check
@@ -171,8 +171,8 @@ proc negative_constraints {} {
 test specify-5.negative_hold {negative setup and hold tables are taken and written} -body {
     lrange [split [uctile::specify::block [negative_constraints] uctile_dff] \n] 2 3
 } -result [list \
-    {        $setuphold(posedge CKP, posedge D, -0.100, -0.250);} \
-    {        $setuphold(posedge CKP, negedge D, -0.120, -0.270);}]
+    {        $setuphold(posedge CK, posedge D, -0.100, -0.250);} \
+    {        $setuphold(posedge CK, negedge D, -0.120, -0.270);}]
 
 puts "specify.test: the size in LEF"
 foreach {name size result} {
@@ -194,11 +194,11 @@ test specify-2.1 {the fixture gives middle delays and the largest constraints} -
     uctile::specify::block $fixture uctile_dff
 } -result [join {
     "    specify"
-    "        (posedge CKP => (Q +: D)) = (0.101, 0.094);"
-    "        $setuphold(posedge CKP, posedge D, 0.063, 0.009);"
-    "        $setuphold(posedge CKP, negedge D, 0.071, 0.003);"
-    "        $width(posedge CKP, 0.125);"
-    "        $width(negedge CKP, 0.145);"
+    "        (posedge CK => (Q +: D)) = (0.101, 0.094);"
+    "        $setuphold(posedge CK, posedge D, 0.063, 0.009);"
+    "        $setuphold(posedge CK, negedge D, 0.071, 0.003);"
+    "        $width(posedge CK, 0.125);"
+    "        $width(negedge CK, 0.145);"
     "    endspecify"
 } \n]
 
@@ -211,16 +211,26 @@ test specify-2.2 {a 3x2 delay table gives its entry at row 1, column 0, and IQN 
         }
     }]
     lindex [split [uctile::specify::block $text uctile_dff] \n] 1
-} -result {        (posedge CKP => (Q -: D)) = (0.300, 0.350);}
+} -result {        (posedge CK => (Q -: D)) = (0.300, 0.350);}
+
+# The writer refuses a name that is no pin, so these are planted in the text
+set ff_group "    ff (IQ, IQN) \{\n      clocked_on : \"CK\";\n      next_state : \"D\";\n    \}\n"
+foreach {name map result} [list \
+    no_ff [list $ff_group {}] {specify: cell uctile_dff has 0 ff groups, expected one} \
+    two_ff [list $ff_group $ff_group$ff_group] {specify: cell uctile_dff has 2 ff groups, expected one} \
+    ff_clock {{clocked_on : "CK";} {clocked_on : "CLK";}} {specify: cell uctile_dff has 0 pin groups named CLK} \
+    function {{function : "IQ";} {function : "IQX";}} {specify: pin Q has function 'IQX', which is neither ff state} \
+] {
+    test specify-2.$name "refused: $name" -body {
+        uctile::specify::block [string map $map $fixture] uctile_dff
+    } -returnCodes error -result $result
+}
 
 foreach {name change result} {
     no_cell {} {specify: library uctile_fixture has 0 cell groups named nocell}
-    no_ff {dict unset cell ff} {specify: pin Q of uctile_dff has a rising_edge arc in a cell with no ff}
-    ff_clock {dict set cell ff clocked_on CLK} {specify: cell uctile_dff has 0 pin groups named CLK}
     ff_output {dict set cell ff next_state Q} {specify: the ff of cell uctile_dff names Q, which is not an input pin}
-    function {pin_set Q function IQX} {specify: pin Q has function 'IQX', which is neither ff state}
-    edge_clock {timing_set Q 0 related_pin CKN} {specify: pin Q has 0 rising_edge timing groups from CKP}
-    no_hold {timing_set D 1 timing_type hold_falling} {specify: pin D has 0 hold_rising timing groups from CKP}
+    edge_clock {timing_set Q 0 related_pin D} {specify: pin Q has 0 rising_edge timing groups from CK}
+    no_hold {timing_set D 1 timing_type hold_falling} {specify: pin D has 0 hold_rising timing groups from CK}
 } {
     test specify-2.$name "refused: $name" -body {
         uctile::specify::block [written $change] [expr {$name eq "no_cell" ? "nocell" : "uctile_dff"}]
@@ -364,8 +374,8 @@ test specify-4.negative_hold {the script writes a library whose hold is negative
     set channel [open [file join $folder written.v] r]
     set text [read $channel]
     close $channel
-    list [lindex $result 0] [regexp -all -inline {\$setuphold\(posedge CKP, posedge D, [^)]*\);} $text]
-} -result {0 {{$setuphold(posedge CKP, posedge D, 0.063, -0.250);}}}
+    list [lindex $result 0] [regexp -all -inline {\$setuphold\(posedge CK, posedge D, [^)]*\);} $text]
+} -result {0 {{$setuphold(posedge CK, posedge D, 0.063, -0.250);}}}
 
 test specify-4.no_folder {the script refuses an output folder that does not exist and makes none} -body {
     set before [listing $scratch]

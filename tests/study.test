@@ -161,13 +161,13 @@ puts "study.test: cells of the drain-capacitance benches"
 test study-8.1 {the cells are read from the benches' commands, in order} -body {
     drain_bench_cells [write benches.toml [join {
         {[[bench]]} {name = "drain_cap_b"} {command = "tclsh benches/drain_cap.tcl uctile_b"}
-        {[[bench]]} {name = "race"} {command = "tclsh benches/race.tcl uctile_dff"}
+        {[[bench]]} {name = "clock_edge"} {command = "tclsh benches/clock_edge.tcl uctile_dff"}
         {[[bench]]} {name = "drain_cap_a"} {command = "tclsh benches/drain_cap.tcl uctile_a"}
     } \n]]
 } -result {uctile_b uctile_a}
 
 test study-8.2 {a configuration without such a bench fails} -body {
-    drain_bench_cells [write none.toml "\[\[bench\]\]\nname = \"race\"\n"]
+    drain_bench_cells [write none.toml "\[\[bench\]\]\nname = \"clock_edge\"\n"]
 } -returnCodes error -match glob -result {*no bench runs benches/drain_cap.tcl}
 
 test study-8.3 {a missing configuration fails} -body {

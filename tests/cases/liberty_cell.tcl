@@ -5,10 +5,10 @@ set liberty_cell {
     area 18.144
     dont_touch true
     dont_use true
-    ff {names {IQ IQN} clocked_on CKP next_state D}
+    ff {names {IQ IQN} clocked_on CK next_state D}
     leakage {
-        {when "!D & !CKP & !Q" value 12.5}
-        {when "D & !CKP & Q" value 15.25}
+        {when "!D & !CK & !Q" value 12.5}
+        {when "D & !CK & Q" value 15.25}
     }
     pins {
         {
@@ -17,7 +17,7 @@ set liberty_cell {
             max_transition 0.5
             timing {
                 {
-                    related_pin CKP timing_type setup_rising
+                    related_pin CK timing_type setup_rising
                     tables {
                         rise_constraint {
                             variables {related_pin_transition constrained_pin_transition}
@@ -32,7 +32,7 @@ set liberty_cell {
                     }
                 }
                 {
-                    related_pin CKP timing_type hold_rising
+                    related_pin CK timing_type hold_rising
                     tables {
                         rise_constraint {
                             variables {related_pin_transition constrained_pin_transition}
@@ -49,7 +49,7 @@ set liberty_cell {
             }
             internal_power {
                 {
-                    when "!CKP"
+                    when "!CK"
                     tables {
                         rise_power {
                             variables {input_transition_time}
@@ -64,7 +64,7 @@ set liberty_cell {
                     }
                 }
                 {
-                    when "CKP"
+                    when "CK"
                     tables {
                         rise_power {
                             variables {input_transition_time}
@@ -81,12 +81,12 @@ set liberty_cell {
             }
         }
         {
-            name CKP direction input clock true
+            name CK direction input clock true
             capacitance 0.0021
             max_transition 0.5
             timing {
                 {
-                    related_pin CKP timing_type min_pulse_width
+                    related_pin CK timing_type min_pulse_width
                     tables {
                         rise_constraint {
                             variables {related_pin_transition}
@@ -119,17 +119,12 @@ set liberty_cell {
             }
         }
         {
-            name CKN direction input clock true
-            capacitance 0.0019
-            max_transition 0.5
-        }
-        {
             name Q direction output
             capacitance 0 max_capacitance 0.05
             function IQ
             timing {
                 {
-                    related_pin CKP timing_type rising_edge timing_sense non_unate
+                    related_pin CK timing_type rising_edge timing_sense non_unate
                     tables {
                         cell_rise {
                             variables {input_net_transition total_output_net_capacitance}

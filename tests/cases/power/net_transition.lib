@@ -46,7 +46,7 @@ library (uctile_power_fixture) {
     area : 29;
     cell_leakage_power : 100;
     ff (IQ, IQN) {
-      clocked_on : "CKP";
+      clocked_on : "CK";
       next_state : "D";
     }
     pin (D) {
@@ -63,20 +63,16 @@ library (uctile_power_fixture) {
         }
       }
     }
-    pin (CKP) {
+    pin (CK) {
       direction : input;
       clock : true;
-      capacitance : 0.003;
-    }
-    pin (CKN) {
-      direction : input;
       capacitance : 0.003;
     }
     pin (Q) {
       direction : output;
       function : "IQ";
       timing () {
-        related_pin : "CKP";
+        related_pin : "CK";
         timing_type : rising_edge;
         cell_rise (delay_template_2x2) {
           index_1 ("0.01, 0.3");
@@ -100,7 +96,7 @@ library (uctile_power_fixture) {
         }
       }
       internal_power () {
-        related_pin : "CKP";
+        related_pin : "CK";
         rise_power (power_template_2x2) {
           index_1 ("0.01, 0.3");
           index_2 ("0.001, 0.05");
@@ -110,83 +106,6 @@ library (uctile_power_fixture) {
           index_1 ("0.01, 0.3");
           index_2 ("0.001, 0.05");
           values ("0.006, 0.007", "0.006, 0.007");
-        }
-      }
-    }
-  }
-  cell (uctile_ckdrv_finger_x1) {
-    area : 62;
-    cell_leakage_power : 170;
-    pin (CK) {
-      direction : input;
-      clock : true;
-      capacitance : 0.009;
-      internal_power () {
-        rise_power (power_template_2) {
-          index_1 ("0.01, 0.3");
-          values ("0.007, 0.006");
-        }
-        fall_power (power_template_2) {
-          index_1 ("0.01, 0.3");
-          values ("0.02, 0.019");
-        }
-      }
-    }
-    pin (CKP) {
-      direction : output;
-      function : "CK";
-      timing () {
-        related_pin : "CK";
-        timing_type : combinational;
-        timing_sense : positive_unate;
-        cell_rise (delay_template_2x2) {
-          index_1 ("0.01, 0.3");
-          index_2 ("0.001, 0.05");
-          values ("0.05, 0.14", "0.15, 0.24");
-        }
-        rise_transition (delay_template_2x2) {
-          index_1 ("0.01, 0.3");
-          index_2 ("0.001, 0.05");
-          values ("0.02, 0.14", "0.03, 0.14");
-        }
-        cell_fall (delay_template_2x2) {
-          index_1 ("0.01, 0.3");
-          index_2 ("0.001, 0.05");
-          values ("0.06, 0.13", "0.16, 0.23");
-        }
-        fall_transition (delay_template_2x2) {
-          index_1 ("0.01, 0.3");
-          index_2 ("0.001, 0.05");
-          values ("0.02, 0.11", "0.03, 0.11");
-        }
-      }
-    }
-    pin (CKN) {
-      direction : output;
-      function : "!CK";
-      timing () {
-        related_pin : "CK";
-        timing_type : combinational;
-        timing_sense : negative_unate;
-        cell_rise (delay_template_2x2) {
-          index_1 ("0.01, 0.3");
-          index_2 ("0.001, 0.05");
-          values ("0.03, 0.19", "0.1, 0.32");
-        }
-        rise_transition (delay_template_2x2) {
-          index_1 ("0.01, 0.3");
-          index_2 ("0.001, 0.05");
-          values ("0.02, 0.25", "0.08, 0.26");
-        }
-        cell_fall (delay_template_2x2) {
-          index_1 ("0.01, 0.3");
-          index_2 ("0.001, 0.05");
-          values ("0.02, 0.15", "0.1, 0.28");
-        }
-        fall_transition (delay_template_2x2) {
-          index_1 ("0.01, 0.3");
-          index_2 ("0.001, 0.05");
-          values ("0.02, 0.19", "0.07, 0.2");
         }
       }
     }

@@ -1,35 +1,91 @@
 # Latch form of the bit slice
 
-The bit slice's latches are clocked inverters (C2MOS), exactly as in `cells/uctile_dff.cdl`. This study sets them beside a transmission-gate form with the same device sizes where the two forms share a device (`study/uctile_dff_tg.spice`, which is not a product cell). Both are schematic netlists simulated in ngspice with the kit's models and no parasitics, so the figures rank the forms and do not sign off the layout.
+Four flip-flop forms are simulated here as schematics with the kit's models and no parasitics, so the figures rank the forms and do not sign off a layout. The two-phase form is the C2MOS slice that the library had before (`study/uctile_dff_two_phase.cdl`), clocked by ideal complementary phases. The two compressed forms follow the method of Kawai et al., "A Fully Static Topologically-Compressed 21-Transistor Flip-Flop With 75% Power Saving" (IEEE Journal of Solid-State Circuits, 2014): logically equivalent transistors of a single-phase master and slave are merged. They are derived here and are not transcribed from the paper's schematic. Their master drives a gated clock G = !(CK & MB), which moves with CK while the master holds a 0. The shared form (`study/uctile_dff_shared.cdl`) merges the clock NMOS of the master and the slave into one device, which ties the slave node to the master node through two NMOS whenever the master holds a 1. The split form (`cells/uctile_dff.cdl`) keeps them apart. The conditioned-clock form (`study/uctile_dff_conditioned.cdl`) gates its clock with the data, G = !(CK & MB & (D | Q)), so that no node moves with CK while D equals Q. Its G falls only after D rises, so a D that rises while CK is high races G to the master.
 
-Made by `tclsh study/latch_forms.tcl` from the project root at commit 2e2ac5f.
+Made by `tclsh study/latch_forms.tcl` from the project root at commit fb079fa + changes.
 
-## Race margin and CK to Q
+| form | devices | clocked devices |
+|---|---|---|
+| two-phase | 24 | 8 |
+| compressed-shared | 19 | 3 |
+| compressed-split | 20 | 4 |
+| conditioned-clock | 26 | 4 |
 
-The race margin is the least over the cases of `benches/race.tcl`, the race bench of the extracted slice: both data values, the skew of CKN on the rising or the falling CKP edge, both signs, and spine edges of 30 ps and 150 ps (20 to 80 %), with 5 fF on Q. A margin is the largest skew up to which Q keeps the captured value, to 1 ps. A margin that equals the case's range means that the case held over the whole range. CK to Q runs from CKP rising through 50 % to Q through 50 %, with 30 ps spine edges and 10 fF on Q. A case is named by its data value, the CKP edge that carries the skew, whether CKN is late or early, and the spine edge (d1_rise_late_30ps).
+## Function and mismatch
 
-Near the end of its range a late rising-edge case can hold again, because the slave's phase becomes too short to pass the corrupted master. The search therefore scans the range upwards at 16 points for the first failure and bisects that bracket, rather than trusting the range end.
+The function run captures every data transition, with D taking the other value halfway through each high phase, then stops the clock high for 1000 ns and low for 1000 ns while D moves three times in each stop. Q is checked 23 times and must lie within 10 % of its rail each time. The same run is repeated with the kit's mismatch models for 30 fixed seeds (1 to 30) at every corner. A form passes only if every run and every sample works. Edges are 20 to 80 % times of CK, and D has 20 ps edges.
 
-| form | corner | least race margin (ps) | set by | failing cases | CK to Q, Q rising (ps) | CK to Q, Q falling (ps) |
-|---|---|---|---|---|---|---|
-| C2MOS | typ_1p20V_25C | 118 | d1_rise_late_30ps | 0 | 190.2 | 206.7 |
-| C2MOS | slow_1p08V_125C | 174 | d1_rise_late_30ps | 0 | 308.1 | 350.7 |
-| C2MOS | fast_1p32V_m40C | 89 | d1_rise_late_30ps | 0 | 125.3 | 134.3 |
-| transmission-gate | typ_1p20V_25C | 81 | d0_rise_late_30ps | 0 | 212.1 | 162.9 |
-| transmission-gate | slow_1p08V_125C | 112 | d0_rise_late_30ps | 0 | 347.3 | 265.1 |
-| transmission-gate | fast_1p32V_m40C | 65 | d0_rise_late_30ps | 0 | 136.1 | 108.6 |
-
-The C2MOS form has the larger least race margin at all 3 corners.
-
-## Clock charge per cycle
-
-Each clock pin's charge is the charge drawn from its ideal source over the pin's high phase, from one ramp before its rising edge, where the source delivers its energy. It is the mean of two cycles after two cycles to settle, with 30 ps edges and 10 fF on Q. D is held low, or toggles midway through every low phase of CKP, so the two cycles capture a zero and a one. Values are in fC.
-
-| form | corner | CKP, D held | CKN, D held | CKP, D toggling | CKN, D toggling |
+| form | corner | function, 20 ps | function, 150 ps | samples working, 20 ps | samples working, 150 ps |
 |---|---|---|---|---|---|
-| C2MOS | typ_1p20V_25C | 0.916 | 0.917 | 0.827 | 0.835 |
-| C2MOS | slow_1p08V_125C | 0.786 | 0.787 | 0.708 | 0.720 |
-| C2MOS | fast_1p32V_m40C | 1.057 | 1.057 | 0.957 | 0.968 |
-| transmission-gate | typ_1p20V_25C | 0.918 | 0.945 | 0.871 | 0.870 |
-| transmission-gate | slow_1p08V_125C | 0.787 | 0.810 | 0.749 | 0.749 |
-| transmission-gate | fast_1p32V_m40C | 1.057 | 1.089 | 1.006 | 1.006 |
+| two-phase | typ_1p20V_25C | works | works | 30 of 30 | 30 of 30 |
+| compressed-shared | typ_1p20V_25C | fails (11 checks) | fails (11 checks) | 0 of 30 | 0 of 30 |
+| compressed-split | typ_1p20V_25C | works | works | 30 of 30 | 30 of 30 |
+| conditioned-clock | typ_1p20V_25C | fails (6 checks) | fails (6 checks) | 0 of 30 | 0 of 30 |
+| two-phase | slow_1p08V_125C | works | works | 30 of 30 | 30 of 30 |
+| compressed-shared | slow_1p08V_125C | fails (11 checks) | fails (11 checks) | 0 of 30 | 0 of 30 |
+| compressed-split | slow_1p08V_125C | works | works | 30 of 30 | 30 of 30 |
+| conditioned-clock | slow_1p08V_125C | fails (6 checks) | fails (6 checks) | 0 of 30 | 0 of 30 |
+| two-phase | fast_1p32V_m40C | works | works | 30 of 30 | 30 of 30 |
+| compressed-shared | fast_1p32V_m40C | fails (6 checks) | fails (6 checks) | 0 of 30 | 0 of 30 |
+| compressed-split | fast_1p32V_m40C | works | works | 30 of 30 | 30 of 30 |
+| conditioned-clock | fast_1p32V_m40C | fails (6 checks) | fails (6 checks) | 0 of 30 | 0 of 30 |
+| two-phase | fs_1p08V_125C | works | works | 30 of 30 | 30 of 30 |
+| compressed-shared | fs_1p08V_125C | fails (11 checks) | fails (11 checks) | 0 of 30 | 0 of 30 |
+| compressed-split | fs_1p08V_125C | works | works | 30 of 30 | 30 of 30 |
+| conditioned-clock | fs_1p08V_125C | fails (6 checks) | fails (6 checks) | 0 of 30 | 0 of 30 |
+| two-phase | sf_1p08V_125C | works | works | 30 of 30 | 30 of 30 |
+| compressed-shared | sf_1p08V_125C | fails (6 checks) | fails (6 checks) | 9 of 30 | 9 of 30 |
+| compressed-split | sf_1p08V_125C | works | works | 30 of 30 | 30 of 30 |
+| conditioned-clock | sf_1p08V_125C | fails (6 checks) | fails (6 checks) | 0 of 30 | 0 of 30 |
+
+## Clock load, energy and timing
+
+The clock pin capacitance is the charge that each clock source gives over its rising edge with D held low, divided by VDD, so it holds the clocked gates and the devices that the clock switches. The energy per cycle is VDD times the charge from the supply and from every clock source, over four cycles after two to settle, with D held low, held high, or toggling once a cycle. CK to Q runs from the leading clock's 50 % point to Q's, with 5 fF on Q. Setup and hold are 10 % push-out points found as the characteriser finds them, with 20 ps D edges and 4 fF on Q; 'none' means that the search stopped because Q never took the value.
+
+| form | corner | CK edge (ps) | clock pins (fF) | held 0 (fJ) | held 1 (fJ) | toggling (fJ) | CK to Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| two-phase | typ_1p20V_25C | 20 | CKP 0.76, CKN 0.76 | 2.21 | 2.22 | 16.36 | 135 / 168 | 190 / 130 | -100 / -70 |
+| two-phase | typ_1p20V_25C | 150 | CKP 0.76, CKN 0.76 | 2.21 | 2.22 | 16.27 | 181 / 217 | 220 / 170 | -170 / -120 |
+| compressed-shared | typ_1p20V_25C | 20 | CK 0.78 | 5.87 | 0.95 | 30.93 | none / none | none / none | none / none |
+| compressed-shared | typ_1p20V_25C | 150 | CK 0.78 | 5.77 | 0.95 | 29.54 | none / none | none / none | none / none |
+| compressed-split | typ_1p20V_25C | 20 | CK 1.04 | 5.95 | 1.33 | 16.12 | 152 / 176 | 100 / 240 | 10 / -110 |
+| compressed-split | typ_1p20V_25C | 150 | CK 1.04 | 5.87 | 1.33 | 15.99 | 196 / 221 | 70 / 270 | 40 / -150 |
+| conditioned-clock | typ_1p20V_25C | 20 | CK 0.91 | 1.31 | 1.33 | 18.37 | 164 / 225 | none / 220 | 60 / none |
+| conditioned-clock | typ_1p20V_25C | 150 | CK 0.92 | 1.32 | 1.34 | 18.28 | 208 / 268 | none / 240 | 100 / none |
+| two-phase | slow_1p08V_125C | 20 | CKP 0.73, CKN 0.73 | 1.72 | 1.72 | 12.99 | 220 / 288 | 320 / 220 | -165 / -105 |
+| two-phase | slow_1p08V_125C | 150 | CKP 0.73, CKN 0.73 | 1.72 | 1.72 | 12.94 | 273 / 342 | 360 / 240 | -240 / -165 |
+| compressed-shared | slow_1p08V_125C | 20 | CK 0.74 | 4.63 | 0.72 | 14.62 | none / none | none / none | none / none |
+| compressed-shared | slow_1p08V_125C | 150 | CK 0.73 | 4.55 | 0.72 | 13.85 | none / none | none / none | none / none |
+| compressed-split | slow_1p08V_125C | 20 | CK 0.97 | 4.68 | 1.01 | 12.82 | 247 / 289 | 160 / 420 | 15 / -195 |
+| compressed-split | slow_1p08V_125C | 150 | CK 0.97 | 4.61 | 1.01 | 12.74 | 299 / 344 | 120 / 440 | 60 / -225 |
+| conditioned-clock | slow_1p08V_125C | 20 | CK 0.85 | 0.99 | 1.01 | 14.54 | 266 / 369 | none / 380 | 90 / none |
+| conditioned-clock | slow_1p08V_125C | 150 | CK 0.85 | 1.00 | 1.01 | 14.49 | 318 / 421 | none / 380 | 135 / none |
+| two-phase | fast_1p32V_m40C | 20 | CKP 0.80, CKN 0.80 | 2.80 | 2.81 | 20.43 | 90 / 108 | 120 / 90 | -75 / -52 |
+| two-phase | fast_1p32V_m40C | 150 | CKP 0.80, CKN 0.80 | 2.80 | 2.81 | 20.61 | 126 / 151 | 158 / 120 | -128 / -82 |
+| compressed-shared | fast_1p32V_m40C | 20 | CK 0.84 | 7.38 | 1.24 | 45.51 | -638 / 118 | none / none | 8 / none |
+| compressed-shared | fast_1p32V_m40C | 150 | CK 0.84 | 7.64 | 1.24 | 45.52 | -640 / 150 | none / none | 22 / none |
+| compressed-split | fast_1p32V_m40C | 20 | CK 1.11 | 7.51 | 1.73 | 20.05 | 101 / 117 | 60 / 158 | 8 / -75 |
+| compressed-split | fast_1p32V_m40C | 150 | CK 1.11 | 7.81 | 1.73 | 20.15 | 132 / 148 | 45 / 180 | 15 / -112 |
+| conditioned-clock | fast_1p32V_m40C | 20 | CK 0.98 | 1.71 | 1.73 | 22.91 | 109 / 151 | none / 135 | 45 / none |
+| conditioned-clock | fast_1p32V_m40C | 150 | CK 0.99 | 1.73 | 1.74 | 22.80 | 141 / 181 | none / 158 | 68 / none |
+| two-phase | fs_1p08V_125C | 20 | CKP 0.76, CKN 0.76 | 1.80 | 1.80 | 13.41 | 176 / 228 | 280 / 160 | -150 / -75 |
+| two-phase | fs_1p08V_125C | 150 | CKP 0.76, CKN 0.76 | 1.80 | 1.80 | 13.39 | 217 / 280 | 300 / 200 | -225 / -120 |
+| compressed-shared | fs_1p08V_125C | 20 | CK 0.78 | 4.89 | 0.78 | 17.13 | none / none | none / none | none / none |
+| compressed-shared | fs_1p08V_125C | 150 | CK 0.78 | 4.82 | 0.77 | 16.29 | none / none | none / none | none / none |
+| compressed-split | fs_1p08V_125C | 20 | CK 1.04 | 4.97 | 1.09 | 13.24 | 200 / 221 | 120 / 360 | 15 / -165 |
+| compressed-split | fs_1p08V_125C | 150 | CK 1.04 | 4.89 | 1.08 | 13.15 | 237 / 260 | 100 / 380 | 30 / -195 |
+| conditioned-clock | fs_1p08V_125C | 20 | CK 0.91 | 1.11 | 1.09 | 15.06 | 217 / 285 | none / 320 | 75 / none |
+| conditioned-clock | fs_1p08V_125C | 150 | CK 0.91 | 1.09 | 1.09 | 14.99 | 254 / 321 | none / 340 | 105 / none |
+| two-phase | sf_1p08V_125C | 20 | CKP 0.76, CKN 0.76 | 1.81 | 1.81 | 13.37 | 169 / 205 | 220 / 180 | -120 / -75 |
+| two-phase | sf_1p08V_125C | 150 | CKP 0.76, CKN 0.76 | 1.81 | 1.81 | 13.34 | 219 / 250 | 240 / 200 | -165 / -150 |
+| compressed-shared | sf_1p08V_125C | 20 | CK 0.78 | 4.82 | 0.83 | 24.09 | 122 / 236 | 780 / 600 | 15 / -45 |
+| compressed-shared | sf_1p08V_125C | 150 | CK 0.78 | 4.76 | 0.81 | 23.64 | 106 / 286 | 820 / 620 | 45 / -15 |
+| compressed-split | sf_1p08V_125C | 20 | CK 1.02 | 4.88 | 1.12 | 13.12 | 190 / 233 | 120 / 280 | 15 / -135 |
+| compressed-split | sf_1p08V_125C | 150 | CK 1.03 | 4.82 | 1.11 | 13.05 | 238 / 283 | 80 / 300 | 45 / -165 |
+| conditioned-clock | sf_1p08V_125C | 20 | CK 0.89 | 1.08 | 1.11 | 14.92 | 204 / 302 | none / 240 | 75 / none |
+| conditioned-clock | sf_1p08V_125C | 150 | CK 0.90 | 1.08 | 1.10 | 14.87 | 252 / 349 | 80 / 260 | 120 / -165 |
+
+## Choice
+
+Forms that fail a run or a sample: compressed-shared, conditioned-clock.
+Of the single-phase forms that pass, the compressed-split form draws the least energy with data held at typ (the larger of its held-low and held-high figures, 20 ps edges), so it is the form of the bit slice.
