@@ -67,17 +67,17 @@ The table gives the figures at typ with 20 ps clock edges and 5 fF on Q.
 Form                        Clock pins   Held 0      Held 1      Toggling    CK to Q rise   Runs and samples
                             (fF)         (fJ)        (fJ)        (fJ)        / fall (ps)
 ==========================  ===========  ==========  ==========  ==========  =============  ======================
-two-phase C2MOS             0.76 + 0.76  2.21        2.22        16.36       135 / 168      all work
-compressed, shared NMOS     CK_SHARED    5.87        0.95        30.93       none           fails at every corner
-compressed, split NMOS      CK_SPLIT     5.95        1.33        16.12       152 / 176      all work
-conditioned clock           CK_COND      1.31        1.33        18.37       164 / 225      fails at every corner
+two-phase C2MOS             0.77 + 0.77  2.21        2.22        16.36       135 / 168      all work
+compressed, shared NMOS     0.66         5.87        0.95        30.93       none           fails at every corner
+compressed, split NMOS      0.92         5.95        1.33        16.12       152 / 176      all work
+conditioned clock           0.92         1.31        1.33        18.37       164 / 225      fails at every corner
 ==========================  ===========  ==========  ==========  ==========  =============  ======================
 
 The split form is the only single-phase form that passes every run and sample, so it is the slice.
 In the schematic it draws more than the two-phase slice while it holds a 0, because G moves with CK.
 The gain comes after extraction, where each phase of the two-phase slice carried about 2.3 fF of wiring a bit: one spine track with at most 1.0 fF a bit, and one phase for the driver to swing.
 The conditioned-clock form moves no node while data is held, but its G falls only after D rises, so a D that rises while CK is high after a captured 0 reaches Q.
-The figures came from ``tclsh study/latch_forms.tcl`` at commit STUDY_COMMIT_TBD.
+The figures came from ``tclsh study/latch_forms.tcl`` at commit 489d0a6.
 
 Clock edges
 -----------
@@ -91,7 +91,10 @@ In the schematic the slice kept its value at every slow falling edge from 0.25 n
 A slow rising edge is what limits it.
 G falls only as CK rises through the NAND's threshold, so D rising soon after a slow rising edge can still pull MB low and lose a captured 0.
 The Liberty therefore gives CK a ``max_transition`` of 60 ps, below the edges of about 110 ps at typ and 80 ps at slow at which the schematic loses the value with D rising 20 ps after the edge.
-EDGE_FIGURES_TBD
+On the extracted slice the slowest holding edge is 75 ps at typ, 61 ps at slow and 128 ps at fast, 1.24, 1.02 and 2.13 times the 60 ps limit, and at every corner it is set by D rising 20 ps after the edge over a captured 0.
+So the margin at slow is 2 %, and a slower CK edge at slow must not be allowed.
+Every one of the 30 mismatch samples at typ keeps its value at the hold limit with a 60 ps edge.
+These figures came from ``signoff run signoff/uctile.toml``, run whole by ``.ci/run`` on a clean clone of commit 489d0a6 (``build/signoff/uctile/spec/values.csv``).
 
 Timing
 ------

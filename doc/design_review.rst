@@ -308,7 +308,8 @@ Single-phase bit slice
 ----------------------
 
 The two-phase slice could not reach the energy goal, and its hold held only at zero skew between the phases (DR15).
-The architecture was changed to a single-phase slice, and the change was reviewed as the plan was.
+The architecture was changed to a single-phase slice.
+The table gives the design review's rows on that change (DR27 to DR29) with their fixes as built, and one row found while the forms were studied (DR34).
 DR15 closed with the two-phase slice, its drivers and the race and skew benches, which left the library together.
 
 .. list-table::
@@ -325,8 +326,8 @@ DR15 closed with the two-phase slice, its drivers and the race and skew benches,
        After extraction each phase carried about 2.9 fF a bit, of which 0.6 fF were clocked gates, and eight slices on the x2 driver drew 13.6 fJ per bit with data held at typ, 0.31 of the kit reference.
      - high
      - A static single-phase slice on one Metal3 spine track, chosen by a schematic study of four forms (``reports/latch_forms.md``).
-       The chosen form clocks four 0.15 um devices (CK_PIN_TBD at typ in the study).
-       Its gated clock G moves with CK while the slice holds a 0, so with D held low it draws HELD0_TBD a cycle against HELD1_TBD held high and TWO_PHASE_TBD for the two-phase schematic.
+       The chosen form clocks four 0.15 um devices (0.92 fF of CK pin capacitance at typ in the study).
+       Its gated clock G moves with CK while the slice holds a 0, so with D held low it draws 5.95 fJ a cycle against 1.33 fJ held high and 2.21 fJ for the two-phase schematic.
        The gain over the two-phase slice comes from the single spine track and the single phase of the driver, so the clock wiring after extraction is held to at most 1.0 fF a bit.
      - The ``[[spec]]`` row ``ck_wiring`` of ``signoff/uctile.toml``.
        The comparison with the kit reference is not built yet (``plan:config:compare``).
@@ -354,4 +355,4 @@ DR15 closed with the two-phase slice, its drivers and the race and skew benches,
        The study's function run moves D halfway through every high phase, which this form fails, and the characteriser counts Q switching before the edge as a failed probe.
      - ``tclsh study/latch_forms.tcl`` (the conditioned-clock rows) and ``tests/char.test``.
 
-The figures in this table are from ``tclsh study/latch_forms.tcl`` at commit STUDY_COMMIT_TBD.
+The figures in this table are from ``tclsh study/latch_forms.tcl`` at commit 489d0a6.
