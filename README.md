@@ -49,7 +49,7 @@ make
 make test
 ```
 
-`make` draws every cell that exists (the test cells, the drivers' device cells, and the bit slice and its test array) with Magic in batch, runs Magic's DRC on each and writes `build/gds/CELL.gds`, `build/mag/CELL.mag` and the drawn size in `build/size/CELL.size`. `make test` extracts the cells with `signoff extract` (the test cells with `signoff/devices.toml`, the slices with `signoff/uctile.toml`), characterises the slices, and runs the tcltest suites in `tests/`, whose last line is `N passed, N failed`. The Liberty suite reads its fixture with OpenSTA (`sta`), and the power suite runs `report_power` in OpenSTA and in OpenROAD on a 4-bit register of the slices with each of the three libraries, failing on any warning. `make study` compares each test device's predicted area, AD and PD with the extraction and rewrites `reports/unit_device.md`. `tclsh study/latch_forms.tcl` reruns the schematic study of the flip-flop forms (about 1500 ngspice runs, 25 minutes on 5 workers) and rewrites `reports/latch_forms.md`.
+`make` draws every cell that exists (the test cells, the drivers' device cells, and the bit slice and its test array) with Magic in batch, runs Magic's DRC on each and writes `build/gds/CELL.gds`, `build/mag/CELL.mag` and the drawn size in `build/size/CELL.size`. `make test` extracts the cells with `signoff extract` (the test cells with `signoff/devices.toml`, the slices with `signoff/uctile.toml`), characterises the slices, and runs the tcltest suites in `tests/`, whose last line is `N passed, N failed`. The Liberty suite reads its fixture with OpenSTA (`sta`), and the power suite runs `report_power` in OpenSTA and in OpenROAD on a 4-bit register of the slices with each of the three libraries, failing on any warning. `make study` compares each test device's predicted area, AD and PD with the extraction and rewrites `reports/unit_device.md`. `tclsh study/latch_forms.tcl` reruns the schematic study of the flip-flop forms (about 1500 ngspice runs, 7 minutes on five free cores) and rewrites `reports/latch_forms.md`.
 
 `make abstracts` writes the LEF abstract of every slice (now the bit slice) to `build/lef/CELL.lef` with Magic's `lef write`, characterises every slice at typ, slow and fast into `build/lib/uctile_CORNER.lib` (`make lib`, `tclsh char/char.tcl`, see `doc/characterisation.rst`), with setup and hold as 10 % push-out points of CK to Q and the internal energy of D with the master open and shut, and writes `build/verilog/CELL.v`, the Verilog model with a specify block that `char/specify.tcl` takes from the typical Liberty. `make views` does the same and copies the three kinds of file to the committed `lef/`, `lib/` and `verilog/`, so that `signoff run signoff/uctile.toml` compares the committed files with fresh ones. `tclsh char/datasheet.tcl CELL` writes the datasheet `doc/datasheets/CELL.md` from the committed Liberty and LEF. An abstract is CLASS BLOCK, and its SIZE is the slice boundary that the drawing sets with `uctile::set_boundary`, not the bounding box of the paint, over which the NWell reaches. The rail halo is OBS on Metal2 and Metal3. `magic/views.tcl` paints it just before `lef write` and never saves it, because Magic's DRC would space the slice's own metal from obstruction paint as from Metal2 (M2.b).
 
@@ -59,10 +59,10 @@ The whole check is `.ci/run`. It installs the Debian packages it needs that are 
 
 | run | 8 cores | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
-| `.ci/run` | 859 s | 1365 s |
-| characterisation (`tclsh char/char.tcl`, inside `make abstracts`) | 124 s | 326 s |
+| `.ci/run` | 228 s | 497 s |
+| characterisation (`tclsh char/char.tcl`, inside `make abstracts`) | 56 s | 184 s |
 
-These are wall-clock times on this machine from clean clones with an empty HOME, with `time .ci/run`: the 8-core run at commit 3e37556 and the 2-core run under `taskset -c 0,1` at commit ef8f079, which changed only documents and the tool check of `.ci/run`. On 2 cores `signoff run signoff/uctile.toml` takes most of the rest: the race and skew benches 695 s, arcs 685 s and logic 494 s, partly at the same time.
+These are wall-clock times on this machine from clean clones with an empty HOME, with `time .ci/run`: the 8-core run at commit ffb8276 and the 2-core run under `taskset -c 0,1` at commit 489d0a6, whose successor changed only documents, the latch study's report and the datasheet. On 2 cores `signoff run signoff/uctile.toml` takes the clock-edge benches 137 s, arcs 116 s and logic 64 s, partly at the same time.
 
 ## Sign-off
 
