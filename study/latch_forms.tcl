@@ -91,13 +91,7 @@ proc uctile::latch_study::function_plan {} {
     set clock [lrange $clock 0 end-2]
     set checks [lrange $checks 0 end-4]
     set high_start [expr {$time - $period_ns}]
-    foreach offset {100 400 700 999} {
-        lappend checks [expr {$high_start + $offset}] $captured
-    }
-    foreach offset {200 500 800} {
-        set level [expr {1 - $level}]
-        lappend data [expr {$high_start + $offset}] $level
-    }
+    Stop $high_start $captured level checks data
     set fall [expr {$high_start + $stop_ns}]
     lappend clock $fall 0
 
@@ -108,19 +102,26 @@ proc uctile::latch_study::function_plan {} {
     lappend clock $capture 1 [expr {$capture + $half}] 0
     lappend checks [expr {$capture + $half - 0.1}] $captured
     set low_start [expr {$capture + $half}]
-    foreach offset {100 400 700 999} {
-        lappend checks [expr {$low_start + $offset}] $captured
-    }
-    foreach offset {200 500 800} {
-        set level [expr {1 - $level}]
-        lappend data [expr {$low_start + $offset}] $level
-    }
+    Stop $low_start $captured level checks data
 
     # A last capture after the low stop
     set last [expr {$low_start + $stop_ns}]
     lappend clock $last 1
     lappend checks [expr {$last + $half - 0.1}] $level
     dict create clock $clock data $data checks $checks stop [expr {$last + $half}]
+}
+
+# Checks and data moves of a clock stop from its start (ns): Q is
+# checked four times, and D takes the other value three times
+proc uctile::latch_study::Stop {start captured levelName checksName dataName} {
+    upvar 1 $levelName level $checksName checks $dataName data
+    foreach offset {100 400 700 999} {
+        lappend checks [expr {$start + $offset}] $captured
+    }
+    foreach offset {200 500 800} {
+        set level [expr {1 - $level}]
+        lappend data [expr {$start + $offset}] $level
+    }
 }
 
 # Times and levels of the plan as edges of uctile::char::pwl

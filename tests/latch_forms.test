@@ -241,4 +241,21 @@ test latch_forms-6.3 {the CK capacitance is within a factor of 1.5 of the gate o
     expr {$ratio > 1 / 1.5 && $ratio < 1.5}
 } -result 1
 
+# Time CK to Q a second way, with the characteriser's delay deck on the
+# same schematic, edge and load, which must agree within 5 %: a swapped
+# edge would miss by the 15 % between rise and fall
+set outputs [uctile::ngspice::run_all [list \
+    [list [file join $folder toggling] toggling [energy_deck $real 20 toggling]] \
+    [list [file join $folder delay] delay [uctile::char::delay_deck $real 0.02 0.005]]] 2]
+set study [uctile::ngspice::measures [dict get $outputs toggling] {tcq_a tcq_b}]
+set char [uctile::ngspice::measures [dict get $outputs delay] {cell_rise_0_0 cell_fall_0_0}]
+puts [format "latch_forms.test: CK to Q %.1f / %.1f ps in the study, %.1f / %.1f ps in the delay deck" \
+    [expr {[dict get $study tcq_a] * 1e12}] [expr {[dict get $study tcq_b] * 1e12}] \
+    [expr {[dict get $char cell_rise_0_0] * 1e12}] [expr {[dict get $char cell_fall_0_0] * 1e12}]]
+
+test latch_forms-6.4 {the study's CK to Q, Q rising and falling, agrees within 5 % with the characteriser's delay deck} -body {
+    list [expr {abs([dict get $study tcq_a] / [dict get $char cell_rise_0_0] - 1) < 0.05}] \
+        [expr {abs([dict get $study tcq_b] / [dict get $char cell_fall_0_0] - 1) < 0.05}]
+} -result {1 1}
+
 cleanupTests
