@@ -5,7 +5,7 @@ source [file join $root magic draw.tcl]
 source [file join $root magic cells.tcl]
 
 # Port uses other than signal
-set uctile_port_uses {VDD power VSS ground CKP clock CKN clock CK clock}
+set uctile_port_uses {VDD power VSS ground CK clock}
 
 # Read the port directions from the PININFO line under the cell's .SUBCKT
 proc pin_classes {root name} {
