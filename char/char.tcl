@@ -88,26 +88,98 @@ proc uctile::char::jobs {setup corner} {
     return $jobs
 }
 
-# Energy drawn from VDD over a window (pJ), less the leakage current that
-# flows at its end: the integral and the current come as ngspice printed
-# them, negative while VDD supplies
+# Energy drawn from VDD over a window (pJ), less the leakage current of
+# the state in which the window ends: the integral and the current come
+# as ngspice printed them, negative while VDD supplies
 proc uctile::char::window_energy {integral leakage duration vdd} {
     expr {-($integral - $leakage * $duration) * $vdd * 1e12}
+}
+
+# Leakage current of each state at its operating point, by state name, as
+# ngspice printed it. A run in which ngspice dropped a nodeset, or a state
+# whose Q did not take, fails.
+proc uctile::char::leakage_currents {output cell vdd} {
+    nodeset_check $output $cell
+    set currents [dict create]
+    foreach state [leakage_states] {
+        set name [state_name $state]
+        set values [uctile::ngspice::measures $output [list leak_$name q_$name]]
+        set q [dict get $values q_$name]
+        set expected [expr {[dict get $state Q] * $vdd}]
+        if {abs($q - $expected) > 0.1 * $vdd} {
+            error "char: the operating point of state $name has Q at $q V"
+        }
+        dict set currents $name [dict get $values leak_$name]
+    }
+    return $currents
+}
+
+# Energy of a window (pJ) from the supply integral that the deck printed
+# as supply_NAME, less the leakage of the state in which the window ends,
+# once the window is found settled at its start and at its end. There,
+# over the last settle_span_ns, Q must move by at most
+# settled_output_volts and every inner net by at most settled_inner_volts,
+# and the VDD current beyond the leakage of the state, times VDD and the
+# window's duration (s), must come to at most settled_fraction of the
+# window's energy plus settled_floor_pj. States are those at the start and
+# at the end; nets are the nets probed, Q as q.
+proc uctile::char::window {output name duration vdd nets states currents} {
+    variable settled_output_volts
+    variable settled_inner_volts
+    variable settled_fraction
+    variable settled_floor_pj
+    variable settle_span_ns
+    set leakages {}
+    foreach state $states {
+        set key [state_name $state]
+        if {![dict exists $currents $key]} {
+            error "char: no leakage of state $key"
+        }
+        lappend leakages [dict get $currents $key]
+    }
+    set integral [dict get [uctile::ngspice::measures $output supply_$name] supply_$name]
+    set energy [window_energy $integral [lindex $leakages 1] $duration $vdd]
+    set allowed [expr {$settled_fraction * abs($energy) + $settled_floor_pj}]
+    foreach where {start end} state $states leakage $leakages {
+        set names [list tail_${where}_$name]
+        foreach net $nets {
+            set tag [measure_net $net]_${where}_$name
+            lappend names ${tag}_at ${tag}_early
+        }
+        set values [uctile::ngspice::measures $output $names]
+        set left [expr {abs([dict get $values tail_${where}_$name] - $leakage) * $vdd * $duration * 1e12}]
+        if {$left > $allowed} {
+            error [format "char: %s is not settled at its %s: the VDD current beyond the leakage of state %s comes to %.4g fJ over the window, more than %.4g fJ" \
+                $name $where [state_name $state] [expr {$left * 1e3}] [expr {$allowed * 1e3}]]
+        }
+        foreach net $nets {
+            set tag [measure_net $net]_${where}_$name
+            set moved [expr {[dict get $values ${tag}_at] - [dict get $values ${tag}_early]}]
+            set limit [expr {[string tolower $net] eq "q" ? $settled_output_volts : $settled_inner_volts}]
+            if {abs($moved) > $limit} {
+                error [format "char: %s is not settled at its %s: %s moves %.4g V in the last %g ns, more than %g V" \
+                    $name $where $net $moved $settle_span_ns $limit]
+            }
+        }
+    }
+    return $energy
 }
 
 # Internal power groups of D from the input deck: the energy drawn from
 # VDD over each D edge, less leakage, with the master open (CK low) and
 # shut (CK high), over the D transition
-proc uctile::char::input_power {output transitions vdd} {
+proc uctile::char::input_power {output transitions vdd nets currents} {
+    variable d_window_ns
+    set states [input_states]
     set groups {}
     foreach {state when} {low "!CK" high "CK"} {
         set tables [dict create]
         foreach edge {rise fall} {
             set values {}
             for {set row 0} {$row < [llength $transitions]} {incr row} {
-                set names [list supply_d_${edge}_${state}_$row leak_d_${edge}_${state}_$row]
-                set measured [uctile::ngspice::measures $output $names]
-                lappend values [window_energy [lindex $measured 1] [lindex $measured 3] 1e-9 $vdd]
+                set kind d_${edge}_$state
+                lappend values [window $output ${kind}_$row [expr {$d_window_ns * 1e-9}] $vdd $nets \
+                    [dict get $states $kind] $currents]
             }
             dict set tables ${edge}_power [dict create variables input_transition_time \
                 index [list $transitions] values $values]
@@ -155,7 +227,7 @@ proc uctile::char::nodeset_check {output cell} {
 
 # Tables and figures of the flip-flop at one corner, as a cell of the
 # Liberty writer
-proc uctile::char::flop_cell {cell outputs vdd} {
+proc uctile::char::flop_cell {cell outputs vdd nets} {
     variable ck_transition_ns
     variable load_pf
     variable d_transition_ns
@@ -174,9 +246,13 @@ proc uctile::char::flop_cell {cell outputs vdd} {
             values [read_table $delay $group $rows $columns 1e9]]
     }
 
+    # Leakage of each state, which the energies take away
+    set currents [leakage_currents [dict get $outputs leakage] $cell $vdd]
+
     # Energy of the capture edges, less the load's C V^2, and of the
-    # quiet CK edges
+    # quiet CK edges, each over a window that starts and ends settled
     set windows [edge_windows]
+    set states [edge_states]
     set power [dict create rise_power {} fall_power {}]
     set clock_rise {}
     set clock_fall {}
@@ -187,10 +263,8 @@ proc uctile::char::flop_cell {cell outputs vdd} {
             set point ${row}_$column
             set energy [dict create]
             foreach {kind start end} $windows {
-                set names [list supply_${kind}_$point leak_${kind}_$point]
-                set values [uctile::ngspice::measures $delay $names]
-                dict set energy $kind [window_energy [dict get $values supply_${kind}_$point] \
-                    [dict get $values leak_${kind}_$point] [expr {($end - $start) * 1e-9}] $vdd]
+                dict set energy $kind [window $delay ${kind}_$point [expr {($end - $start) * 1e-9}] $vdd \
+                    $nets [dict get $states $kind] $currents]
             }
             set load [lindex $load_pf $column]
             lappend rise_row [expr {[dict get $energy q_rise] - $load * $vdd * $vdd}]
@@ -250,23 +324,16 @@ proc uctile::char::flop_cell {cell outputs vdd} {
     set d_fall [expr {([lindex $d_charge 1] + [lindex $d_charge 3]) / 2 / $vdd * 1e12}]
 
     # Energy of D's edges with the master open and shut
-    set d_power [input_power [dict get $outputs input] $d_transition_ns $vdd]
+    set d_power [input_power [dict get $outputs input] $d_transition_ns $vdd $nets $currents]
 
     # Leakage of each state
-    nodeset_check [dict get $outputs leakage] $cell
     set leakage {}
     foreach state [leakage_states] {
         set name [state_name $state]
-        set values [uctile::ngspice::measures [dict get $outputs leakage] [list leak_$name q_$name]]
-        set q [dict get $values q_$name]
-        set expected [expr {[dict get $state Q] * $vdd}]
-        if {abs($q - $expected) > 0.1 * $vdd} {
-            error "char: the operating point of state $name has Q at $q V"
-        }
         dict with state {}
         set when [join [list [expr {$D ? "D" : "!D"}] [expr {$CK ? "CK" : "!CK"}] \
             [expr {$Q ? "Q" : "!Q"}]] " & "]
-        lappend leakage [dict create when $when value [expr {-[dict get $values leak_$name] * $vdd * 1e12}]]
+        lappend leakage [dict create when $when value [expr {-[dict get $currents $name] * $vdd * 1e12}]]
     }
 
     # Limit CK to the edge that the clock-edge bench holds the slice to
@@ -386,6 +453,7 @@ proc uctile::char::main {argv} {
     # Read every netlist and abstract
     set netlists [dict create]
     set orders [dict create]
+    set inner [dict create]
     foreach cell $cells {
         set netlist [file join $root build extracted $cell.spice]
         if {[catch {open $netlist r} channel]} {
@@ -396,6 +464,7 @@ proc uctile::char::main {argv} {
         dict set netlists $cell $netlist
         dict set orders $cell [uctile::ngspice::ports $text $cell $ports]
         area $cell
+        dict set inner $cell [inner_nets $netlist]
     }
 
     # Make every deck
@@ -407,7 +476,8 @@ proc uctile::char::main {argv} {
             set header [file join $folder header.spice]
             dict set headers $folder [list $header [uctile::ngspice::header $corner]]
             set setup [dict create header $header netlist [dict get $netlists $cell] cell $cell \
-                order [dict get $orders $cell] vdd [dict get [uctile::ngspice::corner $corner] vdd] folder $folder]
+                order [dict get $orders $cell] vdd [dict get [uctile::ngspice::corner $corner] vdd] folder $folder \
+                nets [dict get $inner $cell]]
             foreach job [jobs $setup $corner] {
                 lassign $job folder name deck
                 lappend jobs [list [file join $folder $name] $corner.$cell.$name $deck]
@@ -447,7 +517,7 @@ proc uctile::char::main {argv} {
                     dict set own [string range $name [string length $corner.$cell.] end] $output
                 }
             }
-            lassign [flop_cell $cell $own $vdd] result charges written
+            lassign [flop_cell $cell $own $vdd [dict get $inner $cell]] result charges written
             report_charges $cell $corner $charges $written $vdd
             lappend library $result
         }

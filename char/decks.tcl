@@ -1,9 +1,10 @@
 # Characterisation decks
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] magic number.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] study extraction.tcl]
 
 namespace eval uctile::char {
-    namespace export grid_check pwl edge_time bisection table_names read_table
+    namespace export grid_check pwl edge_time bisection table_names read_table inner_nets
 
     # Index grids of the tables (ns and pF)
     variable ck_transition_ns {0.01 0.03 0.06 0.1 0.15}
@@ -24,9 +25,27 @@ namespace eval uctile::char {
     # before the run ends at 3.4 ns
     variable settled_ns {setup 1.7 hold 1.5}
 
-    # Times of the test edges (ns)
-    variable half_period_ns 2.0
+    # Times of the test edges (ns). Each half period of the delay deck,
+    # and each D window of the input deck, is long enough for the slice
+    # and 30 fF on Q to settle at every corner, which the characteriser
+    # checks at the start and end of every energy window.
+    variable half_period_ns 6.0
+    variable d_window_ns 4.0
     variable data_edge_ns 0.02
+
+    # A window starts and ends settled when, over the last settle_span_ns,
+    # Q moves by at most settled_output_volts and every inner net by at
+    # most settled_inner_volts, and the VDD current beyond the leakage at
+    # the operating point of the state there, over the whole window, comes
+    # to at most settled_fraction of the window's energy plus
+    # settled_floor_pj. Inner nets between two devices of a stack creep
+    # towards a rail by subthreshold current for tens of ns, by up to about
+    # 3 mV in 0.2 ns at the ends of the windows, and draw a few nA from VDD.
+    variable settle_span_ns 0.2
+    variable settled_output_volts 0.001
+    variable settled_inner_volts 0.005
+    variable settled_fraction 0.01
+    variable settled_floor_pj 0.00002
 }
 
 # Refuse an index that is not a short, strictly increasing list of
@@ -224,12 +243,74 @@ proc uctile::char::edge_windows {} {
     return $windows
 }
 
+# States of D, CK and Q at the start and at the end of each window of the
+# delay deck
+proc uctile::char::edge_states {} {
+    return {
+        q_rise        {{D 1 CK 0 Q 0} {D 1 CK 1 Q 1}}
+        quiet_fall_d1 {{D 1 CK 1 Q 1} {D 1 CK 0 Q 1}}
+        quiet_rise_d1 {{D 1 CK 0 Q 1} {D 1 CK 1 Q 1}}
+        q_fall        {{D 0 CK 0 Q 1} {D 0 CK 1 Q 0}}
+        quiet_fall_d0 {{D 0 CK 1 Q 0} {D 0 CK 0 Q 0}}
+        quiet_rise_d0 {{D 0 CK 0 Q 0} {D 0 CK 1 Q 0}}
+    }
+}
+
+# Nets of a netlist's devices other than the supplies and the inputs, as
+# the netlist spells them: the inner nets and the outputs, read by the
+# study's netlist reader
+proc uctile::char::inner_nets {path} {
+    set nets {}
+    foreach device [uctile::extraction::read_netlist $path] {
+        foreach terminal {d g s} {
+            set net [dict get $device $terminal]
+            if {[string tolower $net] ni {d ck ckp ckn vdd vss} && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
+# Node of a net in a deck: a port of the cell is the net of the same name
+# at the top, and an inner net is reached through the instance Xdut
+proc uctile::char::node {setup net} {
+    set ports [lmap port [dict get $setup order] {string tolower $port}]
+    set net [string tolower $net]
+    expr {$net in $ports ? "v($net)" : "v(xdut.$net)"}
+}
+
+# Name of a net in a measure: letters, digits and underscores only
+proc uctile::char::measure_net {net} {
+    regsub -all {[^a-z0-9_]} [string tolower $net] _
+}
+
+# Measures of whether the slice is settled at a time (ns): the mean VDD
+# current over the span before it, as tail_WHERE_NAME, and each net at
+# the time and at the span before, as NET_WHERE_NAME_at and _early
+proc uctile::char::settle_probes {setup name where time} {
+    variable settle_span_ns
+    set early [expr {$time - $settle_span_ns}]
+    set lines [list "meas tran tail_${where}_$name avg i(vvdd) from=[Ns $early] to=[Ns $time]"]
+    if {![dict exists $setup nets] || ![llength [dict get $setup nets]]} {
+        error "char: the setup of [dict get $setup cell] names no nets to check for settling"
+    }
+    foreach net [dict get $setup nets] {
+        set node [node $setup $net]
+        set tag [measure_net $net]_${where}_$name
+        lappend lines "meas tran ${tag}_at find $node at=[Ns $time]" \
+            "meas tran ${tag}_early find $node at=[Ns $early]"
+    }
+    return $lines
+}
+
 # Clock to Q delay and transition over the clock transition and the Q
 # load, with the supply energy and the charge of each clock source over
 # each clock edge. The clock rises seven times. The first rise stores a
 # zero, the second captures a one (Q rises) and the fifth a zero (Q
-# falls), and the others hold. D moves only in the low phases before the
-# second and fifth rises.
+# falls), and the others hold. D moves only 1 ns into the low phases
+# before the second and fifth rises. Each window is probed for settling
+# at its start and end.
 proc uctile::char::delay_deck {setup transitions loads} {
     variable delay_points
     variable half_period_ns
@@ -249,7 +330,8 @@ proc uctile::char::delay_deck {setup transitions loads} {
             lappend edges [Ns [expr {$rise + $half_period_ns}]] 0
         }
     }
-    set data [list [Ns [expr {0.2 + $period - 1.2}]] $vdd [Ns [expr {0.2 + 4 * $period - 1.2}]] 0]
+    set data [list [Ns [expr {0.2 + $half_period_ns + 1.0}]] $vdd \
+        [Ns [expr {0.2 + 3 * $period + $half_period_ns + 1.0}]] 0]
     set stop [expr {0.2 + 6 * $period + $half_period_ns}]
     set lines [Top $setup "delay of [dict get $setup cell]" \
         [list tck [Ns [lindex $transitions 0]] cl [lindex $loads 0]p] \
@@ -275,9 +357,9 @@ proc uctile::char::delay_deck {setup transitions loads} {
             foreach {kind start end} [edge_windows] {
                 set from [expr {$start - $ramp / 2 - 0.01}]
                 set to [expr {$end - $ramp / 2 - 0.01}]
-                lappend lines \
-                    "meas tran supply_${kind}_$point integ i(vvdd) from=[Ns $from] to=[Ns $to]" \
-                    "meas tran leak_${kind}_$point avg i(vvdd) from=[Ns [expr {$to - 0.2}]] to=[Ns $to]"
+                lappend lines "meas tran supply_${kind}_$point integ i(vvdd) from=[Ns $from] to=[Ns $to]" \
+                    {*}[settle_probes $setup ${kind}_$point start $from] \
+                    {*}[settle_probes $setup ${kind}_$point end $to]
                 foreach net $nets {
                     lappend lines "meas tran ${net}_${kind}_$point integ i(v$net) from=[Ns $from] to=[Ns $to]"
                 }
@@ -460,33 +542,42 @@ proc uctile::char::pulse_deck {setup level ck_transitions bracket {value 1}} {
 }
 
 # Charge that D draws on each edge, and the energy that VDD gives over
-# it, with the clock high (master shut) and low (master open): D rises at
-# 1.0 ns and falls at 2.5 ns with the clock high, and again at 5.0 ns and
-# 6.5 ns after the clock falls at 4.2 ns. Each window runs 1 ns from just
-# before the D edge, so no clock edge falls inside it. The charges are
-# taken at the first transition, and the energies at each of the others.
+# it, with the clock high (master shut) and low (master open): CK rises at
+# 0.2 ns, D rises and falls, CK falls, and D rises and falls again, each
+# edge a D window and a half nanosecond after the one before. Each window
+# runs for d_window_ns from just before its D edge, so no clock edge falls
+# inside it, and is probed for settling at its start and end. The charges
+# are taken at the first transition, and the energies at each of the
+# others.
 proc uctile::char::input_deck {setup transition energy_transitions} {
     variable constraint_points
     grid_check "D transition" $energy_transitions $constraint_points
+    variable d_window_ns
     set vdd [dict get $setup vdd]
+    set times [input_times]
+    set stop [dict get $times stop]
+    set data {}
+    foreach {name time} [input_windows] {
+        lappend data [Ns $time] [expr {[string match d_rise* $name] ? $vdd : 0}]
+    }
     set lines [Top $setup "input charge and energy of [dict get $setup cell]" \
         [list tck [Ns 0.03] td [Ns $transition] cl 0.004p] \
-        [list {*}[Clocks $setup [list 0.2n $vdd 4.2n 0] [ramp tck]] \
-            "Vd d 0 [pwl 0 [list 1.0n $vdd 2.5n 0 5.0n $vdd 6.5n 0] [ramp td]]"]]
+        [list {*}[Clocks $setup [list 0.2n $vdd [Ns [dict get $times ck_fall]] 0] [ramp tck]] \
+            "Vd d 0 [pwl 0 $data [ramp td]]"]]
     set row {}
     foreach point [list $transition {*}$energy_transitions] {
         set ramp [expr {$point / 0.6}]
-        lappend lines "alterparam td = [Ns $point]" "reset" "tran 1p 7.6n 0 5p"
+        lappend lines "alterparam td = [Ns $point]" "reset" "tran 1p [Ns $stop] 0 5p"
         foreach {name time} [input_windows] {
             set from [expr {$time - $ramp / 2 - 0.01}]
-            set to [expr {$from + 1.0}]
+            set to [expr {$from + $d_window_ns}]
             if {$row eq {}} {
                 lappend lines "meas tran $name integ i(vd) from=[Ns $from] to=[Ns $to]"
                 continue
             }
-            lappend lines \
-                "meas tran supply_${name}_$row integ i(vvdd) from=[Ns $from] to=[Ns $to]" \
-                "meas tran leak_${name}_$row avg i(vvdd) from=[Ns [expr {$to - 0.2}]] to=[Ns $to]"
+            lappend lines "meas tran supply_${name}_$row integ i(vvdd) from=[Ns $from] to=[Ns $to]" \
+                {*}[settle_probes $setup ${name}_$row start $from] \
+                {*}[settle_probes $setup ${name}_$row end $to]
         }
         set row [expr {$row eq {} ? 0 : $row + 1}]
     }
@@ -494,9 +585,35 @@ proc uctile::char::input_deck {setup transition energy_transitions} {
     join $lines \n
 }
 
+# Times of the input deck (ns): the falling clock edge and the end of the
+# run. The clock rises at 0.2 ns, and each edge after it comes a D window
+# and a half nanosecond after the one before.
+proc uctile::char::input_times {} {
+    variable d_window_ns
+    set step [expr {$d_window_ns + 0.5}]
+    dict create ck_fall [expr {0.2 + 3 * $step}] stop [expr {0.2 + 6 * $step}]
+}
+
 # D edges of the input deck, by name and time (ns)
 proc uctile::char::input_windows {} {
-    return {d_rise_high 1.0 d_fall_high 2.5 d_rise_low 5.0 d_fall_low 6.5}
+    variable d_window_ns
+    set step [expr {$d_window_ns + 0.5}]
+    set windows {}
+    foreach {name index} {d_rise_high 1 d_fall_high 2 d_rise_low 4 d_fall_low 5} {
+        lappend windows $name [expr {0.2 + $index * $step}]
+    }
+    return $windows
+}
+
+# States of D, CK and Q at the start and at the end of each D window. The
+# clock's first edge stores a zero, which Q holds throughout.
+proc uctile::char::input_states {} {
+    return {
+        d_rise_high {{D 0 CK 1 Q 0} {D 1 CK 1 Q 0}}
+        d_fall_high {{D 1 CK 1 Q 0} {D 0 CK 1 Q 0}}
+        d_rise_low  {{D 0 CK 0 Q 0} {D 1 CK 0 Q 0}}
+        d_fall_low  {{D 1 CK 0 Q 0} {D 0 CK 0 Q 0}}
+    }
 }
 
 # Leakage in each state of D, the clock and Q from an operating point.

@@ -90,11 +90,11 @@ The hold brackets pass above zero, because the hold of D rising came out at up t
 Capacitance, energy and leakage
 -------------------------------
 
-The delay deck clocks the slice seven times at each point.
-The second rising edge captures a one (Q rises), the fifth a zero (Q falls), and the others hold.
+The delay deck clocks the slice seven times at each point, with half periods of 6 ns.
+The second rising edge captures a one (Q rises), the fifth a zero (Q falls), and the others hold; D moves 1 ns into the low phase before each capture.
 Each CK edge is given a window up to the next edge, in which the supply charge and the charge of the clock source are integrated.
 
-* Q's internal energy (related to CK) is the energy drawn from VDD over the window of a capture, less the leakage current at the end of the window, and for the rise also less the load's C V^2.
+* Q's internal energy (related to CK) is the energy drawn from VDD over the window of a capture, less the leakage of the state in which the window ends, and for the rise also less the load's C V^2.
 * CK's internal energy is the mean of the edges two cycles after each capture, with D held at Q, when the inner nodes of the clocked stacks repeat from cycle to cycle.
   With Q held at one no inner net moves with CK.
   With Q held at zero the gated clock G = !(CK & MB) follows CK, and VDD charges it once a cycle.
@@ -102,14 +102,21 @@ Each CK edge is given a window up to the next edge, in which the supply charge a
 * The capacitance of CK is the mean charge of these quiet edges over VDD.
   The characteriser prints the charge of each kind of edge (Q rising, Q falling, Q quiet) beside the value it writes.
 * The capacitance of D is the mean charge of four D edges over VDD, two with the master shut and two with it open.
-* D's internal energy is the energy drawn from VDD over a 1 ns window from just before each D edge, less the leakage current at the end of the window.
-  The input deck moves D with CK high (master shut) and again with CK low (master open), and no clock edge falls inside a window.
+* D's internal energy is the energy drawn from VDD over a 4 ns window from just before each D edge, less the leakage of the state in which the window ends.
+  The input deck raises CK, moves D up and down with CK high (master shut), lowers CK and moves D again with CK low (master open), each edge 4.5 ns after the one before, so no clock edge falls inside a window.
   Both are written as ``internal_power`` groups of pin D, with ``when : "!CK"`` for the open master and ``when : "CK"`` for the shut one, over the D transition.
   With the master open, the master node M and its complement MB swing, and ``tests/char.test`` checks the written energy against V\ :sub:`DD`\ :sup:`2` times their extracted capacitance.
 * Leakage is the VDD current at the operating point of each of the eight states of D, CK and Q, with the state checked from Q.
   The latches are set by nodesets on M, MB and S.
   MB is needed because with CK high the master holds a zero in the loop of MB and G, which M does not drive.
   The netlist must hold these three nodes, and a run in which ngspice ignored a nodeset on a missing node stops with an error.
+  The energies take their leakage from these operating points, never from the current at the end of a window.
+
+Every energy window must start and end settled, at every corner and table point, or the run stops with an error that names the window.
+The decks measure, over the last 0.2 ns before each start and end, the mean VDD current and every net of the netlist other than the supplies and the inputs.
+Q must move by at most 1 mV there and each inner net by at most 5 mV, and the VDD current beyond the leakage of the state there, times VDD over the whole window, must come to at most 1 % of the window's energy plus 0.02 fJ.
+Inner nets between two devices of a stack, such as NC, SC and MN, are left at a threshold below a rail and creep towards it by subthreshold current for tens of nanoseconds; they move by up to about 3 mV in 0.2 ns at the ends of the windows and draw a few nanoamperes from VDD.
+``tests/char.test`` compares the slow library's Q rise energy at CK 10 ps and 30 fF and its D fall energy with the master open at D 300 ps with single events simulated for 20 ns with a time step of at most 1 ps, whose leakage is the current of the 5 ns after them.
 
 Clock-pin charge of the bit slice
 ---------------------------------
@@ -117,4 +124,3 @@ Clock-pin charge of the bit slice
 CK drives four 0.15 um devices, and its charge is their gate charge and that of the CK wiring inside the slice.
 The charge of a CK edge depends a little on whether the slave swings during the edge, which is why the characteriser prints it for each kind of edge.
 The planted fault ``tests/faults/ck_cap_halved.patch`` halves the CK capacitance of the typical library, and ``signoff``'s arcs check must catch it.
-No figures of the single-phase slice are given yet, because its layout has not been extracted and characterised.

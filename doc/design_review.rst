@@ -282,7 +282,7 @@ The fourth is a fault of the two-phase slice itself and stays open until the sin
      - The Liberty had no energy for a change on D.
        D toggling at typ drew 21.8 fJ a cycle and the Liberty accounted for 10.3 fJ, because D moved 1.2 ns before the capture, outside every measured window.
      - medium
-     - Pin D carries ``internal_power`` with the master open (``when : "!CKP"``) and shut (``when : "CKP"``), measured over 1 ns windows that hold no clock edge.
+     - Pin D carries ``internal_power`` with the master open (``when : "!CKP"``) and shut (``when : "CKP"``), measured over windows that hold no clock edge.
        At typ the rise plus fall energy is 20.7 fJ with the master open and 5.4 fJ with it shut.
      - ``tests/char.test`` compares the open-master energy with V\ :sub:`DD`\ :sup:`2` times the extracted capacitance of the nets that swing (ratio 0.93 at typ).
        The ``arcs`` energy item of D simulates one of the two groups at each corner.
@@ -301,6 +301,11 @@ The fourth is a fault of the two-phase slice itself and stays open until the sin
      - A run in which Q never reaches the stored rail counts as failing, and CKP to Q is measured only once Q has.
        Only a reference run in which Q does not switch stops the search with an error.
      - ``tests/char.test``, with a point where Q never switches and a reference in which it never does.
+   * - DR35
+     - Energy windows closed unsettled and took leakage from their tails: slow Q rise energy at 30 fF was negative.
+     - high
+     - Windows start and end settled, checked by the characteriser; leakage comes from operating points.
+     - ``tests/char.test`` (char-16, char-17).
 
 The figures in this table are from ``.ci/run`` on a clean clone of commit 3e37556 (``build/signoff/uctile/spec/values.csv`` and the Liberty files in ``lib/``).
 

@@ -199,7 +199,8 @@ close $channel
 set netlist [uctile::latch_study::write_text [file join $folder uctile_dff.spice] $text]
 set header [uctile::latch_study::write_text [file join $folder header.spice] [uctile::ngspice::header typ_1p20V_25C]]
 set real [dict create header $header netlist $netlist cell uctile_dff \
-    order [uctile::ngspice::ports $text uctile_dff {D CK Q VDD VSS}] vdd 1.2]
+    order [uctile::ngspice::ports $text uctile_dff {D CK Q VDD VSS}] vdd 1.2 \
+    nets [uctile::char::inner_nets $netlist]]
 set outputs [uctile::ngspice::run_all [list \
     [list [file join $folder fast] fast [energy_deck $real 20 held1]] \
     [list [file join $folder slow] slow [energy_deck $real 150 held1]]] 2]

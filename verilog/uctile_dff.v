@@ -14,7 +14,7 @@ module uctile_dff (D, CK, Q, VDD, VSS);
 
     // Timing from uctile_typ_1p20V_25C.lib, written by char/specify.tcl
     specify
-        (posedge CK => (Q +: D)) = (0.246, 0.284);
+        (posedge CK => (Q +: D)) = (0.247, 0.285);
         $setuphold(posedge CK, posedge D, 0.260, 0.060);
         $setuphold(posedge CK, negedge D, 0.470, -0.170);
         $width(posedge CK, 0.220);
