@@ -7,8 +7,8 @@
 
 | pin | direction | function or role | typ (fF) | slow (fF) | fast (fF) |
 | --- | --- | --- | ---: | ---: | ---: |
-| D | input | data in, taken at the rising edge of CK | 1.93 | 1.89 | 1.97 |
-| CK | input | clock from the spine, Q takes D at its rising edge | 1.88 | 1.83 | 1.92 |
+| D | input | data in, taken at the rising edge of CK | 1.93 | 1.89 | 1.98 |
+| CK | input | clock from the spine, Q takes D at its rising edge | 1.88 | 1.84 | 1.92 |
 | Q | output | data out, function `IQ` | 0 | 0 | 0 |
 
 ## Figures
@@ -18,22 +18,22 @@ The corners are typ (1.2 V, 25 °C), slow (1.08 V, 125 °C) and fast (1.32 V, -4
 | figure | unit | typ | slow | fast |
 | --- | --- | ---: | ---: | ---: |
 | area (LEF) | um2 | 27.22 | 27.22 | 27.22 |
-| CK to Q delay, Q rising | ps | 236 | 385 | 155 |
-| CK to Q delay, Q falling | ps | 273 | 456 | 178 |
+| CK to Q delay, Q rising | ps | 236 | 386 | 155 |
+| CK to Q delay, Q falling | ps | 274 | 459 | 178 |
 | Q transition, rising | ps | 161 | 259 | 102 |
-| Q transition, falling | ps | 92.6 | 156 | 61.5 |
+| Q transition, falling | ps | 92.7 | 156 | 61.5 |
 | D setup, D rising (largest) | ps | 260 | 400 | 173 |
 | D setup, D falling (largest) | ps | 470 | 740 | 330 |
 | D hold, D rising (largest) | ps | 60 | 75 | 37.5 |
 | D hold, D falling (largest) | ps | -170 | -300 | -105 |
 | CK pulse width, high (largest) | ps | 220 | 330 | 150 |
 | CK pulse width, low (largest) | ps | 300 | 495 | 210 |
-| CK internal energy per cycle | fJ | 3.49 | 2.81 | 4.27 |
-| Q internal energy per capture pair | fJ | 15.3 | 12.3 | 18.7 |
-| D internal energy per edge pair, master open | fJ | 15.4 | 11.8 | 19 |
-| D internal energy per edge pair, master shut | fJ | 0.0642 | 0.0508 | 0.077 |
+| CK internal energy per cycle | fJ | 3.52 | 2.85 | 4.3 |
+| Q internal energy per capture pair | fJ | 15.3 | 12.4 | 18.7 |
+| D internal energy per edge pair, master open | fJ | 15.6 | 12.6 | 19.1 |
+| D internal energy per edge pair, master shut | fJ | 0.0864 | 0.0809 | 0.0947 |
 | mean leakage | pW | 97 | 444 | 188 |
 | CK max_transition | ps | 60 | 60 | 60 |
 | Q max_capacitance | fF | 30 | 30 | 30 |
 
-Made by `tclsh char/datasheet.tcl uctile_dff` from the Liberty files at commit 489d0a6.
+Made by `tclsh char/datasheet.tcl uctile_dff` from the Liberty files at commit ebec5f7.
