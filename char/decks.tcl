@@ -92,7 +92,8 @@ proc uctile::char::ramp {parameter} {
 
 # Control lines that bisect a parameter between a failing and a passing
 # end. Probe is control text that runs one simulation with the parameter
-# set and sets the vector 'pass' to 1 or 0.
+# set and sets the vector 'pass' to 1 or 0; it finds the value of the
+# parameter in the shell variable 'value'.
 # Both ends are simulated first, and a bracket whose ends agree fails the
 # run. Each step halves the bracket, and the passing end is printed as
 # name, so the value written is never on the failing side.
@@ -112,13 +113,13 @@ proc uctile::char::bisection {name parameter fail pass steps probe} {
     # gone, so the bracket is kept in shell variables
     set lines [list "* search $name" \
         "set lo = $fail" "set hi = $pass" \
-        "alterparam $parameter = \$hi" "reset" {*}$probe \
+        "alterparam $parameter = \$hi" "set value = \$hi" "reset" {*}$probe \
         "if pass eq 0" "echo \"Error: the passing end of $name fails at \$hi\"" "end" \
-        "alterparam $parameter = \$lo" "reset" {*}$probe \
+        "alterparam $parameter = \$lo" "set value = \$lo" "reset" {*}$probe \
         "if pass eq 1" "echo \"Error: the failing end of $name passes at \$lo\"" "end" \
         "repeat $steps" \
         "let trial = (\$lo + \$hi) / 2" "set trial = \"\$&trial\"" \
-        "alterparam $parameter = \$trial" "reset" {*}$probe \
+        "alterparam $parameter = \$trial" "set value = \$trial" "reset" {*}$probe \
         "if pass eq 1" "set hi = \"\$trial\"" "else" "set lo = \"\$trial\"" "end" \
         "end" \
         "echo \"$name = \$hi\""]
@@ -482,13 +483,15 @@ proc uctile::char::pushout_probe {setup stored} {
 }
 
 # Least width of a clock pulse, high or low, over the clock transition,
-# measured between the 50 % crossings. A high pulse at 2.4 ns must pass a
-# one from the master, which took it in the low phase before, to Q; a low
-# pulse at 1.5 ns must let the master take a one that D set while the
-# clock was high. Q at 3.3 ns must lie within 10 % of VDD. A pulse
-# narrower than its ramp is drawn as a triangle through the same
-# crossings, so it no longer reaches the rail. CKN of a two-phase cell is
-# the complement of CKP through a controlled source.
+# measured between the 50 % crossings, passing a 1 or a 0. A high pulse at
+# 2.4 ns must pass the value from the master, which took it in the low
+# phase before, to Q; a low pulse at 1.5 ns must let the master take the
+# value that D set while the clock was high, and its rising edge pass it
+# to Q. Q must lie within 10 % of the value's rail 0.9 ns after the
+# capturing edge: the rising edge at the start of a high pulse and at the
+# end of a low one. A pulse narrower than its ramp is drawn as a triangle
+# through the same crossings, so it no longer reaches the rail. CKN of a
+# two-phase cell is the complement of CKP through a controlled source.
 proc uctile::char::pulse_deck {setup level ck_transitions bracket {value 1}} {
     variable constraint_points
     variable bisection_steps
@@ -522,13 +525,21 @@ proc uctile::char::pulse_deck {setup level ck_transitions bracket {value 1}} {
         " {${start}n+min($ramp,tw)/2} $peak" \
         " {${start}n+max(tw-$ramp/2,tw/2+0.1p)} $peak" \
         " {${start}n+tw+$ramp/2} $base)"
+    lassign $bracket fail passing
     set ended [expr {$value ? "qend gt [expr {0.9 * $vdd}]" : "qend lt [expr {0.1 * $vdd}]"}]
-    set probe [list "tran 1p 3.4n 0 5p" "meas tran qend find v(q) at=3.3n" "let pass = $ended"]
+    if {$level eq "high"} {
+        set read "${start}e-9 + 0.9e-9"
+        set stop 3.4
+    } else {
+        set read "${start}e-9 + \$value + 0.9e-9"
+        set stop [expr {max(3.4, $start + max($fail, $passing) + 1.0)}]
+    }
+    set probe [list "tran 1p [Ns $stop] 0 5p" "let tread = $read" "meas tran qend find v(q) at=\$&tread" \
+        "let pass = $ended"]
     set lines [Top $setup "$level pulse width of $pin on [dict get $setup cell], passing a $value" \
         [list tck [Ns [lindex $ck_transitions 0]] tw 1n cl ${search_load_pf}p] \
         [list {*}[Clock_lines $setup $clock "Eckn ckn 0 vdd ckp 1"] \
             "Vd d 0 [pwl [expr {$vdd - $new}] $data [Ns 0.0333]]"]]
-    lassign $bracket fail passing
     set prefix [expr {$value ? "pulse_$level" : "pulse_${level}_d0"}]
     set row 0
     foreach ck_transition $ck_transitions {

@@ -70,8 +70,9 @@ Both ends of the bracket are simulated first, and a bracket whose ends agree sto
 The value written is the passing end of the last bracket, so it is never on the failing side, and it lies within one sixty-fourth of the bracket of the true push-out point.
 The reference CK to Q of each point is printed beside the search as ``reference_KIND_EDGE_ROW_COLUMN``.
 
-The pulse width is the least width at which Q still takes the right value 0.9 ns after the edge.
-A high pulse of CK must pass a one from the master to Q, and a low pulse must let the master take a one that D set while CK was high.
+The pulse width is the least width at which Q still takes the right value 0.9 ns after the rising edge of CK that captures it: the edge that starts a high pulse, and the edge that ends a low one.
+A high pulse of CK must pass a one from the master to Q, and a low pulse must let the master take a one that D set while CK was high, and its rising edge pass it to Q.
+Each search is made again passing a zero, and the wider of the two widths is written.
 A pulse narrower than its ramp is drawn as a triangle through the same 50 % crossings.
 
 The brackets are set for each corner in ``char/char.tcl``.

@@ -306,6 +306,11 @@ The fourth is a fault of the two-phase slice itself and stays open until the sin
      - high
      - Windows start and end settled, checked by the characteriser; leakage comes from operating points.
      - ``tests/char.test`` (char-16, char-17).
+   * - DR36
+     - The low-pulse search read Q 1.8 ns after the pulse started, so the slow width at CK 60 ps, 420 ps, missed the 0.9 ns rule.
+     - medium
+     - Q is read 0.9 ns after the capturing edge.
+     - ``tests/char.test`` (char-5.7d, char-18.1).
 
 The figures in this table are from ``.ci/run`` on a clean clone of commit 3e37556 (``build/signoff/uctile/spec/values.csv`` and the Liberty files in ``lib/``).
 

@@ -18,7 +18,7 @@ module uctile_dff (D, CK, Q, VDD, VSS);
         $setuphold(posedge CK, posedge D, 0.260, 0.060);
         $setuphold(posedge CK, negedge D, 0.470, -0.170);
         $width(posedge CK, 0.220);
-        $width(negedge CK, 0.300);
+        $width(negedge CK, 0.310);
     endspecify
     // End of generated timing
 endmodule
