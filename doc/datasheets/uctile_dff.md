@@ -27,7 +27,7 @@ The corners are typ (1.2 V, 25 °C), slow (1.08 V, 125 °C) and fast (1.32 V, -4
 | D hold, D rising (largest) | ps | 60 | 75 | 37.5 |
 | D hold, D falling (largest) | ps | -170 | -300 | -105 |
 | CK pulse width, high (largest) | ps | 220 | 330 | 150 |
-| CK pulse width, low (largest) | ps | 300 | 495 | 210 |
+| CK pulse width, low (largest) | ps | 310 | 540 | 210 |
 | CK internal energy per cycle | fJ | 3.52 | 2.85 | 4.3 |
 | Q internal energy per capture pair | fJ | 15.3 | 12.4 | 18.7 |
 | D internal energy per edge pair, master open | fJ | 15.6 | 12.6 | 19.1 |
@@ -36,4 +36,4 @@ The corners are typ (1.2 V, 25 °C), slow (1.08 V, 125 °C) and fast (1.32 V, -4
 | CK max_transition | ps | 60 | 60 | 60 |
 | Q max_capacitance | fF | 30 | 30 | 30 |
 
-Made by `tclsh char/datasheet.tcl uctile_dff` from the Liberty files at commit ebec5f7.
+Made by `tclsh char/datasheet.tcl uctile_dff` from the Liberty files at commit 38c9b44.
