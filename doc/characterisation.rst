@@ -24,7 +24,7 @@ Each table is one ngspice process that loops over its points in its control bloc
 The processes run in parallel, as many as ``nproc`` gives.
 Nothing is random, so two runs on the same machine give the same files.
 ``make abstracts`` also writes ``build/verilog/CELL.v``, the Verilog model with a specify block that ``char/specify.tcl`` takes from the typical library, and ``make views`` copies it to ``verilog/``.
-``signoff run signoff/uctile.toml`` compares ``lib/`` and ``verilog/`` with the fresh files (``[[rebuilt]]``) and simulates every arc again (``liberty``, ``arcs``).
+``signoff run signoff/uctile.toml`` compares ``lib/`` and ``verilog/`` with the fresh files (``[[rebuilt]]``) and simulates each kind of table again at one grid point (``liberty``, ``arcs``), energies only as each pin's rise plus fall within a factor of 1.35.
 
 Conventions
 -----------
@@ -49,7 +49,7 @@ pulse width of CK          CK transition                               3
 =========================  ==========================================  =====================================
 
 Delay and constraint tables are indexed over ``input_net_transition`` or the pin transitions, and power tables over ``input_transition_time``, the only transition variable that OpenSTA accepts on a power table.
-The CK index ends at 0.15 ns, and that is ``max_transition`` on CK, so that no tool reads the delay tables beyond the edges that were simulated.
+The CK index ends at 0.15 ns, beyond the CK ``max_transition`` of 0.06 ns that the clock-edge bench sets.
 Whether the slice keeps its value on slower CK edges is checked by the clock-edge bench, not by the characteriser.
 The load index ends at 30 fF, a routed macro pin with a PDK cell behind it.
 

@@ -68,7 +68,7 @@ These are wall-clock times on this machine from clean clones with an empty HOME,
 
 `signoff run signoff/devices.toml` holds the test cells and the two-phase drivers' device cells to the PDK's KLayout DRC, to LVS against their CDL, and to extraction. It also checks the template heights of the test devices, and runs the bench `benches/drain_cap.tcl`, which holds each test device's drain capacitance, with its drain wiring removed, within 10 % of the formula at typ, slow and fast. It plants the statement of work's fault of one unit device's gate left unconnected (`tests/faults/unit_gate_open.patch`) in a copy and requires LVS of `uctile_ndev_tiled` to fail on it. It also holds the halo test cell and the bit slice's test array to DRC and LVS. It writes its report to `build/signoff/devices/report.json`.
 
-`signoff run signoff/uctile.toml` holds the bit slice to the PDK's DRC, LVS, extraction, its LEF, originality against the kit's cells, and its Verilog function in ngspice at typ, slow and fast. It reads the Liberty of each corner with OpenSTA and Yosys and simulates every delay, slew, setup, hold, pulse width, pin capacitance, energy and leakage again (`liberty`, `arcs`). It compares the committed `lef/`, `lib/` and `verilog/` with the fresh files in `build/`. It runs the clock-edge bench `benches/clock_edge.tcl` on the extracted slice at each corner, which finds the slowest CK edge at which the slice keeps its value with D moving at its Liberty hold limit and 20 ps after the rising edge, and with a slow falling edge while D moves in the high phase, and must find it at or above the CK `max_transition` of the Liberty. The same bench sums the extracted wiring capacitance on CK, which must be at most 1.0 fF, and runs the hold-limit case at the CK `max_transition` with 30 mismatch samples at typ. It plants the statement of work's fault of the master latch's inner node cut (`tests/faults/master_node_cut.patch`) and requires LVS of `uctile_dff` to fail on it, and the fault of the clock-pin capacitance halved in the typical Liberty (`tests/faults/ck_cap_halved.patch`), which arcs must catch. That patch is tied to the committed figure, so it is made again whenever `lib/` changes.
+`signoff run signoff/uctile.toml` holds the bit slice to the PDK's DRC, LVS, extraction, its LEF, originality against the kit's cells, and its Verilog function in ngspice at typ, slow and fast. It reads the Liberty of each corner with OpenSTA and Yosys and simulates each kind of table again at one grid point (`liberty`, `arcs`): delays and slews within 5 % or 2 ps, the slice working at a setup, hold and pulse width, and pin capacitance, three leakage states and each pin's rise plus fall energy within a factor of 1.35. It compares the committed `lef/`, `lib/` and `verilog/` with the fresh files in `build/`. It runs the clock-edge bench `benches/clock_edge.tcl` on the extracted slice at each corner, which finds the slowest CK edge at which the slice keeps its value with D moving at its Liberty hold limit and 20 ps after the rising edge, and with a slow falling edge while D moves in the high phase, and must find it at or above the CK `max_transition` of the Liberty. The same bench sums the extracted wiring capacitance on CK, which must be at most 1.0 fF, and runs the hold-limit case at the CK `max_transition` with 30 mismatch samples at typ. It plants the statement of work's fault of the master latch's inner node cut (`tests/faults/master_node_cut.patch`) and requires LVS of `uctile_dff` to fail on it, and the fault of the clock-pin capacitance halved in the typical Liberty (`tests/faults/ck_cap_halved.patch`), which arcs must catch. That patch is tied to the committed figure, so it is made again whenever `lib/` changes.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, and a release is not made while that list holds a row, as it does while the slices and macros are not built.
 
