@@ -59,10 +59,10 @@ The whole check is `.ci/run`. It installs the Debian packages it needs that are 
 
 | run | 8 cores | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
-| `.ci/run` | 228 s | 497 s |
-| characterisation (`tclsh char/char.tcl`, inside `make abstracts`) | 56 s | 184 s |
+| `.ci/run` | 463 s | 799 s |
+| characterisation (`tclsh char/char.tcl`, inside `make abstracts`, its simulations) | 145 s | 301 s |
 
-These are wall-clock times on this machine from clean clones with an empty HOME, with `time .ci/run`: the 8-core run at commit ffb8276 and the 2-core run under `taskset -c 0,1` at commit 489d0a6, whose successor changed only documents, the latch study's report and the datasheet. On 2 cores `signoff run signoff/uctile.toml` takes the clock-edge benches 137 s, arcs 116 s and logic 64 s, partly at the same time.
+These are wall-clock times on this machine from clean clones with an empty HOME, with `time .ci/run`: the 8-core run at commit 03439e5 and the 2-core run under `taskset -c 0,1` at commit 8b3a68d, whose changes since 03439e5 are in documents only. The characterisation figure is the time that `char/char.tcl` prints for its ngspice runs. On 2 cores `signoff run signoff/uctile.toml` takes the clock-edge benches (`spec`) 183 s, arcs 154 s and logic 114 s, partly at the same time.
 
 ## Sign-off
 
