@@ -191,19 +191,34 @@ proc uctile::ngspice::Tail {text} {
 # Read "name = number" lines that meas, print or echo wrote. A missing
 # name, a name printed twice, or a value that is no finite number fails.
 proc uctile::ngspice::measures {output names} {
+    set printed [Printed $output]
     set values [dict create]
     foreach name $names {
-        set found [regexp -all -inline -line -- "^\[ \t\]*[Quote $name]\[ \t\]*=\[ \t\]*(\\S+)" $output]
-        if {[llength $found] == 0} {
+        if {![dict exists $printed $name]} {
             error "ngspice: no value for $name"
         }
-        if {[llength $found] > 2} {
-            error "ngspice: $name was printed [expr {[llength $found] / 2}] times"
+        set found [dict get $printed $name]
+        if {[llength $found] > 1} {
+            error "ngspice: $name was printed [llength $found] times"
         }
-        set value [lindex $found 1]
-        dict set values $name [uctile::number ngspice $name $value]
+        dict set values $name [uctile::number ngspice $name [lindex $found 0]]
     }
     return $values
+}
+
+# Every "name = word" line of an output, as a dict of each name's words in
+# the order printed. The last output read is kept with its lines, so that
+# the many reads of one output parse it once.
+proc uctile::ngspice::Printed {output} {
+    variable Printed
+    if {![info exists Printed] || [dict get $Printed output] ne $output} {
+        set lines [dict create]
+        foreach {-> name value} [regexp -all -inline -line {^[ \t]*([^ \t=]+)[ \t]*=[ \t]*(\S+)} $output] {
+            dict lappend lines $name $value
+        }
+        set Printed [dict create output $output lines $lines]
+    }
+    dict get $Printed lines
 }
 
 proc uctile::ngspice::Quote {text} {

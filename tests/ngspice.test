@@ -56,6 +56,19 @@ test ngspice-1.9 {a value after the name and blanks on the same line is read} -b
     uctile::ngspice::measures "  q_a\t=\t1.5e-15" {q_a}
 } -result {q_a 1.5e-15}
 
+# The reader keeps the last output it parsed; each output must still give
+# its own values, and a name found in one must be missing from the other
+test ngspice-1.10 {outputs read in turn each give their own values} -body {
+    set first "q_a = 1e-15\nq_b = 2e-15"
+    set second "q_a = 3e-15"
+    list [uctile::ngspice::measures $first {q_a q_b}] [uctile::ngspice::measures $second {q_a}] \
+        [uctile::ngspice::measures $first {q_a}] [catch {uctile::ngspice::measures $second {q_b}} message] $message
+} -result {{q_a 1e-15 q_b 2e-15} {q_a 3e-15} {q_a 1e-15} 1 {ngspice: no value for q_b}}
+
+test ngspice-1.11 {a line of words before the equals sign is no measure} -body {
+    uctile::ngspice::measures "Error: measure q_a = 1e-15\nq_b = 2e-15" {q_a}
+} -returnCodes error -result {ngspice: no value for q_a}
+
 puts "ngspice.test: CDL for ngspice"
 test ngspice-4.1 {kit MOS cards become subcircuit calls, other lines stay} -body {
     uctile::ngspice::cdl_to_spice [join {
